@@ -33,7 +33,11 @@ XMLA2 D    D VSS VSS sg13_lv_nmos w=4.05u l=1u ng=1
 * Conducts only while OUT2 is low (idle): it returns the pair's excess current
 * to the diode and holds OUT1 low enough for INR to stay saturated. With OUT2
 * at or above mid-rail it is off, so it adds no offset at the trip point.
-XMC D OUT2 OUT1 VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+* n-well on its own source (no body effect) and 8 um: at ss_cold, 1.08 V,
+* VTAP 0.382 V, fast mode it carries 26 uA and holds OUT1 0.133 V above D,
+* which leaves INR 49 mV of saturation margin (4 um with the well on VDDA:
+* 0.186 V and -3 mV). It costs 0.1 ns of the rising-rail delay at tt.
+XMC D OUT2 OUT1 OUT1 sg13_lv_pmos w=8u l=0.13u ng=2
 
 * SECOND STAGE
 * 80 uA fast: one load half, so its VGS equals the diode's at every corner

@@ -1,0 +1,43 @@
+* power: supply power from VDDA and VSENSE, FLAG 0 and FLAG 1, TAP 15
+* The rail idles at vsense_max (FLAG 0, the string at its largest current),
+* then steps to 50 mV below the 1.10 V trip point (FLAG 1). Each state's power
+* is averaged over the second half of its window, VDDA (IBIAS, which the bench
+* feeds from VDDA, and the pin drivers included) plus VSENSE; p_uw is the
+* larger. A FLAG at the wrong level sets p_uw to 1e6.
+.include $ROOT/cells/droop_detector.sp
+
+.param tw={200n + 800n*(1-fast)}
+
+VDD   VDDA 0 {vdd}
+VSRC  RAIL 0 PWL(0 {vsense_max} {tw} {vsense_max} {tw+0.1n} 1.05)
+RSRC  RAIL VSENSE 10
+VREFS REFS 0 0.35
+RREF  REFS VREF 2k
+IB    VDDA IBIAS 5u
+
+VTIN  TIN 0 0
+VSIN  SIN 0 {vdd*(1-fast)}
+XIT0 TAP0 TIN VDDA 0 sg13g2_inv_1
+XIT1 TAP1 TIN VDDA 0 sg13g2_inv_1
+XIT2 TAP2 TIN VDDA 0 sg13g2_inv_1
+XIT3 TAP3 TIN VDDA 0 sg13g2_inv_1
+XIS  SPEED SIN VDDA 0 sg13g2_inv_1
+
+XDUT VDDA 0 VSENSE VREF IBIAS TAP0 TAP1 TAP2 TAP3 SPEED FLAG droop_detector
+CL   FLAG 0 50f
+
+.option method=gear reltol=1e-4
+.tran 0.1n {2*tw}
+
+.meas tran p0 AVG par('-v(vdda)*i(vdd) - v(rail)*i(vsrc)') FROM={0.5*tw} TO={tw}
+.meas tran p1 AVG par('-v(vdda)*i(vdd) - v(rail)*i(vsrc)') FROM={1.5*tw} TO={2*tw}
+.meas tran ps0 AVG par('-v(rail)*i(vsrc)') FROM={0.5*tw} TO={tw}
+.meas tran f0 FIND v(flag) AT={tw-1n}
+.meas tran f1 FIND v(flag) AT={2*tw-1n}
+.meas tran vdda FIND v(vdda) AT=1n
+.meas tran flag_ok PARAM='(f0 < 0.1*vdda) && (f1 > 0.9*vdda) ? 1 : 0'
+.meas tran p_flag0_uw PARAM='1e6*p0'
+.meas tran p_flag1_uw PARAM='1e6*p1'
+.meas tran p_string_uw PARAM='1e6*ps0'
+.meas tran p_uw PARAM='flag_ok > 0.5 ? 1e6*max(p0, p1) : 1e6'
+.end
