@@ -6,35 +6,17 @@
 * 1000 ns. Also printed: the VREF kick at the moment FLAG crosses vdd/2
 * (vref_dip_mv) and its peak over the window (vref_peak_mv), and the VTAP
 * step 1 ns after the rail step against its settled value (vtap_step_error_pct).
-.include $ROOT/cells/droop_detector.sp
+.include $ROOT/benches/tap15.inc
 
 .param vtrip=1.10
 .param tw={100n + 300n*(1-fast)}
 .param t1=20n
 .param t2={t1 + tw}
-
-VDD   VDDA 0 {vdd}
 VSRC  RAIL 0 PWL(0 {vtrip+0.1} {t1} {vtrip+0.1} {t1+0.1n} {vtrip-0.05}
 +     {t1+0.5*tw} {vtrip-0.05} {t1+0.75*tw} {vtrip-0.1} {t2} {vtrip-0.1} {t2+0.1n} {vtrip+0.05})
-RSRC  RAIL VSENSE 10
-VREFS REFS 0 0.35
-RREF  REFS VREF 2k
-IB    VDDA IBIAS 5u
-
-* TAP 15 and SPEED from kit inverters
-VTIN  TIN 0 0
-VSIN  SIN 0 {vdd*(1-fast)}
-XIT0 TAP0 TIN VDDA 0 sg13g2_inv_1
-XIT1 TAP1 TIN VDDA 0 sg13g2_inv_1
-XIT2 TAP2 TIN VDDA 0 sg13g2_inv_1
-XIT3 TAP3 TIN VDDA 0 sg13g2_inv_1
-XIS  SPEED SIN VDDA 0 sg13g2_inv_1
-
-XDUT VDDA 0 VSENSE VREF IBIAS TAP0 TAP1 TAP2 TAP3 SPEED FLAG droop_detector
-CL   FLAG 0 50f
 
 .option method=gear reltol=1e-4
-.tran 20p {t2+tw} 0 20p
+.tran 20p {t2+tw} 0 50p
 
 .meas tran tfall  TRIG v(vsense) VAL={vtrip+0.025} FALL=1 TARG v(flag) VAL={vdd/2} RISE=1
 .meas tran trise  TRIG v(vsense) VAL={vtrip-0.025} RISE=1 TARG v(flag) VAL={vdd/2} FALL=1

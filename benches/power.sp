@@ -4,27 +4,10 @@
 * is averaged over the second half of its window, VDDA (IBIAS, which the bench
 * feeds from VDDA, and the pin drivers included) plus VSENSE; p_uw is the
 * larger. A FLAG at the wrong level sets p_uw to 1e6.
-.include $ROOT/cells/droop_detector.sp
+.include $ROOT/benches/tap15.inc
 
 .param tw={200n + 800n*(1-fast)}
-
-VDD   VDDA 0 {vdd}
 VSRC  RAIL 0 PWL(0 {vsense_max} {tw} {vsense_max} {tw+0.1n} 1.05)
-RSRC  RAIL VSENSE 10
-VREFS REFS 0 0.35
-RREF  REFS VREF 2k
-IB    VDDA IBIAS 5u
-
-VTIN  TIN 0 0
-VSIN  SIN 0 {vdd*(1-fast)}
-XIT0 TAP0 TIN VDDA 0 sg13g2_inv_1
-XIT1 TAP1 TIN VDDA 0 sg13g2_inv_1
-XIT2 TAP2 TIN VDDA 0 sg13g2_inv_1
-XIT3 TAP3 TIN VDDA 0 sg13g2_inv_1
-XIS  SPEED SIN VDDA 0 sg13g2_inv_1
-
-XDUT VDDA 0 VSENSE VREF IBIAS TAP0 TAP1 TAP2 TAP3 SPEED FLAG droop_detector
-CL   FLAG 0 50f
 
 .option method=gear reltol=1e-4
 .tran 0.1n {2*tw}

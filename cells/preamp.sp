@@ -54,6 +54,19 @@ XMKD  D    VDDA VSS  VSS  sg13_lv_nmos w=0.15u l=10u ng=1
 XMKO  OUT1 VDDA VSS  VSS  sg13_lv_nmos w=0.15u l=10u ng=1
 XMKU  OUT2 VSS  VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1
 
+* OUT1 LEDGER (operating point at tt, 1.2 V, fast, balanced at 0.35 V; PSP
+* intrinsic and junction capacitances of each device on OUT1)
+*   XMN2 gate (cgg)                               30.3 fF
+*   XMPB1 + XMPB2 drains (cdd + cgd + cjd)        21.9 fF
+*   XMLB1 + XMLB2 drains                           3.1 fF
+*   XMC source junction (its n-well not modelled)  2.9 fF
+*   XMKO drain (10 um channel)                     4.1 fF
+*   wire estimate CWOUT1                           5.0 fF
+*   sum                                           67.3 fF  (target 60 fF)
+* An AC current into OUT1 at the same point sees 117 fF at 0.5 to 2 GHz: the
+* sum plus what couples through VCS and XMN2's Miller capacitance. XMN2's
+* gate is the largest share: its L of 1 um buys the VGS tracking above.
+
 * ESTIMATED WIRE LOADS
 * dropped once the core is drawn and extracted
 CWOUT1 OUT1 VSS 5f

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Synthesise rtl/tap_decode.sv onto SG13G2 standard cells and type it out as cells/tap_decode.sp."""
+"""Synthesise rtl/tap_decode.sv onto SG13G2 standard cells and type it out as cells/tap_decode.sp
+(or the path given as the only argument)."""
 import json
 import os
 import subprocess
@@ -145,9 +146,11 @@ def main():
         lines.append(f"X{net[c['out'][1]]} " + " ".join(nets) + f" {c['type']}")
     lines += [".ends tap_decode", ""]
 
-    with open(OUT, "w", newline="\n") as f:
+    out = sys.argv[1] if len(sys.argv) > 1 else OUT
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with open(out, "w", newline="\n") as f:
         f.write("\n".join(lines))
-    print(f"wrote {os.path.relpath(OUT, ROOT)}: {len(cells)} cells, depth {worst}")
+    print(f"wrote {out}: {len(cells)} cells, depth {worst}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,75 @@
+# reckon-droop
+
+A supply-droop detector hard macro for a processor die, on IHP SG13G2 (sg13_lv devices, 1.08 to
+1.32 V, -40 to 105 C). A 16-tap rppd string divides the core rail VSENSE; a tap mux picks the tap
+set by TAP[3:0] (trip point 0.80 + 0.02*TAP V); a two-stage continuous-time preamplifier compares
+it with a 0.35 V reference; two inverters drive FLAG, which tells the clock generator to stretch
+cycles while the rail is below the trip point. A bias mirror fed by a 5 uA bench current sets every
+branch, eight times higher with SPEED at 1. The transistors are sized from gm/ID tables that the
+project builds from ngspice sweeps of the kit's devices (droop.gmid, droop.size).
+
+This is the first cut: every block as transistors, at typical and with corners measured; corners,
+mismatch, the drawn core, the model and the logic's flow follow. What is not met or not built yet
+is listed in signoff/pending, which CI prints.
+
+## Block diagram
+
+```
+VSENSE -> tap_string --T[15:0]--> tap_mux --VTAP--> preamp.INT (diode-side gate)
+          (rppd units, cmim           ^ SEL/SELB     preamp.INR (output-side gate) <-- VREF (+cmim)
+           across 3 sections)         |              preamp --OUT2--> buffer (2 inverters) --> FLAG, 50 fF
+TAP[3:0], SPEED -> tap_decode --------+                 ^ VBP
+                       | FAST/FASTB                     |
+IBIAS ---------------> bias ----------------------------+
+                      [core = preamp + buffer: the block to be drawn]
+```
+
+## Results
+
+RESULTS
+
+## Pins
+
+| pin | kind | function |
+|---|---|---|
+| VDDA, VSS | supply | analog supply 1.08 to 1.32 V |
+| VSENSE | analog in | the sensed core rail, 0 to 1.32 V; draws about 14 uA at 1.32 V (string bench) |
+| VREF | analog in | 0.35 V reference, decoupled on the macro by 10 pF of cmim |
+| IBIAS | analog in | 5 uA sunk into the macro |
+| TAP[3:0] | static digital in | trip point 0.80 + 0.02*TAP V (TAP 15: 1.10 V) |
+| SPEED | digital in | 1 fast mode, 0 low-power mode (every biased branch at 1/8). May change in use; the fast-mode figures hold from 500 ns after a change (an estimate from the T15 time constant; the mode runs that measure it are pending) |
+| FLAG | digital out | 1 while VSENSE is below the trip point, and while IBIAS is absent; drives 50 fF |
+
+## Files
+
+- `cells/`: one block a file. Hand-written: `bias.sp`, `preamp.sp`, `buffer.sp`, `core.sp`,
+  `tap_mux.sp`, `droop_detector.sp` (top level). Generated, with their generators beside them:
+  `tap_decode.sp` (by `tap_decode.py`: Yosys maps `rtl/tap_decode.sv` to sg13g2 cells) and
+  `tap_string.sp` (by `tap_string.py`).
+- `rtl/tap_decode.sv`: TAP and SPEED decode (synthesisable SystemVerilog).
+- `benches/`: plain ngspice decks (delay, offset, resolve, power, string, headroom, function, noise),
+  sharing `tap15.inc` (the detector with its bench sources).
+- `droop/`: `gmid.py` (sweeps and tables), `size.py` (the sizing table of every transistor, held
+  against the netlists, and the headroom rule).
+- `tests/`: pytest; `tests/faults/` the planted faults that the sign-off applies to a copy.
+- `signoff/`: `droop.limits.toml` (the specification's locked rows, an equal copy), `droop.toml`
+  (cells, benches, faults), `pending` (what is not met or not built yet).
+- `docs/failures.md` (design failures, cause and fix), `docs/review.md` (the review table),
+  `doc/design_review.rst` (cases from the second review of the plan).
+
+## Running it
+
+The sign-off tool `signoff` is needed on PATH, with ngspice 45, Yosys and the IHP SG13G2 kit in
+$PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
+that fails is on the pending list.
+
+Set up and run the main job (tables, generated netlists, the whole sign-off):
+
+    python3 -m venv .venv && .venv/bin/python -m pip install numpy pytest
+    make tables signoff
+
+Run the tests (the README's test command, which CI calls):
+
+    make test
+
+One bench at one corner while designing: `make sim BENCH=delay CORNER=ss_cold`.
