@@ -39,6 +39,14 @@ XMLA2 D    D VSS VSS sg13_lv_nmos w=4.05u l=1u ng=1
 * 0.186 V and -3 mV). It costs 0.1 ns of the rising-rail delay at tt.
 XMC D OUT2 OUT1 OUT1 sg13_lv_pmos w=8u l=0.13u ng=2
 
+* LOW CLAMP
+* Its mirror image: conducts only while OUT2 is high (FLAG 1) and holds OUT1
+* near D instead of near ground, so the rising-rail decision starts from a
+* small OUT1 swing, and VREF takes a smaller kick. Off at the trip point
+* (OUT2 - OUT1 about 0.1 V). It cut the rising-rail delay at ss_hot, fast mode
+* from 5.42 to 4.47 ns and at tt from 3.50 to 2.9 ns; 8 um gained nothing more.
+XMCN D OUT2 OUT1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
 * SECOND STAGE
 * 80 uA fast: one load half, so its VGS equals the diode's at every corner
 * and in both modes. At L 0.13 um the VGS match drifted by 70 mV between tt

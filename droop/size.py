@@ -96,6 +96,8 @@ ROWS = (
     ruled("preamp", ("XMC",), "OUT1 clamp onto D", "pmos", 8.0, 0.13, 2,
           "on-resistance while OUT2 is low: returns the pair's excess from OUT1 to D; minimum L, "
           "n-well on its source"),
+    ruled("preamp", ("XMCN",), "OUT1 low clamp onto D", "nmos", 4.0, 0.13, 1,
+          "on-resistance while OUT2 is high: holds OUT1 near D while FLAG is 1; minimum L"),
     # one load half's density, so its VGS tracks the diode's in both modes
     biased("preamp", ("XMN2",), "second stage NMOS", "nmos", 6.9, 1.0, 80 * U, 4.05, 1),
     biased("preamp", ("XMP2A", "XMP2B"), "second stage load, two tail units", "pmos",
@@ -106,9 +108,9 @@ ROWS = (
           "leakage: near 1 % of the low-power currents; minimum W, L 10 um"),
     # BUFFER
     ruled("buffer", ("XMN1",), "first inverter, NMOS", "nmos", 0.5, 0.13, 1,
-          "drive: small, to keep the load on OUT2 near 3 fF"),
-    ruled("buffer", ("XMP1",), "first inverter, PMOS", "pmos", 1.0, 0.13, 1,
-          "drive: small, to keep the load on OUT2 near 3 fF"),
+          "drive: small, to keep the load on OUT2 near 5 fF"),
+    ruled("buffer", ("XMP1",), "first inverter, PMOS", "pmos", 4.0, 0.13, 1,
+          "threshold: 8 times the NMOS puts it near 0.7 V"),
     ruled("buffer", ("XMN2",), "second inverter, NMOS", "nmos", 1.5, 0.13, 1, "drive: 50 fF on FLAG"),
     ruled("buffer", ("XMP2",), "second inverter, PMOS", "pmos", 3.0, 0.13, 1, "drive: 50 fF on FLAG"),
     # TAP MUX
