@@ -17,9 +17,13 @@ XBIAS VDDA VSS IBIAS FAST FASTB VBP bias
 XCORE VDDA VSS VTAP VREF VBP FLAG core
 
 * VREF DECOUPLING
-* Stage 1 swings OUT1 by up to 0.8 V; the INR devices' Cgd couples that into
-* VREF. 3 pF gave a 5 mV dip at tt, fast mode; 10 pF in two equal plates keeps
-* it near a tenth of the 15.9 mV tap drive at 50 mV of rail overdrive.
+* Stage 1 swings OUT1 and VCS; the INR devices' Cgd and Cgs couple that into
+* VREF. At the moment FLAG switches, fast mode, VREF had moved 5 mV with 3 pF
+* and 2.2 to 2.7 mV with 10 pF over the four corners (delay bench); 20 pF in
+* four equal plates brings it under 1.6 mV, a tenth of the 15.9 mV tap drive
+* at 50 mV of rail overdrive.
 XCREF1 VREF VSS cap_cmim w=58u l=58u
 XCREF2 VREF VSS cap_cmim w=58u l=58u
+XCREF3 VREF VSS cap_cmim w=58u l=58u
+XCREF4 VREF VSS cap_cmim w=58u l=58u
 .ends droop_detector

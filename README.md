@@ -34,7 +34,7 @@ RESULTS
 |---|---|---|
 | VDDA, VSS | supply | analog supply 1.08 to 1.32 V |
 | VSENSE | analog in | the sensed core rail, 0 to 1.32 V; draws about 14 uA at 1.32 V (string bench) |
-| VREF | analog in | 0.35 V reference, decoupled on the macro by 10 pF of cmim |
+| VREF | analog in | 0.35 V reference, decoupled on the macro by 20 pF of cmim |
 | IBIAS | analog in | 5 uA sunk into the macro |
 | TAP[3:0] | static digital in | trip point 0.80 + 0.02*TAP V (TAP 15: 1.10 V) |
 | SPEED | digital in | 1 fast mode, 0 low-power mode (every biased branch at 1/8). May change in use; the fast-mode figures hold from 500 ns after a change (an estimate from the T15 time constant; the mode runs that measure it are pending) |

@@ -29,12 +29,41 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   the same point; the rising-rail delay at tt grew from 3.42 to 3.54 ns (delay bench, tt, fast
   mode, ideal-resistor stand-in for the string).
 
+## Slow rising-rail edge at ss_hot, fast mode
+- Seen: the delay bench (CI run of the first full sign-off) gave 5.42 ns at ss_hot, fast mode,
+  on the rising-rail edge (FLAG falling), against 4 ns; the falling-rail edge took 2.86 ns.
+- Cause: with FLAG at 1, OUT1 had fallen to 0.25 V, so the rising-rail decision had to lift it
+  about 0.4 V back past D; then OUT2, which carries about 128 fF (an AC current into OUT2 at tt,
+  balanced), mostly the drains and overlap of the two 98 um stage-2 load PMOS, fell slowly to the
+  first inverter's threshold.
+- Attempts (delay bench at ss_hot, fast mode, run by hand with the signoff header):
+  1. a low clamp XMCN, NMOS from D to OUT1 gated by OUT2, which holds OUT1 near D while FLAG
+     is 1: 4.59 ns at 2 um, 4.47 ns at 4 um (OUT1 rests at 0.49 V instead of 0.25 V);
+  2. with it, the first inverter's threshold raised by its PMOS at 2, 4 and 6 um: 4.23, 4.08 and
+     4.03 ns, while the falling-rail edge grew from 2.9 to 3.1 and 3.2 ns;
+  3. the low clamp at 8 um with the 4 um inverter PMOS: 4.04 ns, no gain.
+- Kept: low clamp 4 um, inverter PMOS 4 um (tt went from 3.50 to 2.52 ns); with VREF's
+  decoupling raised to 20 pF (below) ss_hot gives 4.01 ns, the best figure. Still open: the
+  stage-2 load's capacitance on OUT2 (a denser load on a bias of its own costs power that
+  power_lp has no room for) is weighed with the corner work.
+
+## gm/ID tables and narrow devices
+- Seen: the tables, swept at W 10 um, give a current density that a 0.5 um NMOS (L 2 um) reaches
+  only at 0.64 of, and a 4.05 um NMOS (L 1 um) at 0.84 of, at the same VGS (operating points of
+  bias and core at ss_cold); the PMOS at 12 um a finger agree within 1%.
+- Cause: narrow-width effects in the kit's model, absent at the sweep's width.
+- Effect: mirror ratios hold (all units alike); the VGS that droop.size predicts for the narrow
+  NMOS is low by 5 to 17 mV. Fix: open (sweeps at the cells' finger widths).
+
 ## VREF kick
-- Seen: with 3 pF on VREF the pair's kick moved VREF by 5 mV; with 10 pF by 3.6 mV at the moment
-  FLAG switches (delay bench, tt, fast mode, stand-in string), against a target of 1.6 mV.
-- Cause: VCS follows the steered pair by 30 to 40 mV and OUT1 swings by about 0.6 V; the INR
-  devices' Cgs and Cgd carry both into VREF, about 35 fC in all.
-- Fix: open. A larger cmim, or a limit on OUT1's swing, is weighed with the corner runs.
+- Seen: with 3 pF on VREF the pair's kick moved VREF by 5 mV; with 10 pF by 2.2 to 2.7 mV at
+  the moment FLAG switches, fast mode, over the four corners (delay bench, CI run of the second
+  full sign-off), against a target of 1.6 mV.
+- Cause: VCS follows the steered pair by 30 to 40 mV and OUT1 swings by several hundred mV; the
+  INR devices' Cgs and Cgd carry both into VREF.
+- Fix: 20 pF in four plates: 1.19 to 1.43 mV in fast mode and under 0.85 mV in low-power mode
+  (`signoff sim signoff/droop.toml delay`, all corners); the slowest fast-mode delay went from
+  4.08 to 4.01 ns (ss_hot).
 
 ## A headroom figure that passed when its probe failed
 - Seen: a first headroom deck started its minimum at 1 V and compared strings in an `if`; the
