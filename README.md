@@ -26,7 +26,32 @@ IBIAS ---------------> bias ----------------------------+
 
 ## Results
 
-RESULTS
+Every figure below comes from one run, `signoff run signoff/droop.toml` (what `make signoff` and
+CI run), on the schematic with estimated wire loads; the table is typed from that run's
+build/signoff/droop/spec/table.md. Worst over the corners the row names (tt 1.2 V 25 C,
+ss_cold 1.08 V -40 C, ss_hot 1.08 V 105 C, ff_cold 1.32 V -40 C) unless it says otherwise.
+
+| row | limit | figure | where, bench | status |
+|---|---|---|---|---|
+| delay_fast | <= 4 ns | 4.01 ns (2.21 to 2.85 ns at the other corners) | ss_hot, delay | missed: pending |
+| delay_lp | <= 40 ns | 12.1 ns | ss_hot, delay | met |
+| offset | +-24 mV | -13.0 to +11.3 mV (mean and 3 sigma, 50 samples) | tt 1.08 V, low power, offset | met |
+| resolve | >= 0.96 | 1.00 (50 of 50) | ss_cold, fast, resolve | met |
+| power_fast | <= 800 uW | 562 uW | tt, power | met |
+| power_lp | <= 100 uW | 93.6 uW | tt, power | met |
+| string_current | <= 20 uA | 14.8 uA | ff_cold, string | met |
+| headroom | >= 0 mV | 43.4 mV | ss_cold, fast, headroom | met |
+| function_typical | >= 32 | 32 in both modes | tt, function | met |
+| function_corners | >= 32 | 32 at every corner | function | met |
+| model_delay | <= 15 % | not built | model | pending |
+| logic_bench, logic_reset | 0 | not built | logic | pending |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | not built | flow | pending |
+| noise (stretch) | <= 1 mV | 2.60 mV (0.68 at ff_cold, 1.03 at tt) | ss_hot, noise | missed, gates nothing |
+| delay_fast_stretch (stretch) | <= 2 ns | 4.01 ns | ss_hot, delay | missed, gates nothing |
+
+Beside the rows, from the same run: the VREF kick at the decision is 1.19 to 1.43 mV in fast mode
+(delay, vref_dip_mv); the worst tap ratio error is 95 ppm (string, worst_error_ppm); the planted
+fault mirror_side (stage 1 inverted) fails function_typical (faults check).
 
 ## Pins
 
