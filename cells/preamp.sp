@@ -36,7 +36,8 @@ XMLA2 D    D VSS VSS sg13_lv_nmos w=4.05u l=1u ng=1
 * n-well on its own source (no body effect) and 8 um: at ss_cold, 1.08 V,
 * VTAP 0.382 V, fast mode it carries 26 uA and holds OUT1 0.133 V above D,
 * which leaves INR 49 mV of saturation margin (4 um with the well on VDDA:
-* 0.186 V and -3 mV). It costs 0.1 ns of the rising-rail delay at tt.
+* 0.186 V and -3 mV). It cost 0.1 ns of the rising-rail delay at tt (delay
+* bench with an ideal-resistor stand-in for the string).
 XMC D OUT2 OUT1 OUT1 sg13_lv_pmos w=8u l=0.13u ng=2
 
 * LOW CLAMP
@@ -44,7 +45,7 @@ XMC D OUT2 OUT1 OUT1 sg13_lv_pmos w=8u l=0.13u ng=2
 * near D instead of near ground, so the rising-rail decision starts from a
 * small OUT1 swing, and VREF takes a smaller kick. Off at the trip point
 * (OUT2 - OUT1 about 0.1 V). It cut the rising-rail delay at ss_hot, fast mode
-* from 5.42 to 4.47 ns and at tt from 3.50 to 2.9 ns; 8 um gained nothing more.
+* from 5.42 to 4.47 ns (delay bench); 8 um gained nothing more.
 XMCN D OUT2 OUT1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * SECOND STAGE
