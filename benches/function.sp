@@ -5,28 +5,17 @@
 * a chain of sources: the TAP bits' binary weights of 20 mV plus one shape
 * repeated every phase. A decision is right when FLAG is within 10% of the
 * expected rail at the end of its hold.
-.include $ROOT/cells/droop_detector.sp
+.include $ROOT/benches/detector.inc
 
 .param p={100n + 400n*(1-fast)}
 .param e=0.1n
 
-VDD   VDDA 0 {vdd}
-VREFS REFS 0 0.35
-RREF  REFS VREF 2k
-IB    VDDA IBIAS 5u
-
-* TAP bit b is 1 in the second half of every 2^(b+1) phases; kit inverters
-* drive the pins, so their inputs carry the complement.
+* TAP bit b is 1 in the second half of every 2^(b+1) phases; the kit
+* inverters of detector.inc drive the pins, so their inputs carry the complement.
 VT0 TIN0 0 PULSE({vdd} 0 {1*p} {e} {e} {1*p-e} {2*p})
 VT1 TIN1 0 PULSE({vdd} 0 {2*p} {e} {e} {2*p-e} {4*p})
 VT2 TIN2 0 PULSE({vdd} 0 {4*p} {e} {e} {4*p-e} {8*p})
 VT3 TIN3 0 PULSE({vdd} 0 {8*p} {e} {e} {8*p-e} {16*p})
-VSIN SIN 0 {vdd*(1-fast)}
-XIT0 TAP0 TIN0 VDDA 0 sg13g2_inv_1
-XIT1 TAP1 TIN1 VDDA 0 sg13g2_inv_1
-XIT2 TAP2 TIN2 VDDA 0 sg13g2_inv_1
-XIT3 TAP3 TIN3 VDDA 0 sg13g2_inv_1
-XIS  SPEED SIN VDDA 0 sg13g2_inv_1
 
 * rail = 0.80 + 20 mV * TAP + shape (+60, -10, +10 mV), 100 ps edges
 VR3 RAIL R2 PULSE(0 0.16 {8*p} {e} {e} {8*p-e} {16*p})
@@ -35,10 +24,6 @@ VR1 R1   R0 PULSE(0 0.04 {2*p} {e} {e} {2*p-e} {4*p})
 VR0 R0   RS PULSE(0 0.02 {1*p} {e} {e} {1*p-e} {2*p})
 VSH RS   RB PWL(0 0.06 {e} 0.06 {0.2*p} 0.06 {0.2*p+e} -0.01 {0.6*p} -0.01 {0.6*p+e} 0.01 {p} 0.01 {p+e} 0.06) r={e}
 VRB RB   0  0.80
-RSRC RAIL VSENSE 10
-
-XDUT VDDA 0 VSENSE VREF IBIAS TAP0 TAP1 TAP2 TAP3 SPEED FLAG droop_detector
-CL   FLAG 0 50f
 
 .option method=gear reltol=1e-4
 .tran 0.1n {16*p}

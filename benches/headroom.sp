@@ -17,173 +17,53 @@ XB    VDDA 0 IBIAS FAST FASTB VBP bias
 XP    VDDA 0 INT INR VBP OUT2 preamp
 
 .control
-* ngspice variables carry numbers from one operating point to the next
+* each sweep point is an operating point; the saved PSP outputs are vectors over it.
+* Each device's least margin gets a fresh name, so a failed probe leaves the
+* figure undefined rather than stale.
+define least(a, b) (a + b - abs(a - b))/2
+save vsm @n.xp.xmpa1.nsg13_lv_pmos[vds] @n.xp.xmpa1.nsg13_lv_pmos[vdss] @n.xp.xmpa2.nsg13_lv_pmos[vds] @n.xp.xmpa2.nsg13_lv_pmos[vdss] @n.xp.xmpb1.nsg13_lv_pmos[vds] @n.xp.xmpb1.nsg13_lv_pmos[vdss] @n.xp.xmpb2.nsg13_lv_pmos[vds] @n.xp.xmpb2.nsg13_lv_pmos[vdss]
+save @n.xp.xmt1.nsg13_lv_pmos[vds] @n.xp.xmt1.nsg13_lv_pmos[vdss] @n.xp.xmt2.nsg13_lv_pmos[vds] @n.xp.xmt2.nsg13_lv_pmos[vdss] @n.xp.xmt3.nsg13_lv_pmos[vds] @n.xp.xmt3.nsg13_lv_pmos[vdss] @n.xp.xmt4.nsg13_lv_pmos[vds] @n.xp.xmt4.nsg13_lv_pmos[vdss] @n.xp.xmt5.nsg13_lv_pmos[vds] @n.xp.xmt5.nsg13_lv_pmos[vdss] @n.xp.xmt6.nsg13_lv_pmos[vds] @n.xp.xmt6.nsg13_lv_pmos[vdss] @n.xp.xmt7.nsg13_lv_pmos[vds] @n.xp.xmt7.nsg13_lv_pmos[vdss] @n.xp.xmt8.nsg13_lv_pmos[vds] @n.xp.xmt8.nsg13_lv_pmos[vdss]
 op
-let vsm = v(vsm)
-set vsm = "$&vsm"
-* below
-let vg = 1.00*0.35/1.10
-set vg = "$&vg"
-alter vint dc = $vg
-op
-let mm = @n.xp.xmpa1.nsg13_lv_pmos[vds] - @n.xp.xmpa1.nsg13_lv_pmos[vdss]
-let md = @n.xp.xmpa2.nsg13_lv_pmos[vds] - @n.xp.xmpa2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmpb1.nsg13_lv_pmos[vds] - @n.xp.xmpb1.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmpb2.nsg13_lv_pmos[vds] - @n.xp.xmpb2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt1.nsg13_lv_pmos[vds] - @n.xp.xmt1.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt2.nsg13_lv_pmos[vds] - @n.xp.xmt2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt3.nsg13_lv_pmos[vds] - @n.xp.xmt3.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt4.nsg13_lv_pmos[vds] - @n.xp.xmt4.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt5.nsg13_lv_pmos[vds] - @n.xp.xmt5.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt6.nsg13_lv_pmos[vds] - @n.xp.xmt6.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt7.nsg13_lv_pmos[vds] - @n.xp.xmt7.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt8.nsg13_lv_pmos[vds] - @n.xp.xmt8.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let mm = 1e3*mm
-set below = "$&mm"
-echo "below: INT $vg V, least margin $below mV"
-* trip
-let vg = 1.10*0.35/1.10
-set vg = "$&vg"
-alter vint dc = $vg
-op
-let mm = @n.xp.xmpa1.nsg13_lv_pmos[vds] - @n.xp.xmpa1.nsg13_lv_pmos[vdss]
-let md = @n.xp.xmpa2.nsg13_lv_pmos[vds] - @n.xp.xmpa2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmpb1.nsg13_lv_pmos[vds] - @n.xp.xmpb1.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmpb2.nsg13_lv_pmos[vds] - @n.xp.xmpb2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt1.nsg13_lv_pmos[vds] - @n.xp.xmt1.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt2.nsg13_lv_pmos[vds] - @n.xp.xmt2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt3.nsg13_lv_pmos[vds] - @n.xp.xmt3.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt4.nsg13_lv_pmos[vds] - @n.xp.xmt4.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt5.nsg13_lv_pmos[vds] - @n.xp.xmt5.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt6.nsg13_lv_pmos[vds] - @n.xp.xmt6.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt7.nsg13_lv_pmos[vds] - @n.xp.xmt7.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt8.nsg13_lv_pmos[vds] - @n.xp.xmt8.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let mm = 1e3*mm
-set trip = "$&mm"
-echo "trip: INT $vg V, least margin $trip mV"
-* above
-let vg = 1.20*0.35/1.10
-set vg = "$&vg"
-alter vint dc = $vg
-op
-let mm = @n.xp.xmpa1.nsg13_lv_pmos[vds] - @n.xp.xmpa1.nsg13_lv_pmos[vdss]
-let md = @n.xp.xmpa2.nsg13_lv_pmos[vds] - @n.xp.xmpa2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmpb1.nsg13_lv_pmos[vds] - @n.xp.xmpb1.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmpb2.nsg13_lv_pmos[vds] - @n.xp.xmpb2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt1.nsg13_lv_pmos[vds] - @n.xp.xmt1.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt2.nsg13_lv_pmos[vds] - @n.xp.xmt2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt3.nsg13_lv_pmos[vds] - @n.xp.xmt3.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt4.nsg13_lv_pmos[vds] - @n.xp.xmt4.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt5.nsg13_lv_pmos[vds] - @n.xp.xmt5.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt6.nsg13_lv_pmos[vds] - @n.xp.xmt6.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt7.nsg13_lv_pmos[vds] - @n.xp.xmt7.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt8.nsg13_lv_pmos[vds] - @n.xp.xmt8.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let mm = 1e3*mm
-set above = "$&mm"
-echo "above: INT $vg V, least margin $above mV"
-* idle15
-let vg = $vsm*0.35/1.10
-set vg = "$&vg"
-alter vint dc = $vg
-op
-let mm = @n.xp.xmpa1.nsg13_lv_pmos[vds] - @n.xp.xmpa1.nsg13_lv_pmos[vdss]
-let md = @n.xp.xmpa2.nsg13_lv_pmos[vds] - @n.xp.xmpa2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmpb1.nsg13_lv_pmos[vds] - @n.xp.xmpb1.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmpb2.nsg13_lv_pmos[vds] - @n.xp.xmpb2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt1.nsg13_lv_pmos[vds] - @n.xp.xmt1.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt2.nsg13_lv_pmos[vds] - @n.xp.xmt2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt3.nsg13_lv_pmos[vds] - @n.xp.xmt3.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt4.nsg13_lv_pmos[vds] - @n.xp.xmt4.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt5.nsg13_lv_pmos[vds] - @n.xp.xmt5.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt6.nsg13_lv_pmos[vds] - @n.xp.xmt6.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt7.nsg13_lv_pmos[vds] - @n.xp.xmt7.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt8.nsg13_lv_pmos[vds] - @n.xp.xmt8.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let mm = 1e3*mm
-set idle15 = "$&mm"
-echo "idle15: INT $vg V, least margin $idle15 mV"
-* idle0
-let vg = $vsm*0.35/0.80
-set vg = "$&vg"
-alter vint dc = $vg
-op
-let mm = @n.xp.xmpa1.nsg13_lv_pmos[vds] - @n.xp.xmpa1.nsg13_lv_pmos[vdss]
-let md = @n.xp.xmpa2.nsg13_lv_pmos[vds] - @n.xp.xmpa2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmpb1.nsg13_lv_pmos[vds] - @n.xp.xmpb1.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmpb2.nsg13_lv_pmos[vds] - @n.xp.xmpb2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt1.nsg13_lv_pmos[vds] - @n.xp.xmt1.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt2.nsg13_lv_pmos[vds] - @n.xp.xmt2.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt3.nsg13_lv_pmos[vds] - @n.xp.xmt3.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt4.nsg13_lv_pmos[vds] - @n.xp.xmt4.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt5.nsg13_lv_pmos[vds] - @n.xp.xmt5.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt6.nsg13_lv_pmos[vds] - @n.xp.xmt6.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt7.nsg13_lv_pmos[vds] - @n.xp.xmt7.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let md = @n.xp.xmt8.nsg13_lv_pmos[vds] - @n.xp.xmt8.nsg13_lv_pmos[vdss]
-let mm = (mm + md - abs(mm - md))/2
-let mm = 1e3*mm
-set idle0 = "$&mm"
-echo "idle0: INT $vg V, least margin $idle0 mV"
-let a = $below
-let b = $trip
-let c = $above
-let margin_mv = (a + b - abs(a - b))/2
-let margin_mv = (margin_mv + c - abs(margin_mv - c))/2
-let a = $idle15
-let b = $idle0
-let idle_margin_mv = (a + b - abs(a - b))/2
+let ilo = v(vsm)*0.35/1.10
+let ihi = v(vsm)*0.35/0.80
+let istep = ihi - ilo
+set ilo = "$&ilo"
+set ihi = "$&ihi"
+set istep = "$&istep"
+* INT at the rail's 1.00, 1.10 and 1.20 V through the TAP 15 ratio
+dc vint 0.3181818 0.3818182 0.0318182
+let m1 = vecmin(@n.xp.xmpa1.nsg13_lv_pmos[vds] - @n.xp.xmpa1.nsg13_lv_pmos[vdss])
+let m2 = vecmin(@n.xp.xmpa2.nsg13_lv_pmos[vds] - @n.xp.xmpa2.nsg13_lv_pmos[vdss])
+let m3 = vecmin(@n.xp.xmpb1.nsg13_lv_pmos[vds] - @n.xp.xmpb1.nsg13_lv_pmos[vdss])
+let m4 = vecmin(@n.xp.xmpb2.nsg13_lv_pmos[vds] - @n.xp.xmpb2.nsg13_lv_pmos[vdss])
+let m5 = vecmin(@n.xp.xmt1.nsg13_lv_pmos[vds] - @n.xp.xmt1.nsg13_lv_pmos[vdss])
+let m6 = vecmin(@n.xp.xmt2.nsg13_lv_pmos[vds] - @n.xp.xmt2.nsg13_lv_pmos[vdss])
+let m7 = vecmin(@n.xp.xmt3.nsg13_lv_pmos[vds] - @n.xp.xmt3.nsg13_lv_pmos[vdss])
+let m8 = vecmin(@n.xp.xmt4.nsg13_lv_pmos[vds] - @n.xp.xmt4.nsg13_lv_pmos[vdss])
+let m9 = vecmin(@n.xp.xmt5.nsg13_lv_pmos[vds] - @n.xp.xmt5.nsg13_lv_pmos[vdss])
+let m10 = vecmin(@n.xp.xmt6.nsg13_lv_pmos[vds] - @n.xp.xmt6.nsg13_lv_pmos[vdss])
+let m11 = vecmin(@n.xp.xmt7.nsg13_lv_pmos[vds] - @n.xp.xmt7.nsg13_lv_pmos[vdss])
+let m12 = vecmin(@n.xp.xmt8.nsg13_lv_pmos[vds] - @n.xp.xmt8.nsg13_lv_pmos[vdss])
+let margin_mv = 1e3*least(m1, least(m2, least(m3, least(m4, least(m5, least(m6, least(m7, least(m8, least(m9, least(m10, least(m11, m12)))))))))))
+set margin_mv = "$&margin_mv"
+* INT at vsense_max through the TAP 15 and TAP 0 ratios
+dc vint $ilo $ihi $istep
+let m1 = vecmin(@n.xp.xmpa1.nsg13_lv_pmos[vds] - @n.xp.xmpa1.nsg13_lv_pmos[vdss])
+let m2 = vecmin(@n.xp.xmpa2.nsg13_lv_pmos[vds] - @n.xp.xmpa2.nsg13_lv_pmos[vdss])
+let m3 = vecmin(@n.xp.xmpb1.nsg13_lv_pmos[vds] - @n.xp.xmpb1.nsg13_lv_pmos[vdss])
+let m4 = vecmin(@n.xp.xmpb2.nsg13_lv_pmos[vds] - @n.xp.xmpb2.nsg13_lv_pmos[vdss])
+let m5 = vecmin(@n.xp.xmt1.nsg13_lv_pmos[vds] - @n.xp.xmt1.nsg13_lv_pmos[vdss])
+let m6 = vecmin(@n.xp.xmt2.nsg13_lv_pmos[vds] - @n.xp.xmt2.nsg13_lv_pmos[vdss])
+let m7 = vecmin(@n.xp.xmt3.nsg13_lv_pmos[vds] - @n.xp.xmt3.nsg13_lv_pmos[vdss])
+let m8 = vecmin(@n.xp.xmt4.nsg13_lv_pmos[vds] - @n.xp.xmt4.nsg13_lv_pmos[vdss])
+let m9 = vecmin(@n.xp.xmt5.nsg13_lv_pmos[vds] - @n.xp.xmt5.nsg13_lv_pmos[vdss])
+let m10 = vecmin(@n.xp.xmt6.nsg13_lv_pmos[vds] - @n.xp.xmt6.nsg13_lv_pmos[vdss])
+let m11 = vecmin(@n.xp.xmt7.nsg13_lv_pmos[vds] - @n.xp.xmt7.nsg13_lv_pmos[vdss])
+let m12 = vecmin(@n.xp.xmt8.nsg13_lv_pmos[vds] - @n.xp.xmt8.nsg13_lv_pmos[vdss])
+let idle_margin_mv = 1e3*least(m1, least(m2, least(m3, least(m4, least(m5, least(m6, least(m7, least(m8, least(m9, least(m10, least(m11, m12)))))))))))
+set idle_margin_mv = "$&idle_margin_mv"
+let margin_mv = $margin_mv
+let idle_margin_mv = $idle_margin_mv
 print margin_mv
 print idle_margin_mv
 .endc

@@ -73,7 +73,7 @@ fault mirror_side (stage 1 inverted) fails function_typical (faults check).
   `tap_string.sp` (by `tap_string.py`).
 - `rtl/tap_decode.sv`: TAP and SPEED decode (synthesisable SystemVerilog).
 - `benches/`: plain ngspice decks (delay, offset, resolve, power, string, headroom, function, noise),
-  sharing `tap15.inc` (the detector with its bench sources).
+  sharing `detector.inc` (the detector with its bench sources) and `tap15.inc` (it at TAP 15).
 - `droop/`: `gmid.py` (sweeps and tables), `size.py` (the sizing table of every transistor, held
   against the netlists, and the headroom rule).
 - `tests/`: pytest; `tests/faults/` the planted faults that the sign-off applies to a copy.
