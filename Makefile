@@ -7,7 +7,7 @@ CORNER ?= tt
 
 all: test
 
-# gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss_cold and ff_cold (one ngspice thread each)
+# gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff at -40 and 105 C (one ngspice thread each)
 tables:
 	$(PYTHON) -m droop.gmid --out build/gmid --jobs 3
 

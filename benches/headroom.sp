@@ -13,8 +13,8 @@ VFB   FASTB 0 {vdd*(1-fast)}
 VINT  INT 0 0.35
 VINR  INR 0 0.35
 VS    VSM 0 {vsense_max}
-XB    VDDA 0 IBIAS FAST FASTB VBP bias
-XP    VDDA 0 INT INR VBP OUT2 preamp
+XB    VDDA 0 IBIAS FAST FASTB VBP VBP2 bias
+XP    VDDA 0 INT INR VBP VBP2 OUT2 OUT2 preamp
 
 .control
 * each sweep point is an operating point; the saved PSP outputs are vectors over it.

@@ -1,5 +1,5 @@
 * bias: IBIAS mirror with a x8 speed pin, PMOS diode giving VBP
-.subckt bias VDDA VSS IBIAS FAST FASTB VBP
+.subckt bias VDDA VSS IBIAS FAST FASTB VBP VBP2
 
 * NMOS DIODE AND MIRROR
 * 5 uA per unit, gm/ID 7, L 2 um (ss_cold table). The 7 switched units keep
@@ -37,4 +37,47 @@ XMPD VBP VBP VDDA VDDA sg13_lv_pmos w=98u l=1u ng=8
 
 * VBP decoupling, 1 pF
 XCBP VBP VDDA cap_cmim w=25.8u l=25.8u
+
+* STAGE-2 LOAD FEED
+* 2.5 uA a unit: two diode-unit devices in series (twice the L at equal W,
+* so the narrow-width error of the 0.5 um unit cancels). One unit in low
+* power, eight in fast mode, switched in their drains like the VBP units.
+XMFA1 VBP2 IBIAS F1 VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFB1 F1   IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFA2 G2   IBIAS F2 VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFB2 F2   IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFA3 G3   IBIAS F3 VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFB3 F3   IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFA4 G4   IBIAS F4 VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFB4 F4   IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFA5 G5   IBIAS F5 VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFB5 F5   IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFA6 G6   IBIAS F6 VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFB6 F6   IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFA7 G7   IBIAS F7 VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFB7 F7   IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFA8 G8   IBIAS F8 VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMFB8 F8   IBIAS VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMGN2 VBP2 FAST  G2 VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+XMGN3 VBP2 FAST  G3 VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+XMGN4 VBP2 FAST  G4 VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+XMGN5 VBP2 FAST  G5 VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+XMGN6 VBP2 FAST  G6 VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+XMGN7 VBP2 FAST  G7 VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+XMGN8 VBP2 FAST  G8 VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+XMGP2 VBP2 FASTB G2 VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMGP3 VBP2 FASTB G3 VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMGP4 VBP2 FASTB G4 VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMGP5 VBP2 FASTB G5 VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMGP6 VBP2 FASTB G6 VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMGP7 VBP2 FASTB G7 VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMGP8 VBP2 FASTB G8 VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+
+* STAGE-2 LOAD DIODE
+* 20 uA fast, gm/ID 8 at L 0.5 um (ss_cold table): the stage-2 load is two
+* copies, so OUT2 carries about 7 um of PMOS drain instead of 196 um.
+XMPD2 VBP2 VBP2 VDDA VDDA sg13_lv_pmos w=3.62u l=0.5u ng=1
+
+* VBP2 decoupling, 0.5 pF
+XCBP2 VBP2 VDDA cap_cmim w=18.2u l=18.2u
 .ends bias

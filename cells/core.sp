@@ -1,6 +1,6 @@
 * core: preamp and buffer, the drawn block
-.subckt core VDDA VSS INT INR VBP FLAG
-XPRE VDDA VSS INT INR VBP OUT2 preamp
+.subckt core VDDA VSS INT INR VBP VBP2 FLAG
+XPRE VDDA VSS INT INR VBP VBP2 OUT2 OUT2 preamp
 XBUF VDDA VSS OUT2 FLAG buffer
 
 * ESTIMATED WIRE LOADS

@@ -11,10 +11,10 @@ XDEC TAP0 TAP1 TAP2 TAP3 SPEED SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9
 XMUX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 VTAP VDDA VSS tap_mux
 
 * IBIAS mirror, x8 by drain-switched units, VBP for tail and stage-2 loads
-XBIAS VDDA VSS IBIAS FAST FASTB VBP bias
+XBIAS VDDA VSS IBIAS FAST FASTB VBP VBP2 bias
 
 * preamp and buffer: VTAP on the diode-side gate, VREF on the OUT1 side
-XCORE VDDA VSS VTAP VREF VBP FLAG core
+XCORE VDDA VSS VTAP VREF VBP VBP2 FLAG core
 
 * VREF DECOUPLING
 * Stage 1 swings OUT1 and VCS; the INR devices' Cgd and Cgs couple that into

@@ -19,7 +19,8 @@ W_UM = 10.0  # swept width, ng = 1; id_w = id / W_UM
 VDS = 0.6  # |VDS| of the sweep
 VSUP = 1.32  # PMOS source and bulk; top of the |VGS| sweep
 VSTEP = 0.005
-CORNERS = {"tt": ("mos_tt", 25), "ss_cold": ("mos_ss", -40), "ff_cold": ("mos_ff", -40)}
+CORNERS = {"tt": ("mos_tt", 25), "ss_cold": ("mos_ss", -40), "ss_hot": ("mos_ss", 105),
+           "ff_cold": ("mos_ff", -40), "ff_hot": ("mos_ff", 105)}
 DEVICES = ("nmos", "pmos")
 COLUMNS = ("l_um", "vgs", "id", "gm", "gds", "cgg", "vdss", "vth")
 # PSP's cgg is intrinsic only; the overlaps cgsol and cgdol are added to it

@@ -6,6 +6,10 @@ Biased devices are sized at the fast-mode current on the ss_cold table (-40 C, s
 Switches, inverters, leakers and the clamp are sized by other rules (on-resistance, drive,
 leakage); their rows state the W, L and ng drawn and say which rule sized them.
 
+The headroom of the pair and tail is judged at ss_cold and ss_hot (both 1.08 V) with those W and
+currents, each corner on its own table: at 105 C the NMOS load needs more VGS for its current
+and the PMOS pair less VSG, while the pair's vdsat grows, so the pair's margin is least hot.
+
 The tables are swept at 10 um a finger. An op point at ss -40 C and |VDS| 0.6 V, at the
 table's VGS, gave 0.64 (NMOS W 0.5 um L 2 um), 0.84 (NMOS W 4.05 um L 1 um), 0.99 (PMOS
 98 um ng 8 L 1 um) and 1.00 (PMOS 48 um ng 4 L 0.5 um) of the table's current density: the
@@ -84,24 +88,30 @@ ROWS = (
           "on-resistance at fast corners only; minimum L"),
     # one tail unit, so VBP copies 40 uA into each; 98 um ng 8 is gm/ID 18.5 (19 needs 105 um)
     biased("bias", ("XMPD",), "PMOS diode giving VBP", "pmos", 18.5, 1.0, 40 * U, 98.0, 8),
+    ruled("bias", names("XMFA", 1, 8) + names("XMFB", 1, 8), "stage-2 feed units, two unit devices in series",
+          "nmos", 0.5, 2.0, 1, "mirror of the IBIAS diode: two in series give half its 5 uA at equal W"),
+    ruled("bias", names("XMGN", 2, 8), "stage-2 feed drain switches, NMOS half", "nmos", 1.0, 0.13, 1,
+          "on-resistance: as the VBP drain switches"),
+    ruled("bias", names("XMGP", 2, 8), "stage-2 feed drain switches, PMOS half", "pmos", 1.0, 0.13, 1,
+          "on-resistance: as the VBP drain switches"),
+    # 20 uA fast into a diode of which the stage-2 load is two copies
+    biased("bias", ("XMPD2",), "PMOS diode giving VBP2", "pmos", 8.0, 0.5, 20 * U, 3.62, 1),
     # PREAMP
     # L 1 um keeps vdss near 0.11 V at ss_cold; 8 units give 320 uA fast, 40 uA low power
     biased("preamp", names("XMT", 1, 8), "tail units", "pmos", 18.5, 1.0, 40 * U, 98.0, 8),
     # 160 uA a side in two devices; 48 um ng 4 is gm/ID 13.6 (14 needs 51 um)
     biased("preamp", ("XMPA1", "XMPA2", "XMPB1", "XMPB2"),
            "input pair, ABBA: XMPA INT onto D, XMPB INR onto OUT1", "pmos", 13.6, 0.5, 80 * U, 48.0, 4),
-    # WL 8 um2 a side for the load's share of offset; 4.05 um is gm/ID 6.9 (7 needs 4.19 um)
+    # gm/ID 10 for the pair's headroom at ss_hot; 9.2 um ng 2 (10 needs 9.25 um)
     biased("preamp", ("XMLA1", "XMLA2", "XMLB1", "XMLB2"),
-           "mirror load, ABBA: XMLA diode on D, XMLB onto OUT1", "nmos", 6.9, 1.0, 80 * U, 4.05, 1),
+           "mirror load, ABBA: XMLA diode on D, XMLB onto OUT1", "nmos", 10.0, 1.0, 80 * U, 9.2, 2),
     ruled("preamp", ("XMC",), "OUT1 clamp onto D", "pmos", 8.0, 0.13, 2,
           "on-resistance while OUT2 is low: returns the pair's excess from OUT1 to D; minimum L, "
           "n-well on its source"),
-    ruled("preamp", ("XMCN",), "OUT1 low clamp onto D", "nmos", 4.0, 0.13, 1,
-          "on-resistance while OUT2 is high: holds OUT1 near D while FLAG is 1; minimum L"),
-    # one load half's density, so its VGS tracks the diode's in both modes
-    biased("preamp", ("XMN2",), "second stage NMOS", "nmos", 6.9, 1.0, 80 * U, 4.05, 1),
-    biased("preamp", ("XMP2A", "XMP2B"), "second stage load, two tail units", "pmos",
-           18.5, 1.0, 40 * U, 98.0, 8),
+    # one finger of a load half, so its VGS tracks the diode's in both modes
+    biased("preamp", ("XMN2",), "second stage NMOS", "nmos", 10.0, 1.0, 40 * U, 4.6, 1),
+    biased("preamp", ("XMP2A", "XMP2B"), "second stage load, two copies of the VBP2 diode", "pmos",
+           8.0, 0.5, 20 * U, 3.62, 1),
     ruled("preamp", ("XMKD", "XMKO"), "leakers, stage-1 pull-downs", "nmos", 0.15, 10.0, 1,
           "leakage: near 1 % of the low-power currents; minimum W, L 10 um"),
     ruled("preamp", ("XMKU",), "leaker, OUT2 pull-up", "pmos", 0.15, 10.0, 1,
@@ -109,8 +119,8 @@ ROWS = (
     # BUFFER
     ruled("buffer", ("XMN1",), "first inverter, NMOS", "nmos", 0.5, 0.13, 1,
           "drive: small, to keep the load on OUT2 near 5 fF"),
-    ruled("buffer", ("XMP1",), "first inverter, PMOS", "pmos", 4.0, 0.13, 1,
-          "threshold: 8 times the NMOS puts it near 0.7 V"),
+    ruled("buffer", ("XMP1",), "first inverter, PMOS", "pmos", 2.0, 0.13, 1,
+          "threshold: 4 times the NMOS, near OUT2's level at balance"),
     ruled("buffer", ("XMN2",), "second inverter, NMOS", "nmos", 1.5, 0.13, 1, "drive: 50 fF on FLAG"),
     ruled("buffer", ("XMP2",), "second inverter, PMOS", "pmos", 3.0, 0.13, 1, "drive: 50 fF on FLAG"),
     # TAP MUX
@@ -392,18 +402,24 @@ def design_sizing(rows=ROWS):
                   Part(m.gm_id, m.l_um, m.id_a, len(m.devices) // 2))
 
 
-VDDA = 1.08  # least supply, ss_cold
+VDDA = 1.08  # least supply, ss_cold and ss_hot
 VREF = 0.35  # INR: the 1.10 V trip through the TAP 15 ratio 0.318
 # INT at TAP 15 with the rail 100 mV above the trip (idle: OUT2 low, clamp on), at the
 # trip, and 100 mV below it: where the delay steps start
 CASES = (("idle", 0.382), ("trip", 0.35), ("below", 0.318))
 MODES = (("fast", 1.0), ("low power", LP))
-# Rise of OUT1 above D while the clamp conducts. The op point of bias and core at ss -40 C,
-# VDDA 1.08 V, INT 0.382 V, INR 0.35 V put OUT1 0.133 V (fast) and 0.163 V (low power) above
-# D with the clamp 8 um wide and its n-well on its source (26 uA, fast); the same op point
-# gave the OUT1-side pair 49 mV (fast) and 148 mV (low power) of margin. The first cut
+# the pair's margin is least hot (see the docstring)
+HEADROOM_CORNERS = ("ss_cold", "ss_hot")
+# Rise of OUT1 above D while the clamp conducts (idle), clamp 8 um wide with its n-well on
+# its source. Op point of bias and preamp driven as in the headroom bench, VDDA 1.08 V,
+# INT 0.382 V, INR 0.35 V, mirror load at gm/ID 10 (signoff sim, bench op_preamp of a scratch
+# configuration, at ss_cold and ss_hot, both modes):
+#   ss -40 C: 0.166 V fast, 0.191 V low power; OUT1-side pair margin 111 and 165 mV
+#   ss 105 C: 0.129 V fast, 0.156 V low power; OUT1-side pair margin 42 and 133 mV
+# With the first load (gm/ID 7) the rise at ss_cold was 0.133 V fast; the first clamp
 # (4 um, n-well on VDDA) rose 0.186 V and left -3 mV.
-CLAMP_RISE = {"fast": 0.133, "low power": 0.163}
+CLAMP_RISE = {"ss_cold": {"fast": 0.166, "low power": 0.191},
+              "ss_hot": {"fast": 0.129, "low power": 0.156}}
 MIN_MARGIN = 0.030
 
 
@@ -415,6 +431,7 @@ class Margin(NamedTuple):
 
 
 class Case(NamedTuple):
+    corner: str
     mode: str
     case: str
     vint: float
@@ -424,6 +441,18 @@ class Case(NamedTuple):
     v_d: float
     v_out1: float
     margins: tuple
+
+
+def corner_tables(tables, corners):
+    """{corner: {device: Table}} for the sizing corner and every corner judged.
+    tables: a folder of tables, or such a dict."""
+    need = [CORNER] + [c for c in corners if c != CORNER]
+    if isinstance(tables, dict):
+        missing = [c for c in need if c not in tables]
+        if missing:
+            raise SizingError(f"headroom: no gm/ID tables for {', '.join(missing)}")
+        return tables
+    return {c: tables_at(tables, c) for c in need}
 
 
 def common_source(pmos, l_um, w_um, count, vint, vinr, i_tail):
@@ -447,56 +476,83 @@ def common_source(pmos, l_um, w_um, count, vint, vinr, i_tail):
     return 0.5 * (lo + hi)
 
 
-def headroom(sizing=None, tables=gmid.DEFAULT_ROOT, vdda=VDDA, vref=VREF, cases=CASES,
-             modes=MODES, clamp_rise=CLAMP_RISE):
-    """Saturation margins |VDS| - vdsat of the tail and both pair sides in every mode and case.
+def headroom(sizing=None, tables=gmid.DEFAULT_ROOT, corners=None, vdda=VDDA, vref=VREF, cases=CASES,
+             modes=MODES, clamp_rise=None):
+    """Saturation margins |VDS| - vdsat of the tail and both pair sides at every corner, mode and case.
 
-        W = ID / (ID/W)(gm/ID, L), each group at its fast-mode current
+        W = ID / (ID/W)(gm/ID, L) on the ss_cold table, each group at its fast-mode current;
+        then at each corner, on that corner's table at the same W and currents:
         VCS from common_source(); I_A, I_B the pair's split, per device
         clamp on (I_B > I_A): load current (I_A + I_B) n_p / (2 n_l), VOUT1 = VD + rise
         clamp off:            load current I_A n_p / n_l,          VOUT1 <= VD, taken = VD
         VD = VGS of a load device at its current
         tail:  (VDDA - VCS) - vdsat_t       pair INT: (VCS - VD) - vdsat_A
         pair INR: (VCS - VOUT1) - vdsat_B
+    corners: default HEADROOM_CORNERS; clamp_rise: {corner: {mode: V}}, default CLAMP_RISE.
     """
+    corners = HEADROOM_CORNERS if corners is None else tuple(corners)
+    clamp_rise = CLAMP_RISE if clamp_rise is None else clamp_rise
+    if not corners:
+        raise SizingError("headroom: no corner to judge")
     s = sizing or design_sizing()
-    tb = tables if isinstance(tables, dict) else tables_at(tables)
-    pm, nm = tb["pmos"], tb["nmos"]
+    tb = corner_tables(tables, corners)
+    pm0, nm0 = tb[CORNER]["pmos"], tb[CORNER]["nmos"]
     try:
-        w_t = s.tail.id_a / pm.at(s.tail.l_um, s.tail.gm_id).id_w
-        w_p = s.pair.id_a / pm.at(s.pair.l_um, s.pair.gm_id).id_w
-        w_l = s.load.id_a / nm.at(s.load.l_um, s.load.gm_id).id_w
+        w_t = s.tail.id_a / pm0.at(s.tail.l_um, s.tail.gm_id).id_w
+        w_p = s.pair.id_a / pm0.at(s.pair.l_um, s.pair.gm_id).id_w
+        w_l = s.load.id_a / nm0.at(s.load.l_um, s.load.gm_id).id_w
     except ValueError as e:
         raise SizingError(f"headroom: {e}") from None
     out = []
-    for mode, k in modes:
-        if mode not in clamp_rise:
-            raise SizingError(f"headroom: no clamp rise for mode {mode!r}")
-        i_tail = k * s.tail.id_a * s.tail.count
-        vdsat_t = point_at(pm, s.tail.l_um, k * s.tail.id_a / w_t).vdsat
-        for case, vint in cases:
-            vcs = common_source(pm, s.pair.l_um, w_p, s.pair.count, vint, vref, i_tail)
-            i_a = w_p * pm.ids_at(s.pair.l_um, vcs - vint)
-            i_b = w_p * pm.ids_at(s.pair.l_um, vcs - vref)
-            clamp = i_b > i_a * (1 + 1e-9)
-            i_load = (i_a + i_b) * s.pair.count / 2 if clamp else i_a * s.pair.count
-            v_d = point_at(nm, s.load.l_um, i_load / s.load.count / w_l).vgs
-            v_out1 = v_d + (clamp_rise[mode] if clamp else 0.0)
-            va = point_at(pm, s.pair.l_um, i_a / w_p).vdsat
-            vb = point_at(pm, s.pair.l_um, i_b / w_p).vdsat
-            m = (Margin("tail XMT", vdda - vcs, vdsat_t, vdda - vcs - vdsat_t),
-                 Margin("pair XMPA (INT, D)", vcs - v_d, va, vcs - v_d - va),
-                 Margin("pair XMPB (INR, OUT1)", vcs - v_out1, vb, vcs - v_out1 - vb))
-            out.append(Case(mode, case, vint, vcs, i_a, i_b, v_d, v_out1, m))
+    for corner in corners:
+        pm, nm = tb[corner]["pmos"], tb[corner]["nmos"]
+        for mode, k in modes:
+            rise = clamp_rise.get(corner, {}).get(mode)
+            if rise is None:
+                raise SizingError(f"headroom: no clamp rise for {corner} {mode}")
+            for case, vint in cases:
+                try:
+                    out.append(_case(s, pm, nm, w_t, w_p, w_l, k, rise, vdda, vref, vint,
+                                     (corner, mode, case)))
+                except SizingError as e:
+                    raise SizingError(f"headroom at {corner} {mode} {case}: {e}") from None
     return out
+
+
+def _case(s, pm, nm, w_t, w_p, w_l, k, rise, vdda, vref, vint, name):
+    i_tail = k * s.tail.id_a * s.tail.count
+    vdsat_t = point_at(pm, s.tail.l_um, k * s.tail.id_a / w_t).vdsat
+    vcs = common_source(pm, s.pair.l_um, w_p, s.pair.count, vint, vref, i_tail)
+    i_a = w_p * pm.ids_at(s.pair.l_um, vcs - vint)
+    i_b = w_p * pm.ids_at(s.pair.l_um, vcs - vref)
+    clamp = i_b > i_a * (1 + 1e-9)
+    i_load = (i_a + i_b) * s.pair.count / 2 if clamp else i_a * s.pair.count
+    v_d = point_at(nm, s.load.l_um, i_load / s.load.count / w_l).vgs
+    v_out1 = v_d + (rise if clamp else 0.0)
+    va = point_at(pm, s.pair.l_um, i_a / w_p).vdsat
+    vb = point_at(pm, s.pair.l_um, i_b / w_p).vdsat
+    m = (Margin("tail XMT", vdda - vcs, vdsat_t, vdda - vcs - vdsat_t),
+         Margin("pair XMPA (INT, D)", vcs - v_d, va, vcs - v_d - va),
+         Margin("pair XMPB (INR, OUT1)", vcs - v_out1, vb, vcs - v_out1 - vb))
+    return Case(*name, vint, vcs, i_a, i_b, v_d, v_out1, m)
 
 
 def short_of(cases, min_margin=MIN_MARGIN):
     return [(c, m) for c in cases for m in c.margins if m.margin < min_margin]
 
 
+def least(cases):
+    """{corner: (case, margin)}: the least margin at each corner, in the order met."""
+    out = {}
+    for c in cases:
+        for m in c.margins:
+            if c.corner not in out or m.margin < out[c.corner][1].margin:
+                out[c.corner] = (c, m)
+    return out
+
+
 def check_headroom(sizing=None, tables=gmid.DEFAULT_ROOT, min_margin=MIN_MARGIN, **kw):
-    """headroom(); raises SizingError naming each device, case and margin under min_margin."""
+    """headroom(); raises SizingError naming each device, corner, mode, case and margin under min_margin."""
     cases = headroom(sizing, tables, **kw)
     bad = short_of(cases, min_margin)
     if bad:
@@ -504,10 +560,14 @@ def check_headroom(sizing=None, tables=gmid.DEFAULT_ROOT, min_margin=MIN_MARGIN,
     return cases
 
 
+def where(c, m):
+    return f"{m.device}, {c.corner} {c.mode} {c.case} (INT {c.vint:g} V)"
+
+
 def shortfall(bad, min_margin=MIN_MARGIN):
-    return f"headroom under {min_margin * 1e3:g} mV at {CORNER}:\n  " + "\n  ".join(
-        f"{m.device}, {c.mode} {c.case} (INT {c.vint:g} V): margin {m.margin * 1e3:.1f} mV "
-        f"(|VDS| {m.vds:.3f} V, vdsat {m.vdsat:.3f} V)" for c, m in bad)
+    return f"headroom under {min_margin * 1e3:g} mV:\n  " + "\n  ".join(
+        f"{where(c, m)}: margin {m.margin * 1e3:.1f} mV (|VDS| {m.vds:.3f} V, vdsat {m.vdsat:.3f} V)"
+        for c, m in bad)
 
 
 # ---------------------------------------------------------------- report
@@ -545,14 +605,29 @@ def report_sizing(sized):
             + _table(("block", "devices", "role", "type", "W um", "L um", "ng", "sized by"), other))
 
 
-def report_headroom(cases, min_margin=MIN_MARGIN):
+def report_headroom(cases, tables=None, min_margin=MIN_MARGIN, clamp_rise=None):
+    """One table a corner, then the least margin at each; tables ({corner: {device: Table}}) names the files."""
+    clamp_rise = CLAMP_RISE if clamp_rise is None else clamp_rise
+    if not cases:
+        raise SizingError("headroom: no case to report")
     head = ("mode", "case", "INT V", "VCS V", "IA uA", "IB uA", "VD V", "VOUT1 V") + tuple(
         f"{m.device} mV" for m in cases[0].margins)
-    rows = [(c.mode, c.case, f"{c.vint:g}", f"{c.vcs:.3f}", f"{c.i_int * 1e6:.1f}", f"{c.i_inr * 1e6:.1f}",
-             f"{c.v_d:.3f}", f"{c.v_out1:.3f}") + tuple(f"{m.margin * 1e3:.0f}" for m in c.margins)
-            for c in cases]
-    return (f"headroom at {CORNER}, VDDA {VDDA:g} V, INR {VREF:g} V, rule: margin >= {min_margin * 1e3:g} mV; "
-            f"clamp rise {', '.join(f'{k} {v:g} V' for k, v in CLAMP_RISE.items())}\n" + _table(head, rows))
+    out = []
+    for corner in dict.fromkeys(c.corner for c in cases):
+        lib, temp = gmid.CORNERS[corner]
+        rise = clamp_rise.get(corner, {})
+        rows = [(c.mode, c.case, f"{c.vint:g}", f"{c.vcs:.3f}", f"{c.i_int * 1e6:.1f}", f"{c.i_inr * 1e6:.1f}",
+                 f"{c.v_d:.3f}", f"{c.v_out1:.3f}") + tuple(f"{m.margin * 1e3:.0f}" for m in c.margins)
+                for c in cases if c.corner == corner]
+        files = ""
+        if tables is not None:
+            files = "; tables " + ", ".join(str(tables[corner][d].path) for d in gmid.DEVICES)
+        out.append(f"headroom at {corner} ({lib}, {temp:g} C), VDDA {VDDA:g} V, INR {VREF:g} V, W from the "
+                   f"{CORNER} table, rule: margin >= {min_margin * 1e3:g} mV; clamp rise "
+                   f"{', '.join(f'{k} {v:g} V' for k, v in rise.items())}{files}\n" + _table(head, rows))
+    out.append("least margin: " + "; ".join(
+        f"{corner} {m.margin * 1e3:.1f} mV ({m.device}, {c.mode} {c.case})" for corner, (c, m) in least(cases).items()))
+    return "\n\n".join(out)
 
 
 def main(argv=None):
@@ -576,8 +651,9 @@ def main(argv=None):
         fails.append(str(e))
     print()
     try:
-        cases = headroom(tables=tables)
-        print(report_headroom(cases))
+        tb = corner_tables(a.tables, HEADROOM_CORNERS)
+        cases = headroom(tables=tb, corners=HEADROOM_CORNERS, clamp_rise=CLAMP_RISE)
+        print(report_headroom(cases, tb))
         bad = short_of(cases)
         if bad:
             fails.append(shortfall(bad))

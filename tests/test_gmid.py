@@ -1,10 +1,13 @@
-"""Tests of droop.gmid on a synthetic square-law table, plus one ngspice smoke sweep."""
+"""Tests of droop.gmid on a synthetic square-law table, plus ngspice smoke sweeps."""
 import math
 import re
+import threading
+import time
+from pathlib import Path
 
 import pytest
 
-from droop import gmid
+from droop import gmid, size
 
 # square law per L, all values different so a swapped L or a k scaled by L shows
 VT = {0.5: 0.3517, 1.0: 0.4213, 2.0: 0.2988}  # V
@@ -160,6 +163,48 @@ def test_kit_folder_missing(tmp_path):
         gmid.kit_dir(pdk_root=tmp_path)
 
 
+def fake_kit(root):
+    ngs = root / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (ngs / "models").mkdir(parents=True)
+    (ngs / "osdi").mkdir()
+    (ngs / "models" / "cornerMOSlv.lib").write_text("* no sections\n")
+    (ngs / "osdi" / "psp103.osdi").write_text("not a library\n")
+    return ngs
+
+
+@pytest.mark.parametrize("corner, lib, temp", [
+    ("tt", "mos_tt", "25"), ("ss_cold", "mos_ss", "-40"), ("ss_hot", "mos_ss", "105"),
+    ("ff_cold", "mos_ff", "-40"), ("ff_hot", "mos_ff", "105"),
+])
+def test_deck_corner(corner, lib, temp):
+    for device in gmid.DEVICES:
+        text, _ = gmid.deck(corner, device, "/kit/models")
+        assert f".lib /kit/models/cornerMOSlv.lib {lib}\n.temp {temp}\n" in text
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_build_every_corner(tmp_path, monkeypatch, jobs):
+    lock, now, most, calls = threading.Lock(), [0], [0], []
+
+    def sweep(corner, device, out, kit, pdk_root):
+        with lock:
+            now[0] += 1
+            most[0] = max(most[0], now[0])
+            calls.append((corner, device))
+        time.sleep(0.05)
+        with lock:
+            now[0] -= 1
+        return Path(out) / f"{corner}_{device}.csv"
+
+    fake_kit(tmp_path)
+    monkeypatch.setattr(gmid, "sweep", sweep)
+    paths = gmid.build(tmp_path / "out", jobs=jobs, pdk_root=tmp_path)
+    want = [(c, d) for c in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot") for d in ("nmos", "pmos")]
+    assert sorted(calls) == sorted(want)
+    assert [p.name for p in paths] == [f"{c}_{d}.csv" for c, d in want]
+    assert most[0] == jobs
+
+
 def test_jobs_limit(tmp_path):
     with pytest.raises(ValueError, match="jobs 4"):
         gmid.build(tmp_path, jobs=4)
@@ -179,12 +224,27 @@ def test_ngspice_sweep(tmp_path):
 
 
 @pytest.mark.smoke
+def test_ngspice_hot_corner(tmp_path):
+    # ss 105 C against ss -40 C, measured on this kit at the current densities of the
+    # pair (PMOS gm/ID 13.6, L 0.5 um) and mirror load (NMOS gm/ID 6.9, L 1 um) on the
+    # ss_cold table: PMOS VSG 0.560 -> 0.506 V and vdss 0.139 -> 0.196 V, NMOS VGS
+    # 0.590 -> 0.636 V. At equal gm/ID both fall hot (PMOS 0.437 V, NMOS 0.463 V).
+    t = {(c, d): gmid.read(gmid.sweep(c, d, tmp_path, l_values=(0.5, 1.0)))
+         for c in ("ss_cold", "ss_hot") for d in gmid.DEVICES}
+    pc, nc = t["ss_cold", "pmos"].at(0.5, 13.6), t["ss_cold", "nmos"].at(1.0, 6.9)
+    ph = size.point_at(t["ss_hot", "pmos"], 0.5, pc.id_w)
+    nh = size.point_at(t["ss_hot", "nmos"], 1.0, nc.id_w)
+    assert (pc.vgs, ph.vgs) == pytest.approx((0.560, 0.506), abs=0.01)
+    assert (pc.vdsat, ph.vdsat) == pytest.approx((0.139, 0.196), abs=0.01)
+    assert (nc.vgs, nh.vgs) == pytest.approx((0.590, 0.636), abs=0.01)
+    assert ph.vgs < pc.vgs - 0.03 and nh.vgs > nc.vgs + 0.03
+    assert t["ss_hot", "pmos"].at(0.5, 13.6).vgs == pytest.approx(0.437, abs=0.01)
+    assert t["ss_hot", "nmos"].at(1.0, 6.9).vgs == pytest.approx(0.463, abs=0.01)
+
+
+@pytest.mark.smoke
 def test_ngspice_failure_raises(tmp_path):
-    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    (kit / "models").mkdir(parents=True)
-    (kit / "osdi").mkdir()
-    (kit / "models" / "cornerMOSlv.lib").write_text("* no sections\n")
-    (kit / "osdi" / "psp103.osdi").write_text("not a library\n")
+    fake_kit(tmp_path)
     with pytest.raises(RuntimeError, match="ngspice tt nmos(.|\n)*ngspice log tail"):
         gmid.sweep("tt", "nmos", tmp_path / "out", pdk_root=tmp_path)
     assert not (tmp_path / "out").exists()

@@ -1,4 +1,4 @@
-"""Tests of droop.size on the built ss_cold gm/ID tables and the cells' netlists."""
+"""Tests of droop.size on the built gm/ID tables (ss_cold, ss_hot) and the cells' netlists."""
 import re
 import shutil
 from dataclasses import replace
@@ -10,16 +10,23 @@ from droop import gmid, size
 
 REPO = Path(__file__).resolve().parents[1]
 TABLES = REPO / gmid.DEFAULT_ROOT
-MOS_IN_CELLS = 84  # bias 24, preamp 24, buffer 4, tap_mux 32, core 0
+MOS_IN_CELLS = 114  # bias 55, preamp 23, buffer 4, tap_mux 32, core 0
 
 
 @pytest.fixture(scope="module")
-def tables():
-    missing = [f"{size.CORNER}_{d}.csv" for d in gmid.DEVICES if not (TABLES / f"{size.CORNER}_{d}.csv").is_file()]
+def all_tables():
+    """{corner: {device: Table}} for the sizing corner and the headroom corners."""
+    need = dict.fromkeys((size.CORNER,) + size.HEADROOM_CORNERS)
+    missing = [f"{c}_{d}.csv" for c in need for d in gmid.DEVICES if not (TABLES / f"{c}_{d}.csv").is_file()]
     if missing:
         pytest.fail(f"{TABLES}: {', '.join(missing)} missing; build them with "
                     f"`python3 -m droop.gmid --out {gmid.DEFAULT_ROOT}`")
-    return size.tables_at(TABLES)
+    return size.corner_tables(TABLES, size.HEADROOM_CORNERS)
+
+
+@pytest.fixture(scope="module")
+def tables(all_tables):
+    return all_tables[size.CORNER]
 
 
 @pytest.fixture
@@ -65,48 +72,174 @@ def test_point_at_inverts_table(tables):
         size.point_at(pm, 1.0, 1e-13)
 
 
-def test_design_headroom(tables):
-    cases = size.headroom(tables=tables)
+def test_design_headroom_cold(all_tables):
+    cases = size.headroom(tables=all_tables, corners=("ss_cold",))
     by = {(c.mode, c.case): c for c in cases}
-    assert len(by) == 6
-    # op point of bias and core, ss -40 C, 1.08 V, fast: VCS 0.926, 0.908, 0.889 V; tail
-    # |VDS| - vdss 41 mV at idle; the model's VCS comes within 10 mV of it
-    for case, vcs in (("idle", 0.926), ("trip", 0.908), ("below", 0.889)):
+    assert len(by) == 6 and {c.corner for c in cases} == {"ss_cold"}
+    # op point of bias and preamp, ss -40 C, 1.08 V, fast: VCS 0.922, 0.906, 0.888 V; tail
+    # |VDS| - vdss 45 mV at idle; the model's VCS comes within 10 mV of it
+    for case, vcs in (("idle", 0.922), ("trip", 0.906), ("below", 0.888)):
         assert by["fast", case].vcs == pytest.approx(vcs, abs=0.010)
-    assert by["fast", "idle"].margins[0].margin == pytest.approx(0.041, abs=0.010)
+    assert by["fast", "idle"].margins[0].margin == pytest.approx(0.045, abs=0.010)
     assert by["fast", "trip"].i_int == pytest.approx(80e-6, rel=1e-3)
     short = [(c.mode, c.case, m.device) for c, m in size.short_of(cases)]
     assert short == []
-    size.check_headroom(tables=tables)
-    # the first cut's clamp (4 um, n-well on VDDA) let OUT1 rise 0.19 V: refused
+    size.check_headroom(tables=all_tables, corners=("ss_cold",))
+    # a clamp that let OUT1 rise 0.32 V above D at idle (twice today's) is refused
     with pytest.raises(size.SizingError) as e:
-        size.check_headroom(tables=tables, clamp_rise={"fast": 0.19, "low power": 0.24})
-    assert re.search(r"pair XMPB \(INR, OUT1\), fast idle \(INT 0.382 V\): margin -?\d+\.\d mV", str(e.value))
+        size.check_headroom(tables=all_tables, corners=("ss_cold",),
+                            clamp_rise={"ss_cold": {"fast": 0.32, "low power": 0.24}})
+    assert re.search(r"pair XMPB \(INR, OUT1\), ss_cold fast idle \(INT 0.382 V\): margin -?\d+\.\d mV", str(e.value))
     assert "tail" not in str(e.value) and "trip" not in str(e.value)
 
 
-def test_refuses_tail_gm_id_8(tables):
+def test_hot_model_tracks_bench(all_tables):
+    # op point of bias and preamp driven as in the headroom bench, ss 105 C, 1.08 V, fast:
+    # VCS 0.872, 0.856, 0.838 V (idle, trip, below); at the trip D 0.501 V (0.504 V at
+    # -40 C), pair vdss 0.195 V, tail |VDS| - vdss 58 mV. The model's D is the wide-device
+    # table's; the drawn 4.6 um fingers of the load need about 15 mV more.
+    hot = {(c.mode, c.case): c for c in size.headroom(tables=all_tables, corners=("ss_hot",))}
+    cold = {(c.mode, c.case): c for c in size.headroom(tables=all_tables, corners=("ss_cold",))}
+    assert {c.corner for c in hot.values()} == {"ss_hot"}
+    for case, vcs in (("idle", 0.872), ("trip", 0.856), ("below", 0.838)):
+        assert hot["fast", case].vcs == pytest.approx(vcs, abs=0.010)
+    trip = hot["fast", "trip"]
+    assert trip.v_d == pytest.approx(0.501, abs=0.020)
+    assert trip.margins[1].vdsat == pytest.approx(0.195, abs=0.005)
+    assert trip.margins[0].margin == pytest.approx(0.058, abs=0.010)
+    # hot against cold at the same W and currents: VCS falls, D about the same
+    assert cold["fast", "trip"].vcs - trip.vcs == pytest.approx(0.906 - 0.856, abs=0.010)
+    assert trip.v_d - cold["fast", "trip"].v_d == pytest.approx(0.501 - 0.504, abs=0.010)
+
+
+def test_design_headroom(all_tables):
+    # the mirror load at gm/ID 10 passes at both corners; the tail at idle is the least
+    least = size.least(size.check_headroom(tables=all_tables))
+    for corner, margin in (("ss_cold", 0.0413), ("ss_hot", 0.0423)):
+        case, m = least[corner]
+        assert (m.device, case.mode, case.case) == ("tail XMT", "fast", "idle")
+        assert m.margin == pytest.approx(margin, abs=0.002)
+
+
+SHORT = re.compile(r"^  (tail XMT|pair XMPA \(INT, D\)|pair XMPB \(INR, OUT1\)), (ss_cold|ss_hot) "
+                   r"(fast|low power) (idle|trip|below) \(INT [\d.]+ V\): margin (-?\d+\.\d) mV "
+                   r"\(\|VDS\| (-?\d\.\d{3}) V, vdsat (\d\.\d{3}) V\)$")
+
+
+def refusal(text):
+    """{(device, corner, mode, case): (margin mV, |VDS|, vdsat)}; every line must parse."""
+    head, *lines = text.split("\n")
+    assert head == "headroom under 30 mV:" and lines
+    out = {}
+    for ln in lines:
+        m = SHORT.match(ln)
+        assert m, ln
+        out[m.groups()[:4]] = tuple(float(x) for x in m.groups()[4:])
+    return out
+
+
+def test_refuses_pair_gm_id_10(all_tables):
+    # the rule of thumb's pair at the design's L: VSG 0.62 V against 0.56 V at gm/ID 13.6
+    # (ss_cold table, L 0.5 um), so 1.08 - 0.35 - 0.62 leaves the tail 0.11 V, under its
+    # vdsat of 0.113 V: in triode at the trip point
+    pm = all_tables["ss_cold"]["pmos"]
+    s = size.design_sizing()
+    assert s.pair.l_um == 0.5
+    assert pm.at(0.5, 10.0).vgs == pytest.approx(0.62, abs=0.01)
+    assert pm.at(0.5, 10.0).vgs - pm.at(0.5, s.pair.gm_id).vgs == pytest.approx(0.06, abs=0.01)
+    s = replace(s, pair=replace(s.pair, gm_id=10.0))
+    with pytest.raises(size.SizingError) as e:
+        size.check_headroom(s, all_tables)
+    got = refusal(str(e.value))
+    assert all(margin < 30 for margin, _, _ in got.values())
+    cold = {k[3] for k in got if k[:3] == ("tail XMT", "ss_cold", "fast")}
+    assert cold == {"idle", "trip", "below"}
+    assert {k for k in got if k[1] == "ss_cold"} == {("tail XMT", "ss_cold", "fast", c) for c in cold}
+    margin, vds, vdsat = got["tail XMT", "ss_cold", "fast", "trip"]
+    assert margin < 0 and vds < vdsat
+    assert vds == pytest.approx(1.08 - 0.35 - 0.62, abs=0.01)
+    assert ("tail XMT", "ss_hot", "fast", "trip") in got
+
+
+def test_refuses_tail_gm_id_8(all_tables):
     s = size.design_sizing()
     s = replace(s, tail=replace(s.tail, gm_id=8.0))
     with pytest.raises(size.SizingError) as e:
-        size.check_headroom(s, tables, clamp_rise={"fast": 0.05, "low power": 0.05})
-    assert re.search(r"tail XMT, fast trip \(INT 0.35 V\): margin -\d+\.\d mV", str(e.value))
+        size.check_headroom(s, all_tables, corners=("ss_cold",),
+                            clamp_rise={"ss_cold": {"fast": 0.05, "low power": 0.05}})
+    assert re.search(r"tail XMT, ss_cold fast trip \(INT 0.35 V\): margin -\d+\.\d mV", str(e.value))
 
 
-def test_refuses_short_pair(tables):
-    assert tables["pmos"].at(0.13, 10.0).vgs == pytest.approx(0.68, abs=0.015)
+def test_refuses_short_pair(all_tables):
+    assert all_tables["ss_cold"]["pmos"].at(0.13, 10.0).vgs == pytest.approx(0.68, abs=0.015)
     s = size.design_sizing()
     s = replace(s, pair=replace(s.pair, l_um=0.13, gm_id=10.0))
     with pytest.raises(size.SizingError) as e:
-        size.check_headroom(s, tables, clamp_rise={"fast": 0.05, "low power": 0.05})
+        size.check_headroom(s, all_tables, corners=("ss_cold",),
+                            clamp_rise={"ss_cold": {"fast": 0.05, "low power": 0.05}})
     for case in ("idle", "trip", "below"):
-        assert f"tail XMT, fast {case}" in str(e.value)
+        assert f"tail XMT, ss_cold fast {case}" in str(e.value)
+
+
+def test_clamp_rise_per_corner(all_tables):
+    rise = {"ss_cold": {"fast": 0.101, "low power": 0.102}, "ss_hot": {"fast": 0.103, "low power": 0.104}}
+    cases = size.headroom(tables=all_tables, clamp_rise=rise)
+    assert [(c.corner, c.mode, c.case) for c in cases] == [
+        (k, m, c) for k in ("ss_cold", "ss_hot") for m in ("fast", "low power") for c in ("idle", "trip", "below")]
+    for c in cases:
+        want = rise[c.corner][c.mode] if c.case == "idle" else 0.0
+        assert c.v_out1 - c.v_d == pytest.approx(want, abs=1e-9), c[:3]
+    assert size.CLAMP_RISE.keys() == {"ss_cold", "ss_hot"}
+    assert set(size.HEADROOM_CORNERS) == {"ss_cold", "ss_hot"}
+
+
+@pytest.mark.parametrize("rise, text", [
+    ({"ss_cold": {"fast": 0.1, "low power": 0.1}}, "no clamp rise for ss_hot fast"),
+    ({"ss_cold": {"fast": 0.1}, "ss_hot": {"fast": 0.1, "low power": 0.1}}, "no clamp rise for ss_cold low power"),
+])
+def test_clamp_rise_missing(all_tables, rise, text):
+    with pytest.raises(size.SizingError, match=text):
+        size.headroom(tables=all_tables, clamp_rise=rise)
+
+
+def test_hot_tables_missing(all_tables, tmp_path, capsys):
+    for d in gmid.DEVICES:
+        shutil.copy(TABLES / f"ss_cold_{d}.csv", tmp_path)
+    with pytest.raises(size.SizingError, match="ss_hot_nmos.csv: no gm/ID table"):
+        size.headroom(tables=tmp_path)
+    with pytest.raises(size.SizingError, match="no gm/ID tables for ss_hot"):
+        size.headroom(tables={"ss_cold": all_tables["ss_cold"]})
+    with pytest.raises(size.SizingError, match="corner 'hot'"):
+        size.headroom(tables=TABLES, corners=("hot",))
+    with pytest.raises(size.SizingError, match="no corner"):
+        size.headroom(tables=all_tables, corners=())
+    assert size.main(["--tables", str(tmp_path), "--root", str(REPO)]) == 1
+    out, err = capsys.readouterr()
+    assert "sizing at ss_cold" in out and "ss_hot_nmos.csv: no gm/ID table" in err
+
+
+def fake_case(corner, case, margins_mv):
+    m = tuple(size.Margin(d, 0.2, 0.1, x / 1e3) for d, x in zip(("tail XMT", "pair XMPA (INT, D)",
+                                                                 "pair XMPB (INR, OUT1)"), margins_mv))
+    return size.Case(corner, "fast", case, 0.35, 0.9, 80e-6, 80e-6, 0.6, 0.6, m)
+
+
+def test_least_both_orders():
+    cases = [fake_case("ss_cold", "idle", (41, 206, 55)), fake_case("ss_cold", "trip", (56, 12, 181)),
+             fake_case("ss_hot", "idle", (42, 48, -58)), fake_case("ss_hot", "below", (74, -34, -19))]
+    for order in (cases, cases[::-1]):
+        got = {k: (c.case, m.device, round(m.margin * 1e3)) for k, (c, m) in size.least(order).items()}
+        assert got == {"ss_cold": ("trip", "pair XMPA (INT, D)", 12), "ss_hot": ("idle", "pair XMPB (INR, OUT1)", -58)}
+    text = size.report_headroom(cases)
+    assert "least margin: ss_cold 12.0 mV (pair XMPA (INT, D), fast trip); ss_hot -58.0 mV" in text
+    with pytest.raises(size.SizingError, match="no case"):
+        size.report_headroom([])
 
 
 @pytest.mark.parametrize("cell, old, new, text", [
     ("preamp", "XMT3 VCS VBP VDDA VDDA sg13_lv_pmos w=98u", "XMT3 VCS VBP VDDA VDDA sg13_lv_pmos w=90u",
      "preamp XMT3: netlist W 90 um, table states 98 um\n  preamp XMT3: netlist W 90 um, 97.601 um from the ss_cold table"),
-    ("preamp", "XMLB2 OUT1 D VSS VSS sg13_lv_nmos w=4.05u l=1u", "XMLB2 OUT1 D VSS VSS sg13_lv_nmos w=4.05u l=2u",
+    ("preamp", "XMLB2 OUT1 D VSS VSS sg13_lv_nmos w=9.2u l=1u", "XMLB2 OUT1 D VSS VSS sg13_lv_nmos w=9.2u l=2u",
      "preamp XMLB2: netlist L 2 um, table 1 um"),
     ("tap_mux", "XMP7  T7  SELB7  VTAP VDDA sg13_lv_pmos", "XMP7  T7  SELB7  VTAP VDDA sg13_lv_nmos",
      "tap_mux XMP7: netlist nmos, table pmos"),
@@ -202,13 +335,38 @@ def test_missing_tables(tmp_path, capsys):
     assert "ss_cold_nmos.csv: no gm/ID table" in capsys.readouterr().err
 
 
-def test_cli(tables, capsys):
+def test_cli(all_tables, capsys):
     rc = size.main(["--tables", str(TABLES), "--root", str(REPO)])
     out, err = capsys.readouterr()
     assert f"netlists: {MOS_IN_CELLS} kit MOS" in out
     assert re.search(r"preamp\s+XMT1\.\.8\s+tail units\s+pmos\s+18\.5\s+1\s+40\s+97\.601\s+98\s+8", out)
-    assert "fast       idle   0.382" in out
-    assert rc == 0 and err == ""
+    for corner, head in (("ss_cold", "ss_cold (mos_ss, -40 C)"), ("ss_hot", "ss_hot (mos_ss, 105 C)")):
+        assert f"headroom at {head}, VDDA 1.08 V" in out
+        assert f"tables {TABLES}/{corner}_nmos.csv, {TABLES}/{corner}_pmos.csv" in out
+    assert out.count("fast       idle   0.382") == 2 and "least margin: ss_cold" in out
+    bad = size.short_of(size.headroom(tables=all_tables))
+    assert rc == (1 if bad else 0)
+    assert all(f"{size.where(c, m)}: margin {m.margin * 1e3:.1f} mV" in err for c, m in bad)
+    assert (err == "") == (not bad)
+
+
+def test_cli_fails_at_either_corner(monkeypatch, capsys):
+    args = ["--tables", str(TABLES), "--root", str(REPO)]
+    monkeypatch.setattr(size, "HEADROOM_CORNERS", ("ss_cold",))
+    assert size.main(args) == 0
+    out, err = capsys.readouterr()
+    assert err == "" and "headroom at ss_hot" not in out
+    rise = {"ss_cold": {"fast": 0.3, "low power": 0.163}, "ss_hot": {"fast": 0.091, "low power": 0.124}}
+    monkeypatch.setattr(size, "CLAMP_RISE", rise)
+    assert size.main(args) == 1
+    err = capsys.readouterr().err
+    assert "pair XMPB (INR, OUT1), ss_cold fast idle" in err and "ss_hot" not in err
+    monkeypatch.setattr(size, "HEADROOM_CORNERS", ("ss_cold", "ss_hot"))
+    monkeypatch.setattr(size, "CLAMP_RISE", {"ss_cold": {"fast": 0.133, "low power": 0.163},
+                                             "ss_hot": {"fast": 0.3, "low power": 0.124}})
+    assert size.main(args) == 1
+    err = capsys.readouterr().err
+    assert "pair XMPB (INR, OUT1), ss_hot fast idle" in err and "ss_cold" not in err
 
 
 def test_short_names():

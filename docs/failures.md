@@ -71,3 +71,40 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Cause: ngspice's control language goes on after a failed statement.
 - Fix: the deck starts its minimum from the first probe itself, so a failed probe leaves the
   figure unprinted and the run fails; the cases are written out, not compared as strings.
+
+## Pair out of saturation at hot, low supply
+- Seen: the headroom bench in fast mode gave -64 mV at ss, 1.08 V, 105 C (and -82 mV at sf,
+  -54 mV at ff 1.08 V 105 C, -42 mV at fs 1.32 V 105 C); balanced at ss_hot, VCS 0.860 V and D
+  0.648 V left the pair 0.212 V against a vdss of 0.197 V.
+- Cause: the NMOS mirror load at gm/ID 7 needs more VGS hot while the pair's VSG falls and its
+  vdss grows; the gm/ID tables and droop.size's rule covered the cold corners only.
+- Fix: the mirror load at gm/ID 10 (four 9.2 um, L 1 um, ng 2): D 0.501 V at ss_hot; least
+  margin 41.9 mV at ss_hot and 45.3 mV at ss_cold, fast (`signoff sim` of the headroom bench);
+  tables at ss and ff 105 C and droop.size's rule at ss_hot as well.
+
+## FLAG held near mid-rail by the low clamp
+- Seen: with the low clamp XMCN (NMOS from D to OUT1, gate on OUT2) and the wider load, low-power
+  mode gave 290 ns at ff 1.08 V 105 C and FLAG never rose at fs 1.32 V 105 C on the falling-rail
+  step (delay bench, scratch configuration with the crossings as corners); the first cut already
+  took 47.7 ns at fs 1.32 V 105 C.
+- Cause: as OUT2 rose, XMCN turned on and lifted OUT1 back towards D, which turned XMN2 on again.
+  The loop settles OUT2 about one NMOS threshold above OUT1, near 0.6 V, where the buffer's raised
+  threshold was never crossed at the fast-NMOS hot corners in low-power mode.
+- Fix: XMCN removed. The rising-rail edge that it had sped up now starts from OUT1's floor, and
+  stage 2's small load (below) keeps it at 3.10 ns at its slowest (ss, 105 C, bcs passives); the
+  low-power delay is 5.5 to 8.3 ns over all thirteen corners and crossings (delay bench).
+
+## Stage-2 load on the tail's bias
+- Seen: the rising-rail edge missed 4 ns at ss_hot (4.01 ns) and at sf 1.08 V 105 C (4.33 ns).
+- Cause: two 98 um tail units as stage 2's load put about 128 fF on OUT2.
+- Fix: stage 2 at 40 uA fast on two 3.62 um, L 0.5 um PMOS copies of their own diode in bias,
+  fed by 2.5 uA NMOS units (1 in low power, 8 fast): OUT2 carries 12 fF; low-power supply power
+  fell from 93.6 to 90.3 uW at tt (power bench).
+
+## Systematic offset from the buffer's threshold
+- Seen: with the first inverter's PMOS at 4 um the trip point sat 0.67 mV (input-referred) below
+  VREF at ff 1.08 V 105 C and fs 1.32 V 105 C (a DC sweep of INT on bias, preamp and buffer).
+- Cause: OUT2 balances near 0.42 to 0.67 V while that inverter switched near 0.7 V, so the
+  preamp had to move OUT2 by 0.2 V more at its finite gain.
+- Fix: PMOS 2 um (4 times the NMOS): 0.47 mV or less at the four corners, 0.57 mV at fs
+  1.32 V 105 C; 1 um gave 0.45 mV but slowed the rising-rail edge from 3.10 to 3.17 ns.
