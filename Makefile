@@ -3,7 +3,7 @@ PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo pyth
 BENCH  ?= delay
 CORNER ?= tt
 
-.PHONY: all tables netlists test signoff sim clean
+.PHONY: all tables netlists test signoff sim crossings mismatch layout layout-rules layout-png clean
 
 all: test
 
@@ -22,13 +22,38 @@ test: tables
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m droop.size --tables build/gmid
 
-# the whole sign-off of the detector's transistor runs
-signoff: netlists
+# the whole sign-off: the drawn core alone, then the detector's transistor runs on it
+signoff: netlists layout
+	signoff run signoff/core.toml
 	signoff run signoff/droop.toml
 
 # one bench at one corner while designing: make sim BENCH=delay CORNER=ss_cold
 sim:
 	signoff sim signoff/droop.toml $(BENCH) --corner $(CORNER)
+
+# outside CI: the crossings of the specification's ranges, block by block, and 20 mismatch
+# samples of the fast delay at ss_hot; both recorded in docs/crossings.md
+CROSSINGS = sf_cold_lo,sf_hot_lo,sf_hot_hi,fs_cold_hi,fs_hot_lo,fs_hot_hi,ff_hot_lo,ss_hot_bcs,ff_cold_wcs
+crossings:
+	signoff sim sweeps/crossings.toml string --corner $(CROSSINGS) --out build/crossings/string -j 4
+	signoff sim sweeps/crossings.toml headroom delay power function --corner $(CROSSINGS) --at fast=0,1 --out build/crossings/detector -j 4
+	signoff sim sweeps/crossings.toml offset --samples 0 --corner $(CROSSINGS) --at fast=0,1 --out build/crossings/trip -j 4
+
+mismatch:
+	signoff sim sweeps/mismatch.toml delay --corner ss_hot --samples 20 --out build/mismatch -j 4
+
+# drawn core: the kit's PCells placed and wired by layout/core.py
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd gds=build/layout/core.gds
+
+layout:
+	$(KLAYOUT)
+
+# LU.b tie distance and wide-line spacing measured on the drawn core
+layout-rules:
+	$(PYTHON) -m droop.layout_rules build/layout/core.gds --top core
+
+layout-png:
+	$(KLAYOUT) -rd png=docs/core_layout.png
 
 clean:
 	rm -rf build

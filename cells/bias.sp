@@ -35,6 +35,17 @@ XMSP8 VBP FASTB S8 VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 * one unit of the preamp's PMOS mirror: 40 uA fast, gm/ID 19, L 1 um
 XMPD VBP VBP VDDA VDDA sg13_lv_pmos w=98u l=1u ng=8
 
+* VBP PULL-UP LEAKER
+* Without IBIAS the eight units still leak into the diode at ff, 105 C, fast
+* mode (more while the IBIAS node holds the charge that power-up couples into
+* it): VBP sat 50 to 60 mV under VDDA, the tail leaked 0.7 uA and FLAG stayed
+* at 0 for 3 us after power-up (modes bench, ff 1.08 V 105 C). This leaker
+* sources that current instead, so VBP returns to VDDA: FLAG at 1 from 0.71 us
+* after VDDA is up (1.16 us with L 10 um; power-up transient of bias and core
+* at ff 1.08 V 105 C, fast, INT 0.42 V). Biased it takes 0.60 uA fast and
+* 0.42 uA low power at ff 105 C, 8 % of the low-power diode current there.
+XMKP VBP VSS VDDA VDDA sg13_lv_pmos w=0.15u l=5u ng=1
+
 * VBP decoupling, 1 pF
 XCBP VBP VDDA cap_cmim w=25.8u l=25.8u
 

@@ -52,11 +52,15 @@ XMP2A OUT2 VBP2 VDDA VDDA sg13_lv_pmos w=3.62u l=0.5u ng=1
 XMP2B OUT2 VBP2 VDDA VDDA sg13_lv_pmos w=3.62u l=0.5u ng=1
 
 * LEAKERS
-* Symmetric pull-downs on both stage-1 drains and a pull-up on OUT2, near 1%
-* of the low-power currents, so FLAG rests at 1 while IBIAS is absent.
+* Symmetric pull-downs on both stage-1 drains and a pull-up on OUT2, so FLAG
+* rests at 1 while IBIAS is absent. Without IBIAS at ff, 1.08 V, 105 C the
+* tail still leaks 0.5 to 0.7 uA, which lifts OUT1 to 55 to 90 mV, and XMN2
+* then leaks 0.4 to 0.9 uA: the pull-up is 0.2/5 um to stay above it (FLAG
+* fell to 0 there with 0.15/10 um), and bias's VBP leaker XMKP turns the tail
+* off. It shifts the trip by under 0.2 mV at the input (balance bench).
 XMKD  D    VDDA VSS  VSS  sg13_lv_nmos w=0.15u l=10u ng=1
 XMKO  OUT1 VDDA VSS  VSS  sg13_lv_nmos w=0.15u l=10u ng=1
-XMKU  OUT2 VSS  VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1
+XMKU  OUT2 VSS  VDDA VDDA sg13_lv_pmos w=0.2u l=5u ng=1
 
 * OUT1 LEDGER (op point of bias, preamp and buffer at tt, 1.2 V, fast,
 * balanced at 0.35 V; PSP cdd + cjd of each drain, cgg of each gate)
@@ -65,14 +69,8 @@ XMKU  OUT2 VSS  VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1
 *   XMLB1 + XMLB2 drains                           3.8 fF
 *   XMC source                                     2.9 fF
 *   XMKO drain (10 um channel)                     5.3 fF
-*   wire estimate CWOUT1                           5.0 fF
-*   sum                                           66.0 fF  (target 60 fF)
-* OUT2 carries 7 fF of devices (XMN2 and XMP2 drains, XMC gate, the first
-* inverter, XMKU) and 5 fF of wire estimate in core.
-
-* ESTIMATED WIRE LOADS
-* dropped once the core is drawn and extracted
-CWOUT1 OUT1 VSS 5f
-CWD    D    VSS 5f
-CWCS   VCS  VSS 10f
+*   sum                                           61.0 fF  (target 60 fF)
+* The drawn core adds 22.8 fF of wiring on OUT1 (capacitance extraction of
+* layout/core.py). OUT2 carries 7 fF of devices (XMN2 and XMP2 drains, XMC
+* gate, the first inverter, XMKU) and 14.0 fF of wiring.
 .ends preamp

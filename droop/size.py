@@ -88,6 +88,9 @@ ROWS = (
           "on-resistance at fast corners only; minimum L"),
     # one tail unit, so VBP copies 40 uA into each; 98 um ng 8 is gm/ID 18.5 (19 needs 105 um)
     biased("bias", ("XMPD",), "PMOS diode giving VBP", "pmos", 18.5, 1.0, 40 * U, 98.0, 8),
+    ruled("bias", ("XMKP",), "leaker, VBP pull-up", "pmos", 0.15, 5.0, 1,
+          "leakage: above the eight units' leakage into the diode without IBIAS at ff 105 C; "
+          "minimum W, L 5 um"),
     ruled("bias", names("XMFA", 1, 8) + names("XMFB", 1, 8), "stage-2 feed units, two unit devices in series",
           "nmos", 0.5, 2.0, 1, "mirror of the IBIAS diode: two in series give half its 5 uA at equal W"),
     ruled("bias", names("XMGN", 2, 8), "stage-2 feed drain switches, NMOS half", "nmos", 1.0, 0.13, 1,
@@ -114,8 +117,8 @@ ROWS = (
            8.0, 0.5, 20 * U, 3.62, 1),
     ruled("preamp", ("XMKD", "XMKO"), "leakers, stage-1 pull-downs", "nmos", 0.15, 10.0, 1,
           "leakage: near 1 % of the low-power currents; minimum W, L 10 um"),
-    ruled("preamp", ("XMKU",), "leaker, OUT2 pull-up", "pmos", 0.15, 10.0, 1,
-          "leakage: near 1 % of the low-power currents; minimum W, L 10 um"),
+    ruled("preamp", ("XMKU",), "leaker, OUT2 pull-up", "pmos", 0.2, 5.0, 1,
+          "leakage: above XMN2's leakage without IBIAS at ff 105 C; L 5 um"),
     # BUFFER
     ruled("buffer", ("XMN1",), "first inverter, NMOS", "nmos", 0.5, 0.13, 1,
           "drive: small, to keep the load on OUT2 near 5 fF"),

@@ -108,3 +108,53 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   preamp had to move OUT2 by 0.2 V more at its finite gain.
 - Fix: PMOS 2 um (4 times the NMOS): 0.47 mV or less at the four corners, 0.57 mV at fs
   1.32 V 105 C; 1 um gave 0.45 mV but slowed the rising-rail edge from 3.10 to 3.17 ns.
+
+## Middle taps slower than TAP 15
+- Seen: at 50 mV overdrive, fast mode, tt, TAP 7 takes 4.05 ns and TAPs 6 to 8 miss 4 ns, against
+  2.37 ns at TAP 15 (taps bench, every tap at tt).
+- Cause: only T0 and T15 are compensated by the string's cmim sections; a middle tap reaches
+  VTAP through its own Thevenin resistance, up to about 3 kOhm, into the pair's gate and the mux's
+  junctions (about 0.4 pF).
+- Attempts (taps bench at tt and ss_hot, TAP 7 and 15, scratch copies of the cells):
+  1. pair at L 0.25 um (W 48 um, half the gate area): TAP 7 3.30 ns at tt and 4.02 ns at ss_hot,
+     but the headroom bench fell to 22 mV at ss_hot, fast (41.9 mV with L 0.5 um), under the
+     30 mV rule of droop.size;
+  2. the mux's NMOS halves at 2 um instead of 4 um: TAP 7 unchanged (4.06 ns at ss_hot), TAP 15
+     slower (2.58 to 2.77 ns) from the higher on-resistance;
+  3. pair at L 0.35 um, W 48 or 32 um: TAP 7 4.40 and 4.02 ns at ss_hot, headroom 29.6 and
+     27.5 mV at ss_hot.
+- Kept: the pair at L 0.5 um and the mux at 4 um. The every-tap delay is a stretch row of the
+  project (taps_typical, taps_corners); headroom is binding and its rule is not eased for it.
+
+## Clamp loop gain margin in fast mode
+- Seen: the stability bench puts the idle clamp loop's gain at -5.85 dB at its highest in fast
+  mode at ss_hot (rail 1.115 V, 15 mV above the trip), -6.66 dB at tt and -7.50 dB at ff_cold,
+  against the 10 dB margin of the row; low-power mode keeps 12 dB or more. The loop gain never
+  reaches 0 dB, so no rail point has a phase margin, and the 20 mV step at the worst point
+  leaves OUT2 with 5 to 8 % of overshoot and FLAG without a crossing.
+- Cause: where the clamp XMC starts to conduct, OUT1 follows its gate almost as a source
+  follower while stage 2 still has gain, so the loop gain is near stage 2's own.
+- Attempts (stability bench at ss_hot, fast mode; headroom bench at ss_hot):
+  1. XMC's drain on VSS instead of D: 3.7 dB, headroom 33 mV (worse: XMC saturated has more gain);
+  2. XMC 16 um at L 0.25 um: 2.2 dB, headroom 42 mV;
+  3. XMC 4 um at L 0.13 um: 8.6 dB, but headroom 10.6 mV at ss_hot, fast, under droop.size's
+     30 mV rule.
+- Kept: XMC 8 um, L 0.13 um, drain on D; the rows stability_gm and stability_short stand in the
+  pending list with the best figure.
+
+## FLAG at 0 without IBIAS at ff, 105 C
+- Seen: with IBIAS absent at ff 1.08 V 105 C the modes bench held FLAG at 0 in low-power mode
+  (OUT2 pulled down by XMN2) with the OUT2 pull-up XMKU at 0.15/10 um; with XMKU at 0.2/5 um
+  low-power mode passed, but fast mode kept FLAG at 0 from power-up to about 3 us.
+- Cause: the bias units leak without IBIAS (about 10 nA each at ff 105 C, eight of them in fast
+  mode, more while the IBIAS node still holds the charge that power-up coupled into it); that
+  current through the PMOS diode held VBP 50 to 60 mV under VDDA, the tail then leaked 0.7 uA,
+  OUT1 rose to 85 to 125 mV and XMN2 sank 0.8 uA, as much as XMKU sources. VBP, with about
+  7 pF of tail gates on it, recovers only at that leakage current.
+- Fix: XMKU at 0.2/5 um (trip shift under 0.2 mV, balance bench) and a VBP pull-up leaker XMKP
+  (PMOS, gate on VSS) in bias that sources the units' leakage. In a power-up transient of bias
+  and core at ff 1.08 V 105 C, fast, IBIAS absent, INT 0.42 V, FLAG rises for good 1.16 us after
+  VDDA with XMKP at 0.15/10 um (the modes bench, whose window opens at 1.1 us, still failed) and
+  0.71 us at 0.15/5 um, which was kept. Biased, it takes 0.60 uA fast and 0.42 uA low power at
+  ff 105 C (8 % of the low-power diode current). A 0.15/10 um NMOS pull-down on IBIAS instead
+  (0.75 us) took 1.3 uA of the 5 uA bias and was dropped.
