@@ -89,6 +89,16 @@ XMGP8 VBP2 FASTB G8 VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 * copies, so OUT2 carries about 7 um of PMOS drain instead of 196 um.
 XMPD2 VBP2 VBP2 VDDA VDDA sg13_lv_pmos w=3.62u l=0.5u ng=1
 
+* VBP2 PULL-UP LEAKER
+* XMKP alone takes a share of the VBP diode's current (most at -40 C, 1.32 V,
+* low power) that stage 2's load does not lose, so the trip moved 0.89 mV at
+* the input at ff_cold, low power (balance bench). Taking about the same share
+* from VBP2's diode holds it at -0.46 to +0.42 mV over the six corners of the
+* configuration (balance bench; L 13 and 15 um gave +0.53 and +0.59 mV at
+* ff_cold). Without IBIAS it turns the stage-2 load off, which XMKU does not
+* need: FLAG at 1 from 0.73 us after VDDA at ff 1.08 V 105 C (modes bench).
+XMKP2 VBP2 VSS VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1
+
 * VBP2 decoupling, 0.5 pF
 XCBP2 VBP2 VDDA cap_cmim w=18.2u l=18.2u
 .ends bias

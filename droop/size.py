@@ -99,6 +99,9 @@ ROWS = (
           "on-resistance: as the VBP drain switches"),
     # 20 uA fast into a diode of which the stage-2 load is two copies
     biased("bias", ("XMPD2",), "PMOS diode giving VBP2", "pmos", 8.0, 0.5, 20 * U, 3.62, 1),
+    ruled("bias", ("XMKP2",), "leaker, VBP2 pull-up", "pmos", 0.15, 10.0, 1,
+          "balance: takes from the VBP2 diode about the share XMKP takes from VBP's; "
+          "minimum W, L 10 um"),
     # PREAMP
     # L 1 um keeps vdss near 0.11 V at ss_cold; 8 units give 320 uA fast, 40 uA low power
     biased("preamp", names("XMT", 1, 8), "tail units", "pmos", 18.5, 1.0, 40 * U, 98.0, 8),

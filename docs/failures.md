@@ -160,18 +160,20 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   (0.75 us) took 1.3 uA of the 5 uA bias and was dropped.
 
 ## Trip shift from the VBP leaker at cold, 1.32 V, low power
-- Seen: the balance bench at the crossings gives 0.97 mV at fs 1.32 V -40 C and 0.89 mV at ff
-  1.32 V -40 C with wcs passives, low power (limit of the project's row balance_offset
-  +-0.5 mV at the pair's input; met at the configuration's six corners); 3.1 mV at the rail in
-  the offset bench without mismatch, against the offset limit of +-24 mV (docs/crossings.md).
+- Seen: the CI run's balance bench gave 0.89 mV at ff_cold, low power, against the project's
+  row balance_offset (+-0.5 mV at the pair's input); at the crossings 0.97 mV at fs 1.32 V
+  -40 C and 0.65 mV at sf 1.08 V -40 C, low power (balance bench, sweeps/crossings.toml).
 - Cause: XMKP (gate on VSS) is in triode with the whole supply as its gate drive; at cold and
   1.32 V it takes a larger share of the 5 uA low-power diode current, so the tail runs short
-  against stage 2's load on VBP2. With XMKP left out the same corners give 0.39 and 0.35 mV
+  against stage 2's load on VBP2. With XMKP left out the same corners give 0.35 and 0.39 mV
   (balance bench on a scratch copy), but FLAG then stays at 0 without IBIAS at ff 105 C.
 - Attempts (balance bench at the six corners and the nine crossings, scratch copies of bias):
-  1. a matching leaker on VBP2 (PMOS 0.15 um, gate on VSS) at L 10, 13 and 15 um: +0.49 to
-     -0.61 mV, +0.61 to -0.56 mV and +0.65 to -0.54 mV (the fast-mode hot corners move the
-     other way, VBP2's diode sits at a larger VSG than VBP's);
-  2. XMKP's gate on IBIAS instead of VSS: 0.59 mV at ff_cold, low power, a corner of the
-     configuration.
-- Kept: XMKP as it is; the crossing miss stands in signoff/pending (crossings:balance_offset).
+  1. XMKP's gate on IBIAS instead of VSS: 0.59 mV at ff_cold, low power;
+  2. a matching leaker on VBP2 (PMOS 0.15 um, gate on VSS) at L 13 and 15 um: +0.53 and
+     +0.59 mV at ff_cold, low power;
+  3. the same at L 10 um: -0.46 to +0.42 mV over the six corners, but -0.61 mV at sf 1.32 V
+     105 C, fast (VBP2's diode sits at a larger VSG than VBP's, so at hot the new leaker takes
+     the larger share).
+- Kept: XMKP2 at 0.15/10 um (cells/bias.sp); FLAG without IBIAS still rises 0.73 us after VDDA
+  at ff 1.08 V 105 C, fast (modes bench). The crossing miss stands in signoff/pending
+  (crossings:balance_offset).
