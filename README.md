@@ -8,9 +8,11 @@ cycles while the rail is below the trip point. A bias mirror fed by a 5 uA bench
 branch, eight times higher with SPEED at 1. The transistors are sized from gm/ID tables that the
 project builds from ngspice sweeps of the kit's devices (droop.gmid, droop.size).
 
-This is the first cut: every block as transistors, at typical and with corners measured; corners,
-mismatch, the drawn core, the model and the logic's flow follow. What is not met or not built yet
-is listed in signoff/pending, which CI prints.
+Every block is built as transistors and holds at the specification's corners and at two hot
+crossings kept as corners; the preamplifier and buffer (the core) are drawn and the detector's rows
+are judged on the extracted core. The model, the logic's bench and flow, two planted faults and the
+datasheet are not built yet. What is not met or not built yet is listed in signoff/pending, which CI
+prints.
 
 ## Block diagram
 
@@ -18,40 +20,74 @@ is listed in signoff/pending, which CI prints.
 VSENSE -> tap_string --T[15:0]--> tap_mux --VTAP--> preamp.INT (diode-side gate)
           (rppd units, cmim           ^ SEL/SELB     preamp.INR (output-side gate) <-- VREF (+cmim)
            across 3 sections)         |              preamp --OUT2--> buffer (2 inverters) --> FLAG, 50 fF
-TAP[3:0], SPEED -> tap_decode --------+                 ^ VBP
+TAP[3:0], SPEED -> tap_decode --------+                 ^ VBP (tail), VBP2 (stage-2 load)
                        | FAST/FASTB                     |
 IBIAS ---------------> bias ----------------------------+
-                      [core = preamp + buffer: the block to be drawn]
+                      [core = preamp + buffer: drawn by layout/core.py]
 ```
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/droop.toml` (what `make signoff` and
-CI run), on the schematic with estimated wire loads; the table is typed from that run's
-build/signoff/droop/spec/table.md. Worst over the corners the row names (tt 1.2 V 25 C,
-ss_cold 1.08 V -40 C, ss_hot 1.08 V 105 C, ff_cold 1.32 V -40 C) unless it says otherwise.
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit e7d1dc9, which
+runs `signoff run signoff/core.toml` and `signoff run signoff/droop.toml`; the table is typed
+from that run's build/signoff/droop/spec/table.md and build/signoff/core/spec/table.md. Worst
+over the corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V
+105 C; ff_cold 1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C; fs_hot_hi fs 1.32 V 105 C) unless a row
+names its corner.
+
+Which figures are extracted: the benches on the detector (delay, offset, resolve, power, string,
+function, noise, modes, modes_speed, taps) simulate the drawn core (preamp and buffer) from its
+capacitance extraction, with string, mux, decode and bias as schematics, which is why signoff
+prints "on the schematic" beside them; headroom, stability and balance run on the schematics of
+bias, preamp and buffer because they probe device operating points or break a loop inside the
+preamp; core_step runs on the extracted core alone.
 
 | row | limit | figure | where, bench | status |
 |---|---|---|---|---|
-| delay_fast | <= 4 ns | 4.01 ns (2.21 to 2.85 ns at the other corners) | ss_hot, delay | missed: pending |
-| delay_lp | <= 40 ns | 12.1 ns | ss_hot, delay | met |
-| offset | +-24 mV | -13.0 to +11.3 mV (mean and 3 sigma, 50 samples) | tt 1.08 V, low power, offset | met |
+| delay_fast | <= 4 ns | 3.34 ns (2.07 ns at the fastest corner) | ss_hot, delay | met |
+| delay_lp | <= 40 ns | 9.27 ns | ss_hot, delay | met |
+| offset | +-24 mV | -9.94 to +11.59 mV (mean and 3 sigma, 50 samples) | tt 1.08 V, low power, offset | met |
 | resolve | >= 0.96 | 1.00 (50 of 50) | ss_cold, fast, resolve | met |
-| power_fast | <= 800 uW | 562 uW | tt, power | met |
-| power_lp | <= 100 uW | 93.6 uW | tt, power | met |
+| power_fast | <= 800 uW | 524 uW | tt, power | met |
+| power_lp | <= 100 uW | 82.6 uW | tt, power | met |
 | string_current | <= 20 uA | 14.8 uA | ff_cold, string | met |
-| headroom | >= 0 mV | 43.4 mV | ss_cold, fast, headroom | met |
+| headroom | >= 0 mV | 47.5 mV | ss_cold, fast, headroom (schematic) | met |
 | function_typical | >= 32 | 32 in both modes | tt, function | met |
 | function_corners | >= 32 | 32 at every corner | function | met |
 | model_delay | <= 15 % | not built | model | pending |
 | logic_bench, logic_reset | 0 | not built | logic | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | not built | flow | pending |
-| noise (stretch) | <= 1 mV | 2.60 mV (0.68 at ff_cold, 1.03 at tt) | ss_hot, noise | missed, gates nothing |
-| delay_fast_stretch (stretch) | <= 2 ns | 4.01 ns | ss_hot, delay | missed, gates nothing |
+| noise (stretch) | <= 1 mV | 1.94 mV (0.67 at the best corner) | ss_hot, noise | missed, gates nothing |
+| delay_fast_stretch (stretch) | <= 2 ns | 3.34 ns | ss_hot, delay | missed, gates nothing |
 
-Beside the rows, from the same run: the VREF kick at the decision is 1.19 to 1.43 mV in fast mode
-(delay, vref_dip_mv); the worst tap ratio error is 95 ppm (string, worst_error_ppm); the planted
-fault mirror_side (stage 1 inverted) fails function_typical (faults check).
+The project's own rows (signoff/droop.toml; limits from the specification's where it has one):
+
+| row | limit | figure | where, bench | status |
+|---|---|---|---|---|
+| modes_noibias | FLAG >= 90 % of VDDA | 100 % (least level from 1 us after VDDA is up) | every corner, both modes, modes | met |
+| modes_startup_flag0, _flag1 | <= 10 %, >= 90 % | 0.001 %, 100 % | IBIAS starting 1 us after VDDA, modes | met |
+| modes_vsense_zero, _vsense_max | >= 90 %, <= 10 % | 100 %, 0.001 % | modes | met |
+| modes_droop_fast | <= 4 ns | 2.63 ns | ss_hot, droop from vsense_max, modes | met |
+| modes_droop_lp | <= 40 ns | 9.21 ns | fs_hot_hi, modes | met |
+| modes_speed_crossings | 0 | 0 | SPEED both ways, rail 50 mV either side, modes_speed | met |
+| modes_settle_fast | <= 4 ns | 3.57 ns | ss_hot, 20 ns after SPEED goes to 1, modes_speed | met |
+| modes_settle_lp | <= 40 ns | 6.62 ns | ff_hot_lo, 20 ns after SPEED goes to 0, modes_speed | met |
+| stability_gm | >= 10 dB | 3.43 dB | ff_hot_lo, low power, stability (schematic) | missed: pending |
+| stability_short | 0 points | 30 | ff_hot_lo, fast, stability (schematic) | missed: pending |
+| stability_flag_crossings | 0 | 0 | worst rail point, stability (schematic) | met |
+| headroom_hot | >= 0 mV | 42.3 mV | ss_hot, fast, headroom (schematic) | met |
+| balance_offset | +-0.5 mV | -0.46 to +0.42 mV | ff_hot_lo fast, ff_cold low power, balance (schematic) | met |
+| taps_typical (stretch) | <= 4 ns | 4.14 ns (TAP 7; 2.27 ns at the fastest tap) | tt, fast, taps | missed, gates nothing |
+| taps_corners (stretch) | <= 4 ns | 5.07 ns (TAP 7) | ss_hot, fast, taps | missed, gates nothing |
+| core_delay_fast (signoff/core.toml) | <= 4 ns | 2.95 ns | ss_hot, core alone, core_step | met |
+
+The drawn core (signoff/core.toml, same run): DRC with the kit's deck clean, LVS matched,
+63.14 x 75.64 um (4776 um2); LU.b worst distance from a tie 11.28 um (limit 20 um) and no
+wide-line spacing violation (droop.layout_rules, `make layout-rules`). The planted faults:
+mirror_side (stage 1 inverted, in schematic and layout) fails function_typical, and
+core_without_ties fails the LU.b measurement (faults checks). Outside CI (docs/crossings.md): at
+the nine crossings delay_fast is at most 3.37 ns and delay_lp 9.55 ns; over 20 mismatch samples
+at ss_hot the fast delay's mean and 3 sigma is 3.79 ns.
 
 ## Pins
 
@@ -62,8 +98,8 @@ fault mirror_side (stage 1 inverted) fails function_typical (faults check).
 | VREF | analog in | 0.35 V reference, decoupled on the macro by 20 pF of cmim |
 | IBIAS | analog in | 5 uA sunk into the macro |
 | TAP[3:0] | static digital in | trip point 0.80 + 0.02*TAP V (TAP 15: 1.10 V) |
-| SPEED | digital in | 1 fast mode, 0 low-power mode (every biased branch at 1/8). May change in use; the fast-mode figures hold from 500 ns after a change (an estimate from the T15 time constant; the mode runs that measure it are pending) |
-| FLAG | digital out | 1 while VSENSE is below the trip point, and while IBIAS is absent; drives 50 fF |
+| SPEED | digital in | 1 fast mode, 0 low-power mode (every biased branch at 1/8). May change in use; each mode's delay limit holds for a 50 mV droop that starts 20 ns after a change, either way (modes_speed bench, rows modes_settle_fast and modes_settle_lp), and FLAG does not cross vdd/2 during a change with the rail held 50 mV either side of the trip (modes_speed_crossings) |
+| FLAG | digital out | 1 while VSENSE is below the trip point, and while IBIAS is absent (from under 1 us after VDDA is up: modes bench, row modes_noibias); drives 50 fF |
 
 ## Files
 
@@ -72,29 +108,51 @@ fault mirror_side (stage 1 inverted) fails function_typical (faults check).
   `tap_decode.sp` (by `tap_decode.py`: Yosys maps `rtl/tap_decode.sv` to sg13g2 cells) and
   `tap_string.sp` (by `tap_string.py`).
 - `rtl/tap_decode.sv`: TAP and SPEED decode (synthesisable SystemVerilog).
-- `benches/`: plain ngspice decks (delay, offset, resolve, power, string, headroom, function, noise),
-  sharing `detector.inc` (the detector with its bench sources) and `tap15.inc` (it at TAP 15).
+- `layout/core.py`: the drawn core (preamp and buffer), the kit's SG13_dev PCells placed one at a
+  time and wired by explicit paths; `make layout` writes build/layout/core.gds (not committed) and
+  `make layout-png` the picture docs/core_layout.png (generated by it, committed beside it).
+- `benches/`: plain ngspice decks. On the detector (the extracted core where it is drawn): delay,
+  offset, resolve, power, string, function, noise, modes (no IBIAS, IBIAS late, rail at 0 and at
+  vsense_max, droop from the top), modes_speed (SPEED changes), taps (every tap), sharing
+  `detector.inc`, `tap15.inc` and `step.inc`. On the schematic of bias, preamp and buffer, because
+  they probe device operating points or break a loop inside the preamp (devices are renumbered
+  after extraction): headroom, stability (the idle clamp loop), balance (trip without mismatch).
+  On the core alone: core_step (signoff/core.toml).
 - `droop/`: `gmid.py` (sweeps and tables), `size.py` (the sizing table of every transistor, held
-  against the netlists, and the headroom rule).
+  against the netlists, and the headroom rule), `layout_rules.py` (LU.b and the wide-line spacing
+  measured on the drawn core).
 - `tests/`: pytest; `tests/faults/` the planted faults that the sign-off applies to a copy.
 - `signoff/`: `droop.limits.toml` (the specification's locked rows, an equal copy), `droop.toml`
-  (cells, benches, faults), `pending` (what is not met or not built yet).
+  (cells, benches, faults, the project's own rows), `core.toml` (the drawn core: DRC, LVS,
+  extraction, one row), `pending` (what is not met or not built yet).
+- `sweeps/`: configurations for runs outside CI, `crossings.toml` (`make crossings`) and
+  `mismatch.toml` (`make mismatch`); their results are in docs/crossings.md.
 - `docs/failures.md` (design failures, cause and fix), `docs/review.md` (the review table),
-  `doc/design_review.rst` (cases from the second review of the plan).
+  `docs/crossings.md` (crossings and mismatch runs), `doc/design_review.rst` (cases from the
+  second review of the plan).
 
 ## Running it
 
-The sign-off tool `signoff` is needed on PATH, with ngspice 45, Yosys and the IHP SG13G2 kit in
-$PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
-that fails is on the pending list.
+The sign-off tool `signoff` is needed on PATH, with ngspice 45, Yosys, KLayout (with the kit's
+DRC deck), Magic, Netgen and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that fails is on the pending list.
 
 Set up and run the main job (tables, generated netlists, the whole sign-off):
 
-    python3 -m venv .venv && .venv/bin/python -m pip install numpy pytest
+    python3 -m venv .venv && .venv/bin/python -m pip install numpy pytest klayout
     make tables signoff
+
+CI (`.ci/run`) installs the Python packages, builds the netlists and the drawn core, runs the
+tests, the layout measurement and both sign-offs, and prints signoff/pending. On a clean clone
+it took 2278 s on 8 cores (commit 8ceb831), over the 30 minutes it aims at; that is listed in
+signoff/pending.
 
 Run the tests (the README's test command, which CI calls):
 
     make test
+
+Draw the core and measure LU.b and the wide-line spacing on it (CI runs both):
+
+    make layout layout-rules
 
 One bench at one corner while designing: `make sim BENCH=delay CORNER=ss_cold`.

@@ -126,10 +126,10 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Kept: the pair at L 0.5 um and the mux at 4 um. The every-tap delay is a stretch row of the
   project (taps_typical, taps_corners); headroom is binding and its rule is not eased for it.
 
-## Clamp loop gain margin in fast mode
+## Clamp loop gain margin
 - Seen: the stability bench puts the idle clamp loop's gain at -5.85 dB at its highest in fast
   mode at ss_hot (rail 1.115 V, 15 mV above the trip), -6.66 dB at tt and -7.50 dB at ff_cold,
-  against the 10 dB margin of the row; low-power mode keeps 12 dB or more. The loop gain never
+  against the 10 dB margin of the row; low-power mode kept 12 dB or more in that run. The loop gain never
   reaches 0 dB, so no rail point has a phase margin, and the 20 mV step at the worst point
   leaves OUT2 with 5 to 8 % of overshoot and FLAG without a crossing.
 - Cause: where the clamp XMC starts to conduct, OUT1 follows its gate almost as a source
@@ -141,6 +141,11 @@ Each failure met while designing, with its cause and its fix. Figures name the r
      30 mV rule.
 - Kept: XMC 8 um, L 0.13 um, drain on D; the rows stability_gm and stability_short stand in the
   pending list with the best figure.
+- Since: with ff 1.08 V 105 C a corner of the configuration, the CI run on a clean clone of
+  commit e7d1dc9 gives 4.22 dB there in fast mode (30 rail points under 10 dB) and 3.43 dB in
+  low-power mode (10 points; 10.5 dB or more at the other corners in low power); the worst
+  20 mV step leaves OUT2 7.3 % of overshoot and FLAG without a crossing. Before the VBP2 leaker
+  XMKP2 the low-power figure there was 1.97 dB (CI run of commit 8ceb831).
 
 ## FLAG at 0 without IBIAS at ff, 105 C
 - Seen: with IBIAS absent at ff 1.08 V 105 C the modes bench held FLAG at 0 in low-power mode
@@ -177,3 +182,12 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Kept: XMKP2 at 0.15/10 um (cells/bias.sp); FLAG without IBIAS still rises 0.73 us after VDDA
   at ff 1.08 V 105 C, fast (modes bench). The crossing miss stands in signoff/pending
   (crossings:balance_offset).
+
+## Planted fault judged on the layout drawn before it
+- Seen: in the CI run of commit 8ceb831 the fault mirror_side (stage 1 inverted) left
+  function_typical at 32 of 32, so the faults check failed.
+- Cause: the patch changes cells/preamp.sp and layout/core.py, but the detector's benches take
+  the core from build/layout/core.gds, which the sign-off's copy did not draw again.
+- Fix: the fault entry builds the copy with `make layout` before its run. In a faults run of
+  signoff/droop.toml on the fix (stopped before it ended), the patched core's function bench at
+  tt, fast gave FLAG 0 with the rail 10 mV below each trip point and 1 with it 10 mV above.
