@@ -34,8 +34,8 @@ sim:
 # outside CI: the crossings of the specification's ranges, block by block, and 20 mismatch
 # samples of the fast delay at ss_hot; both recorded in docs/crossings.md. Each row is judged at
 # its own points (an --at on the command line would judge every row in both modes); offset takes
-# --at so that the corner's supply replaces the row's 1.08 V. balance misses at cold, 1.32 V, low
-# power (listed in signoff/pending), so the target ends with that miss.
+# --at so that the corner's supply replaces the row's 1.08 V. balance misses at sf 1.32 V 105 C,
+# fast (listed in signoff/pending), so the target ends with that miss.
 CROSSINGS = sf_cold_lo,sf_hot_lo,sf_hot_hi,fs_cold_hi,fs_hot_lo,fs_hot_hi,ff_hot_lo,ss_hot_bcs,ff_cold_wcs
 crossings:
 	signoff sim sweeps/crossings.toml string --corner $(CROSSINGS) --out build/crossings/string -j 4

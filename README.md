@@ -85,8 +85,8 @@ The drawn core (signoff/core.toml, same run): DRC with the kit's deck clean, LVS
 63.14 x 75.64 um (4776 um2); LU.b worst distance from a tie 11.28 um (limit 20 um) and no
 wide-line spacing violation (droop.layout_rules, `make layout-rules`). The planted faults:
 mirror_side (stage 1 inverted, in schematic and layout) fails function_typical, and
-core_without_ties fails the LU.b measurement (faults checks). Outside CI (docs/crossings.md): at
-the nine crossings delay_fast is at most 3.37 ns and delay_lp 9.55 ns; over 20 mismatch samples
+core_without_ties fails the LU.b measurement (faults checks). Outside CI (docs/crossings.md, on the
+cells of f9fe68b, before the VBP2 leaker XMKP2): at the nine crossings delay_fast is at most 3.37 ns and delay_lp 9.55 ns; over 20 mismatch samples
 at ss_hot the fast delay's mean and 3 sigma is 3.79 ns.
 
 ## Pins
