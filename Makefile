@@ -3,7 +3,7 @@ PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo pyth
 BENCH  ?= delay
 CORNER ?= tt
 
-.PHONY: all tables netlists test signoff sim crossings mismatch layout layout-rules layout-png clean
+.PHONY: all tables netlists test signoff sim crossings mismatch model-points datasheet layout layout-rules layout-png clean
 
 all: test
 
@@ -45,6 +45,18 @@ crossings:
 
 mismatch:
 	signoff sim sweeps/mismatch.toml delay --corner ss_hot --samples 20 --out build/mismatch -j 4
+
+# outside CI: transistor points beside the model's delay curves (three taps, three overdrives, both
+# modes, tt), then the datasheet's runs and plots: the model's parameters at every corner, the 50
+# offset samples at tt and docs/plots.py (needs matplotlib in $(PYTHON))
+model-points: layout
+	signoff sim sweeps/points.toml points --corner tt --at tap=0,7,15 --at od=0.02,0.05,0.2 --at fast=0,1 --out build/datasheet/points -j 6
+
+datasheet: layout
+	signoff sim signoff/droop.toml model --out build/datasheet/model -j 6
+	signoff sim signoff/droop.toml offset --corner tt --out build/datasheet/offset -j 6
+	$(MAKE) model-points
+	$(PYTHON) docs/plots.py
 
 # drawn core: the kit's PCells placed and wired by layout/core.py
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd gds=build/layout/core.gds

@@ -41,7 +41,8 @@ def die(msg):
     sys.exit(f"tap_decode.py: {msg}")
 
 
-def synth():
+def synth(verilog=None):
+    """The mapped module as Yosys JSON; with verilog, also writes it there as a gate netlist."""
     with tempfile.TemporaryDirectory(prefix="tap_decode_") as tmp:
         js = os.path.join(tmp, "tap_decode.json")
         log = os.path.join(tmp, "yosys.log")
@@ -49,6 +50,8 @@ def synth():
         with open(constr, "w") as f:
             f.write(CONSTR)
         script = YOSYS.format(lib=LIB, rtl=RTL, delay=DELAY_PS, constr=constr, json=js)
+        if verilog:
+            script += f"write_verilog -noattr -noexpr {os.path.abspath(verilog)}\n"
         cmd = ["yosys", "-q", "-l", log, "-p", script]
         try:
             r = subprocess.run(cmd, capture_output=True, text=True)

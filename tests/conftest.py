@@ -5,4 +5,4 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "smoke: runs ngspice on the kit; fails if either is missing")
+    config.addinivalue_line("markers", "smoke: runs ngspice, Icarus or Yosys on the kit; fails if a tool or the kit is missing")

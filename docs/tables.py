@@ -1,0 +1,81 @@
+"""The datasheet's electrical table, typed from one sign-off run: python3 docs/tables.py RUN > table.md
+
+RUN is a `signoff run signoff/droop.toml` folder (build/signoff/droop after `make signoff` or CI). For
+every row of spec/values.csv it gives the least, the tt and the greatest value over the corners and
+points the run judged, and where the figure comes from; the model's own figures are read from the
+model bench's logs. A row or log it cannot read stops the script.
+"""
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_FIGURES = (("model_tpd_ns", "Model delay, fast, TAP 15, 50 mV", "ns", "model"),
+                 ("transistor_tpd_ns", "Transistor delay that the model bench runs, same point", "ns", "extracted core"),
+                 ("offset_mv", "Model offset, mean and 3 sigma, fast, TAP 15", "mV", "model"),
+                 ("noise_uv", "Model input noise, fast, 1 kHz to 1 GHz, from .noise", "uV", "model"))
+
+
+def abouts():
+    rows = {}
+    for name in ("droop.limits.toml", "droop.toml"):
+        data = tomllib.loads((ROOT / "signoff" / name).read_text())
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = spec.get("about", spec["name"])
+    return rows
+
+
+def source(netlists):
+    kinds = set(netlists)
+    if kinds == {"schematic"}:
+        return "schematic"
+    if kinds <= {"extracted", "layout", "schematic"} and kinds & {"extracted", "layout"}:
+        return "extracted core"
+    return ", ".join(sorted(kinds))
+
+
+def fmt(x):
+    return f"{x:.4g}"
+
+
+def main(run):
+    values = run / "spec" / "values.csv"
+    if not values.is_file():
+        sys.exit(f"tables: {values} is missing")
+    about = abouts()
+    rows = {}
+    with values.open() as f:
+        for rec in csv.DictReader(f):
+            try:
+                value = float(rec["value"])
+            except (KeyError, ValueError):
+                sys.exit(f"tables: unreadable line in {values}: {rec}")
+            rows.setdefault(rec["row"], []).append((rec["where"], value, rec["unit"], rec["netlist"]))
+    print("| figure | min | typ (tt) | max | unit | source |")
+    print("|---|---|---|---|---|---|")
+    for name, recs in rows.items():
+        vals = [v for _, v, _, _ in recs]
+        typ = [v for w, v, _, _ in recs if w.startswith("tt")]
+        print(f"| {about.get(name, name)} ({name}) | {fmt(min(vals))} | {fmt(typ[0]) if typ else '-'} | "
+              f"{fmt(max(vals))} | {recs[0][2]} | {source(n for _, _, _, n in recs)} |")
+    logs = sorted((run / "spec" / "model").glob("*/command.log"))
+    if not logs:
+        sys.exit(f"tables: no model bench logs under {run / 'spec' / 'model'}")
+    for key, text, unit, kind in MODEL_FIGURES:
+        got = {}
+        for log in logs:
+            m = re.search(rf"(?m)^{key} = ([-+0-9.eE]+)$", log.read_text())
+            if not m:
+                sys.exit(f"tables: no {key} in {log}")
+            got[log.parent.name] = float(m[1])
+        vals = list(got.values())
+        typ = fmt(got["tt"]) if "tt" in got else "-"
+        print(f"| {text} | {fmt(min(vals))} | {typ} | {fmt(max(vals))} | {unit} | {kind} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 docs/tables.py RUN")
+    main(Path(sys.argv[1]))

@@ -191,3 +191,27 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Fix: the fault entry builds the copy with `make layout` before its run. In a faults run of
   signoff/droop.toml on the fix (stopped before it ended), the patched core's function bench at
   tt, fast gave FLAG 0 with the rail 10 mV below each trip point and 1 with it 10 mV above.
+
+## Model delay with stage 1's small-signal capacitance
+- Seen: the first model took C1 from stage 1's unity-gain frequency at the trip point
+  (gm1 / 2 pi f_u, 240 fF at tt, fast). Its delay at 50 mV, TAP 15 was 3.55 ns against 2.57 ns
+  for the transistors, 38 % over (model bench, `signoff sim signoff/droop.toml model --corner
+  tt`), with t_1 1.98 ns on the rising rail.
+- Cause: at the trip point stage 2's gain multiplies XMN2's gate-drain capacitance onto OUT1.
+  While OUT1 slews from its idle level, OUT2 rests at its rail and stage 2 does not follow, so
+  that Miller capacitance is not there yet (the OUT1 ledger in preamp.sp holds 61 fF of devices
+  and 23 fF of wiring).
+- Fix: C1 is now OUT1's capacitance from its admittance at 1 GHz (Im Y / w, where stage 2's gain
+  and the clamp loop have fallen away), the mean of the trip point and the edge's idle input:
+  110 fF for the falling rail and 138 fF for the rising rail at tt. The model then gave 2.46 ns
+  at tt (4.2 %) and 1.6 to 7.9 % over the six corners (`make datasheet`, model run).
+
+## Model reading a slow tap too early
+- Seen: the model read the tap's drive 2 ns after the rail step. TAP 7, whose step response is
+  the slowest (72 % of its step at 2 ns), came out at 7.63 ns at tt, fast, against 4.14 ns for
+  the transistors (taps bench, CI run of e7d1dc9).
+- Cause: a middle tap is still rising while stage 1 slews, and at 2 ns it had passed the trip by
+  only 3 mV of its 20 mV.
+- Fix: the drive is read at the moment OUT1 reaches the trip (t_mux + t_1), found by iteration.
+  TAP 7 now gives 4.94 ns at tt (19 % over); TAP 15, where the row model_delay is held, did not
+  move. The datasheet shows transistor points at TAPs 0, 7 and 15 beside the curves.
