@@ -2,8 +2,8 @@
 
 RUN is a `signoff run signoff/droop.toml` folder (build/signoff/droop after `make signoff` or CI). For
 every row of spec/values.csv it gives the least, the tt and the greatest value over the corners and
-points the run judged, and where the figure comes from; the model's own figures are read from the
-model bench's logs. A row or log it cannot read stops the script.
+points the run judged, and where the figure comes from (by its bench); the model's own figures are
+read from the model bench's logs. A row or log it cannot read stops the script.
 """
 import csv
 import re
@@ -18,22 +18,21 @@ MODEL_FIGURES = (("model_tpd_ns", "Model delay, fast, TAP 15, 50 mV", "ns", "mod
                  ("noise_uv", "Model input noise, fast, 1 kHz to 1 GHz, from .noise", "uV", "model"))
 
 
-def abouts():
+# where each bench's figures come from (signoff/droop.toml: the detector's benches run on the
+# extracted core with string, mux, decode and bias as schematics)
+SOURCES = {"headroom": "schematic", "stability": "schematic", "balance": "schematic",
+           "logic": "RTL and mapped netlist", "flow": "routed logic", "model": "model against extracted core"}
+EXTRACTED = "extracted core"
+
+
+def rows_of_config():
     rows = {}
     for name in ("droop.limits.toml", "droop.toml"):
         data = tomllib.loads((ROOT / "signoff" / name).read_text())
         for spec in data.get("spec", []):
-            rows[spec["name"]] = spec.get("about", spec["name"])
+            bench = spec["figure"].split(".")[0]
+            rows[spec["name"]] = (spec.get("about", spec["name"]), SOURCES.get(bench, EXTRACTED))
     return rows
-
-
-def source(netlists):
-    kinds = set(netlists)
-    if kinds == {"schematic"}:
-        return "schematic"
-    if kinds <= {"extracted", "layout", "schematic"} and kinds & {"extracted", "layout"}:
-        return "extracted core"
-    return ", ".join(sorted(kinds))
 
 
 def fmt(x):
@@ -44,7 +43,7 @@ def main(run):
     values = run / "spec" / "values.csv"
     if not values.is_file():
         sys.exit(f"tables: {values} is missing")
-    about = abouts()
+    config = rows_of_config()
     rows = {}
     with values.open() as f:
         for rec in csv.DictReader(f):
@@ -52,14 +51,17 @@ def main(run):
                 value = float(rec["value"])
             except (KeyError, ValueError):
                 sys.exit(f"tables: unreadable line in {values}: {rec}")
-            rows.setdefault(rec["row"], []).append((rec["where"], value, rec["unit"], rec["netlist"]))
+            rows.setdefault(rec["row"], []).append((rec["where"], value, rec["unit"]))
     print("| figure | min | typ (tt) | max | unit | source |")
     print("|---|---|---|---|---|---|")
     for name, recs in rows.items():
-        vals = [v for _, v, _, _ in recs]
-        typ = [v for w, v, _, _ in recs if w.startswith("tt")]
-        print(f"| {about.get(name, name)} ({name}) | {fmt(min(vals))} | {fmt(typ[0]) if typ else '-'} | "
-              f"{fmt(max(vals))} | {recs[0][2]} | {source(n for _, _, _, n in recs)} |")
+        vals = [v for _, v, _ in recs]
+        typ = [v for w, v, _ in recs if w.startswith("tt")]
+        if name not in config:
+            sys.exit(f"tables: row {name} is not in signoff/")
+        about, where = config[name]
+        print(f"| {about} ({name}) | {fmt(min(vals))} | {fmt(typ[0]) if typ else '-'} | "
+              f"{fmt(max(vals))} | {recs[0][2]} | {where} |")
     logs = sorted((run / "spec" / "model").glob("*/command.log"))
     if not logs:
         sys.exit(f"tables: no model bench logs under {run / 'spec' / 'model'}")

@@ -10,9 +10,10 @@ project builds from ngspice sweeps of the kit's devices (droop.gmid, droop.size)
 
 Every block is built as transistors and holds at the specification's corners and at two hot
 crossings kept as corners; the preamplifier and buffer (the core) are drawn and the detector's rows
-are judged on the extracted core. The model, the logic's bench and flow, two planted faults and the
-datasheet are not built yet. What is not met or not built yet is listed in signoff/pending, which CI
-prints.
+are judged on the extracted core. A Python model of offset, delay against overdrive and noise
+takes its parameters from block runs at each corner and is held to the transistors; the tap decode
+has a self-checking bench, a reset test and a run of the kit's stock OpenROAD flow. The datasheet
+is docs/datasheet.md. What is not met is listed in signoff/pending, which CI prints.
 
 ## Block diagram
 
@@ -28,7 +29,7 @@ IBIAS ---------------> bias ----------------------------+
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit e7d1dc9, which
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit ffa8036, which
 runs `signoff run signoff/core.toml` and `signoff run signoff/droop.toml`; the table is typed
 from that run's build/signoff/droop/spec/table.md and build/signoff/core/spec/table.md. Worst
 over the corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V
@@ -40,7 +41,13 @@ function, noise, modes, modes_speed, taps) simulate the drawn core (preamp and b
 capacitance extraction, with string, mux, decode and bias as schematics, which is why signoff
 prints "on the schematic" beside them; headroom, stability and balance run on the schematics of
 bias, preamp and buffer because they probe device operating points or break a loop inside the
-preamp; core_step runs on the extracted core alone.
+preamp; core_step runs on the extracted core alone. The model bench's block runs use the
+extracted core for the stage runs and the schematics of string, mux, bias and buffer, and its
+transistor delay runs on the same netlists as the delay bench. The run's planted faults:
+mirror_side failed to build in that run (the kit's PCell library and concurrent builds, fixed
+since, docs/failures.md), tap_bits_swapped and pair_ninth_model were caught, and
+pair_ninth_offset is the listed miss in signoff/pending. The datasheet (docs/datasheet.md) gives
+every row's least, typical and greatest figure.
 
 | row | limit | figure | where, bench | status |
 |---|---|---|---|---|
@@ -54,9 +61,9 @@ preamp; core_step runs on the extracted core alone.
 | headroom | >= 0 mV | 47.5 mV | ss_cold, fast, headroom (schematic) | met |
 | function_typical | >= 32 | 32 in both modes | tt, function | met |
 | function_corners | >= 32 | 32 at every corner | function | met |
-| model_delay | <= 15 % | not built | model | pending |
-| logic_bench, logic_reset | 0 | not built | logic | pending |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | not built | flow | pending |
+| model_delay | <= 15 % | 7.88 % (1.58 % at the best corner) | fs_hot_hi, fast, TAP 15, model | met |
+| logic_bench, logic_reset | 0 | 0, 0 (32 codes; 8 power-up codes on two netlists) | logic | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | 0, 0.394 ns, 0.164 ns (hold) | flow | met |
 | noise (stretch) | <= 1 mV | 1.94 mV (0.67 at the best corner) | ss_hot, noise | missed, gates nothing |
 | delay_fast_stretch (stretch) | <= 2 ns | 3.34 ns | ss_hot, delay | missed, gates nothing |
 
@@ -78,6 +85,7 @@ The project's own rows (signoff/droop.toml; limits from the specification's wher
 | headroom_hot | >= 0 mV | 42.3 mV | ss_hot, fast, headroom (schematic) | met |
 | balance_offset | +-0.5 mV | -0.46 to +0.42 mV | ff_hot_lo fast, ff_cold low power, balance (schematic) | met |
 | taps_typical (stretch) | <= 4 ns | 4.14 ns (TAP 7; 2.27 ns at the fastest tap) | tt, fast, taps | missed, gates nothing |
+| model_offset_pair | <= 1.0 mV | 0.454 mV | fs_hot_hi, model | met |
 | taps_corners (stretch) | <= 4 ns | 5.07 ns (TAP 7) | ss_hot, fast, taps | missed, gates nothing |
 | core_delay_fast (signoff/core.toml) | <= 4 ns | 2.95 ns | ss_hot, core alone, core_step | met |
 
@@ -120,8 +128,21 @@ at ss_hot the fast delay's mean and 3 sigma is 3.79 ns.
   On the core alone: core_step (signoff/core.toml).
 - `droop/`: `gmid.py` (sweeps and tables), `size.py` (the sizing table of every transistor, held
   against the netlists, and the headroom rule), `layout_rules.py` (LU.b and the wide-line spacing
-  measured on the drawn core).
-- `tests/`: pytest; `tests/faults/` the planted faults that the sign-off applies to a copy.
+  measured on the drawn core), `model.py` (offset, delay and noise from block runs; as the model
+  bench, `python3 -m droop.model` under signoff, it makes its block runs and the transistor delay at
+  50 mV at the corner and prints delay_error_pct).
+- `benches/logic.py` with `tap_decode_tb.sv` and `tap_decode_reset_tb.sv`: the logic's Icarus
+  bench of rtl/tap_decode.sv against a reference model (every TAP and SPEED code) and the reset
+  test on the Yosys mapping and on the committed netlist, with the kit's cell models.
+- `flow/`: `run.py` runs ORFS (in $FLOW_HOME) on tap_decode with `config.mk` and
+  `tap_decode.sdc` (a virtual clock, input and output delays, slow and fast corners, 5 % derate)
+  and prints violations, slack_slow_ns and slack_fast_ns.
+- `benches/points.sp` with `sweeps/points.toml`: transistor points beside the model's curves
+  (`make model-points`, outside CI).
+- `docs/datasheet.md` with `docs/plots/` (generated by `docs/plots.py` from `make datasheet`,
+  committed beside it) and `docs/tables.py` (types the electrical table from a sign-off run).
+- `tests/`: pytest, with its inputs in `tests/cases/`; `tests/faults/` the planted faults that
+  the sign-off applies to a copy (mirror_side, core_without_ties, pair_ninth, tap_bits_swapped).
 - `signoff/`: `droop.limits.toml` (the specification's locked rows, an equal copy), `droop.toml`
   (cells, benches, faults, the project's own rows), `core.toml` (the drawn core: DRC, LVS,
   extraction, one row), `pending` (what is not met or not built yet).
@@ -134,7 +155,8 @@ at ss_hot the fast delay's mean and 3 sigma is 3.79 ns.
 ## Running it
 
 The sign-off tool `signoff` is needed on PATH, with ngspice 45, Yosys, KLayout (with the kit's
-DRC deck), Magic, Netgen and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is
+DRC deck), Magic, Netgen, Icarus Verilog, OpenROAD and OpenSTA, ORFS in $FLOW_HOME and the IHP
+SG13G2 kit in $PDK_ROOT. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that fails is on the pending list.
 
 Set up and run the main job (tables, generated netlists, the whole sign-off):
@@ -156,3 +178,12 @@ Draw the core and measure LU.b and the wide-line spacing on it (CI runs both):
     make layout layout-rules
 
 One bench at one corner while designing: `make sim BENCH=delay CORNER=ss_cold`.
+
+The datasheet's runs and plots, outside CI (matplotlib is needed in the virtual environment):
+
+    .venv/bin/python -m pip install matplotlib
+    make datasheet
+
+It runs the model bench at every corner, the offset bench at tt and the transistor points
+(`make model-points`), then docs/plots.py. `python3 docs/tables.py build/signoff/droop` types the
+electrical table from a sign-off run.

@@ -215,3 +215,13 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Fix: the drive is read at the moment OUT1 reaches the trip (t_mux + t_1), found by iteration.
   TAP 7 now gives 4.94 ns at tt (19 % over); TAP 15, where the row model_delay is held, did not
   move. The datasheet shows transistor points at TAPs 0, 7 and 15 beside the curves.
+
+## Concurrent core builds sharing the kit's temporary file
+- Seen: with the pair_ninth faults added, the sign-off redrew three patched cores side by side
+  (`make layout` as each fault's build), and mirror_side's build stopped in the kit's PCell
+  library with FileNotFoundError for /tmp/via_stack_code_pre.py (CI run of ffa8036, faults check).
+- Cause: the kit's PCell library writes a preprocessed module to a fixed name in the temporary
+  folder, loads it and deletes it; a second KLayout loading at the same moment deletes the first
+  one's file.
+- Fix: `make layout` and `make layout-png` give each KLayout run its own TMPDIR. Four builds run
+  at once in separate copies then all finished.

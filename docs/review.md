@@ -17,8 +17,8 @@ in build/signoff/droop/report.json and spec/table.md.
 | R8 | FLAG undefined without bias | leakers XMKD, XMKO (symmetric), pull-up XMKU in cells/preamp.sp, VBP leaker XMKP in cells/bias.sp; modes bench (IBIAS absent; IBIAS 1 us after VDDA) | met: rows modes_noibias, modes_startup_flag0 and modes_startup_flag1 at every corner in both modes (CI run of e7d1dc9) |
 | R9 | SPEED toggle starves the bias | the switched units switched in their drains, gates on the diode (cells/bias.sp); modes_speed bench, SPEED toggled both ways with the rail 50 mV either side of the trip | met: modes_speed_crossings 0 at every corner (CI run of e7d1dc9) |
 | R10 | power tie of the x8 pin | tail 40/320 uA, stage 2 10/80 uA, bias branch 5/40 uA; power rows | met: 562 uW fast and 93.6 uW low power at tt, the larger flag state (power bench) |
-| R11 | model misses delay terms | droop.model (third stage) | not built yet: pending |
-| R12 | planted offset fault inside the limit | fault with the pair at a ninth of its area (third stage) | not built yet: pending |
+| R11 | model misses delay terms | droop.model: t_mux (string and mux step response), stage-1 slewing with dV1, C1, Cgd, gm1 and R_on, the VREF kick, the mirror pole, stage 2 and the buffer, each from block runs at the corner (model bench); row model_delay at every corner | met: 1.6 to 7.9 % over the six corners (`make datasheet` model run on the tree of ffa8036; CI run in the README); two failures on the way in docs/failures.md (model delay with stage 1's small-signal capacitance, model reading a slow tap too early) |
+| R12 | planted offset fault inside the limit | faults pair_ninth_offset (fails = spec:offset) and pair_ninth_model (fails = spec:model_offset_pair), tests/faults/pair_ninth.patch: the pair at W 16 um, L 0.17 um in schematic and layout | listed miss: the offset row reaches only -16.66 mV (3 sigma of 50 samples, tt 1.08 V, fast; `signoff sim` of the offset bench on a patched copy, and the same in the faults check of the CI run of ffa8036), inside +-24 mV, because this pair (48 um2 a side) is a small part of the offset: the load, stage 2 and string bring the clean design's sigma to 3.6 mV at the rail, 5.3 mV with the fault. The model's pair prediction catches it (model_offset_pair 1.34 to 1.35 mV against 1.0 mV over the six corners, faults check of the CI run of ffa8036). The design is not made weaker to catch the fault; droop:faults:*pair_ninth_offset* stands in signoff/pending |
 | C1 | pair out of saturation at idle with a plain mirror | OUT1 clamp XMC; droop.size checks INR and the tail with VTAP at 0.382 V; headroom bench | fixed: clamp built; headroom row met (43.4 mV); droop.size checks INR and the tail at VTAP 0.382 V and passes (55 mV on the OUT1 side, 41 mV on the tail, fast) |
 | C2 | settling after a SPEED change | modes_speed bench: the 50 mV step 20 ns after each change, held to the new mode's limit; the README's pin table states it | met: modes_settle_fast 3.57 ns (ss_hot), modes_settle_lp 6.62 ns (ff_hot_lo) (CI run of e7d1dc9) |
 
@@ -58,3 +58,15 @@ run), with one crossing still missed (docs/failures.md, trip shift from the VBP 
 CI run of 8ceb831 showed the planted fault mirror_side no longer caught: its patch changed
 layout/core.py, but the detector was judged on the GDS drawn before the patch; the fault now
 redraws the core (build = "make layout" in signoff/droop.toml).
+
+## Third stage: the model, the logic and the faults
+
+Findings met while building the model, the logic's benches and flow, and the third-stage faults.
+
+| id | finding | run or test | result |
+|---|---|---|---|
+| 9 | the model's low-power delay reads high | transistor points at tt (`make model-points`: TAPs 0, 7 and 15, 20, 50 and 200 mV, both modes) beside the model's curves | listed in the datasheet: 6 % high at 20 mV but 41 to 54 % high at 50 and 200 mV, TAP 15 (OUT2 charged with its small-signal capacitance, about 40 fF, where the transient slews it like about 26 fF); fast mode within 3 % at TAPs 0 and 15 up to 50 mV, 17 % low at 200 mV and 19 % high at TAP 7; no row holds these points |
+| 10 | the model's falling-rail edge reads low | model bench logs at each corner: both edges beside the transistors' | listed: the falling rail is 13 % low at tt (1.78 against 2.04 ns); model_delay judges the slower edge, the rising rail, which leads at every corner |
+| 11 | FAST and FASTB drive 14 switch gates each in bias.sp, not 7 | flow/tap_decode.sdc loads them with 50 fF (SEL and SELB 20 fF) | the SDC holds these loads; slack_slow_ns 0.394 and slack_fast_ns 0.164 (flow bench, `signoff sim` at tt) |
+| 12 | the platform Liberty under $FLOW_HOME differs from the kit's copies under $PDK_ROOT (the files part from line 21) | none: the flow's timing uses the platform's own files, as ORFS's CORNERS sets them | not investigated; the logic's transistor runs use the kit's SPICE cells, not Liberty |
+| 13 | logic_reset's row speaks of the routed netlist | benches/logic.py runs the reset test on the Yosys mapping of rtl/tap_decode.sv and on the committed cells/tap_decode.sp, with the kit's Verilog cell models | listed: the routed netlist is not simulated, because benches share no results. The flow run's 6_final.v (flow bench, `signoff sim` at tt) holds the mapping's logic cells plus 37 sg13g2_buf_1 that the flow inserts at the ports; these hold no state, but the reset test has not been run on them |

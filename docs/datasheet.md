@@ -1,0 +1,226 @@
+# reckon-droop datasheet
+
+reckon-droop watches a processor's core rail and raises FLAG while the rail is below a trip point
+chosen by a static 4-bit code, so that the clock generator can stretch cycles before timing fails.
+The rail is divided by a 16-tap rppd string, a transmission-gate mux picks the tap, and a two-stage
+continuous-time preamplifier compares it with a 0.35 V reference. Two inverters drive FLAG. A bias
+mirror fed from a 5 uA reference current sets every branch, eight times higher in fast mode. The
+macro is built on IHP SG13G2 with sg13_lv devices, rppd resistors and cmim capacitors, and every
+transistor is sized from gm/ID tables made from ngspice sweeps of the kit's devices.
+
+## Block diagram
+
+```
+VSENSE -> tap_string --T[15:0]--> tap_mux --VTAP--> preamp INT (diode side)
+          (rppd, cmim across          ^ SEL/SELB     preamp INR (output side) <-- VREF (20 pF cmim)
+           three sections)            |              preamp --OUT2--> buffer --> FLAG (50 fF)
+TAP[3:0], SPEED -> tap_decode --------+                 ^ VBP, VBP2
+                       | FAST/FASTB                     |
+IBIAS ---------------> bias ----------------------------+
+```
+
+The preamplifier's first stage is a PMOS pair (ABBA) on an NMOS mirror (ABBA). VTAP drives the
+diode side so that stage 1's swing couples into the decoupled VREF and not into the tap. Stage 2 is
+an NMOS common source on a PMOS current-source load with its own bias diode, left uncompensated.
+A PMOS clamp from OUT1 to the mirror diode, gated by OUT2, keeps the pair saturated while the rail
+is far from the trip point. The preamplifier and buffer (the core) are drawn by script from the
+kit's PCells and occupy 63.14 x 75.64 um.
+
+![core layout](core_layout.png)
+
+## Pins
+
+| pin | kind | function |
+|---|---|---|
+| VDDA, VSS | supply | analog supply, also feeds the decode cells |
+| VSENSE | analog in | sensed core rail, top of the string; independent of VDDA |
+| VREF | analog in | 0.35 V reference; decoupled on the macro by 20 pF of cmim |
+| IBIAS | analog in | 5 uA reference current sunk into the macro |
+| TAP[3:0] | static digital in | trip point 0.80 V + 20 mV * TAP |
+| SPEED | digital in | 1 fast mode, 0 low-power mode (every biased branch at 1/8); may change in use |
+| FLAG | digital out | 1 while VSENSE is below the trip point, and while IBIAS is absent; drives 50 fF |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA | 1.08 | 1.20 | 1.32 | V |
+| junction temperature | -40 | 25 | 105 | C |
+| VSENSE | 0 | | 1.32 | V |
+| VREF | | 0.35 | | V |
+| IBIAS | | 5 | | uA |
+| FLAG load | | 50 | | fF |
+
+## Using the macro
+
+The trip point is set by TAP and is static in use:
+
+| TAP | trip (V) | TAP | trip (V) | TAP | trip (V) | TAP | trip (V) |
+|---|---|---|---|---|---|---|---|
+| 0 | 0.80 | 4 | 0.88 | 8 | 0.96 | 12 | 1.04 |
+| 1 | 0.82 | 5 | 0.90 | 9 | 0.98 | 13 | 1.06 |
+| 2 | 0.84 | 6 | 0.92 | 10 | 1.00 | 14 | 1.08 |
+| 3 | 0.86 | 7 | 0.94 | 11 | 1.02 | 15 | 1.10 |
+
+- Fast mode (SPEED = 1) meets 4 ns at 50 mV of overdrive and draws about 0.5 mW; low-power mode
+  (SPEED = 0) meets 40 ns and draws under 100 uW.
+- SPEED may change while the macro runs. Each mode's delay limit holds for a 50 mV droop that
+  starts 20 ns after a change either way, and FLAG does not toggle during a change with the rail
+  held 50 mV on either side of the trip point (modes_speed bench, rows modes_settle_fast,
+  modes_settle_lp and modes_speed_crossings).
+- Without IBIAS, or before it starts, leakers hold FLAG at 1, so the clock generator stretches
+  cycles rather than trusting an unbiased comparator. FLAG is at 1 within 1 us of VDDA coming up
+  at every corner (modes bench, row modes_noibias).
+- The string draws up to about 15 uA from VSENSE at 1.32 V (string bench), so the rail sensed
+  should be measured at a point where that load does not matter.
+
+## Electrical characteristics
+
+Every figure below is from one sign-off run, `.ci/run` on a clean clone of commit ffa8036, over
+the six corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V 105 C;
+ff_cold 1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C; fs_hot_hi fs 1.32 V 105 C) and the points each
+row names. The table was typed by docs/tables.py from that run's spec/values.csv and the model
+bench's logs. "Extracted core" means the preamplifier and buffer from their drawn layout with
+capacitance extraction, and the string, mux, decode and bias as schematics. Where a row holds at
+one corner only, min and max are taken over its points (modes, samples' bounds). The model's noise
+estimate reads lower than the noise bench (0.64 to 1.25 mV against 0.67 to 1.94 mV). It adds in
+power the preamplifier's noise, with the pair driven from an ideal source, and the tap's own noise,
+and the gap to the bench has not been traced.
+
+| figure | min | typ (tt) | max | unit | source |
+|---|---|---|---|---|---|
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.07 | 2.569 | 3.345 | ns | extracted core |
+| Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 6.953 | 7.978 | 9.269 | ns | extracted core |
+| Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -9.935 | -9.935 | 11.59 | mV | extracted core |
+| Samples resolving 40 mV steps within 10 ns, ss -40 C 1.08 V (48 of 50) (resolve) | 1 | - | 1 |  | extracted core |
+| Fast-mode supply power, worse flag state (power_fast) | 524.5 | 524.5 | 524.5 | uW | extracted core |
+| Low-power supply power, worse flag state (power_lp) | 82.58 | 82.58 | 82.58 | uW | extracted core |
+| Model against transistors, fast-mode delay at 50 mV (model_delay) | 1.583 | 4.234 | 7.883 | % | model against extracted core |
+| Current from the sensed rail at its highest level (string_current) | 11.9 | 13.24 | 14.78 | uA | extracted core |
+| Saturation margin of the pair and tail, ss -40 C 1.08 V (headroom) | 47.47 | - | 166 | mV | schematic |
+| Right flag decisions at 16 taps, both modes, tt (of 32) (function_typical) | 32 | 32 | 32 |  | extracted core |
+| Right flag decisions at 16 taps, fast mode (of 32) (function_corners) | 32 | 32 | 32 |  | extracted core |
+| Logic outputs that differ from its model (logic_bench) | 0 | 0 | 0 |  | RTL and mapped netlist |
+| Unknown logic outputs after power-up, Icarus (logic_reset) | 0 | 0 | 0 |  | RTL and mapped netlist |
+| Routing and antenna violations of the logic (flow_violations) | 0 | 0 | 0 |  | routed logic |
+| Worst slack of the logic, slow corner, 5% derate (flow_slack_slow) | 0.3941 | 0.3941 | 0.3941 | ns | routed logic |
+| Worst slack of the logic, fast corner, 5% derate (flow_slack_fast) | 0.1636 | 0.1636 | 0.1636 | ns | routed logic |
+| Fast-mode input noise, 1 kHz to 1 GHz, from .noise (noise) | 0.6714 | 0.9679 | 1.945 | mV | extracted core |
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.07 | 2.569 | 3.345 | ns | extracted core |
+| FLAG without IBIAS after power-up, least level, share of VDDA (modes_noibias) | 100 | 100 | 100 | % | extracted core |
+| FLAG 2 us after IBIAS starts, rail 50 mV above the trip, share of VDDA (modes_startup_flag0) | 1.073e-07 | 4.757e-06 | 0.0009489 | % | extracted core |
+| FLAG 2 us after IBIAS starts, rail 50 mV below the trip, share of VDDA (modes_startup_flag1) | 100 | 100 | 100 | % | extracted core |
+| FLAG with VSENSE at 0 V, share of VDDA (modes_vsense_zero) | 100 | 100 | 100 | % | extracted core |
+| FLAG with VSENSE at vsense_max, share of VDDA (modes_vsense_max) | 1.074e-07 | 4.757e-06 | 0.0009484 | % | extracted core |
+| Fast-mode delay, droop from vsense_max to 50 mV below the trip (modes_droop_fast) | 1.748 | 2.051 | 2.627 | ns | extracted core |
+| Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 6.891 | 7.802 | 9.211 | ns | extracted core |
+| FLAG crossings of vdd/2 while SPEED changes both ways, rail 50 mV either side of the trip (modes_speed_crossings) | 0 | 0 | 0 |  | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.828 | 2.121 | 3.566 | ns | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.621 | 4.039 | 6.618 | ns | extracted core |
+| Rail points of the clamp loop under 45 degrees of phase margin (gain crosses 0 dB) or 10 dB of gain margin (it does not) (stability_short) | 0 | 0 | 30 |  | schematic |
+| Clamp loop gain margin (-max |T|), worst rail point whose loop gain stays under 0 dB (stability_gm) | 3.427 | 11.29 | 20.22 | dB | schematic |
+| FLAG crossings of vdd/2 on 20 mV idle-side rail steps at the worst rail point (stability_flag_crossings) | 0 | 0 | 0 |  | schematic |
+| Saturation margin of the pair and tail, ss 105 C 1.08 V, at the trip point and 100 mV either side (headroom_hot) | 42.34 | - | 133.2 | mV | schematic |
+| Input-referred trip of bias, preamp and buffer, no mismatch (stage-2 ratio and buffer threshold) (balance_offset) | -0.4605 | 0.1899 | 0.4208 | mV | schematic |
+| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.268 | 2.268 | 4.135 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at the slowest taps, slower edge (taps_corners) | 3.466 | 4.104 | 5.071 | ns | extracted core |
+| Model's input sigma of the pair (offset budget's pair share) (model_offset_pair) | 0.4516 | 0.4527 | 0.454 | mV | model against extracted core |
+| Model delay, fast, TAP 15, 50 mV | 2.037 | 2.46 | 3.195 | ns | model |
+| Transistor delay that the model bench runs, same point | 2.07 | 2.569 | 3.345 | ns | extracted core |
+| Model offset, mean and 3 sigma, fast, TAP 15 | 10.01 | 10.49 | 11.71 | mV | model |
+| Model input noise, fast, 1 kHz to 1 GHz, from .noise | 643.4 | 865.8 | 1246 | uV | model |
+
+## Curves
+
+The long curves come from the model (droop/model.py), whose parameters are block runs of the string
+and mux, the bias, the extracted core and the buffer at each corner. At a few points the
+transistors were run as well (`make model-points`, benches/points.sp on the extracted core). All
+four plots were made by docs/plots.py from one `make datasheet` run on the tree of commit ffa8036;
+the script and its output are committed together.
+
+![delay against overdrive](plots/delay_overdrive.png)
+
+In fast mode the model follows the transistors at TAP 0 and TAP 15 within 3 % at 20 and 50 mV
+and reads 17 % low at 200 mV (TAP 15, falling rail). At TAP 7, the slowest tap, it reads 19 % high
+at 50 mV. In low-power mode the model reads 6 % high at 20 mV but 41 to 54 % high at 50 and
+200 mV, because it charges OUT2 with its small-signal capacitance (about 40 fF, from the .ac
+admittance of OUT2) while the transistors slew it as if it held about 26 fF (transient of the
+points run at TAP 15, 50 mV). The model's low-power curves are therefore an upper bound, and the
+transistor points are the figures to use.
+
+| point (tt) | transistors (ns) | model (ns) |
+|---|---|---|
+| fast, TAP 15, 20 mV | 4.14 | 4.02 |
+| fast, TAP 15, 50 mV | 2.57 | 2.46 |
+| fast, TAP 15, 200 mV | 1.47 | 1.22 |
+| fast, TAP 0, 50 mV | 2.27 | 2.22 |
+| fast, TAP 7, 50 mV | 4.14 | 4.94 |
+| low power, TAP 15, 20 mV | 13.52 | 14.36 |
+| low power, TAP 15, 50 mV | 7.98 | 11.26 |
+| low power, TAP 15, 200 mV | 6.09 | 9.38 |
+
+![trip point against tap](plots/trip_tap.png)
+
+The model's mean trip error stays within 1.2 mV at every tap over the six corners, and its 3 sigma
+spread at the rail is 6.8 to 7.5 mV at TAP 0 and 9.6 to 10.5 mV at TAP 15. The spread grows with the tap code because the ratio falls from
+0.44 at TAP 0 to 0.32 at TAP 15, which refers the same input offset to a larger rail figure.
+
+![offset histogram](plots/offset_histogram.png)
+
+The 50 fixed-seed samples of the offset bench at tt and 1.08 V, in each mode, with the string
+included: -9.94 to +11.59 mV (mean and 3 sigma), against the specification's +-24 mV.
+
+![noise density](plots/noise_density.png)
+
+The noise density is referred to the rail at TAP 15 from .noise of the extracted core at OUT2.
+Above about 100 MHz the stage's gain falls and the input-referred density rises, which dominates
+the 1 kHz to 1 GHz integral. ngspice's devices are silent in transient, so this is an estimate
+from .noise.
+
+## Model
+
+The model reads as its equations. The delay is
+
+    t = t_mux + t_1 + t_mirror + t_2 + t_buf
+    t_1 = (C1 / g1) * ln(1 + g1 * dV1 / i1),   i1 = gm1 * (Vod - kick) limited by the tail
+    C1 = C_OUT1 + Cgd * gm1 * R_on * (dD / dOUT1)
+
+where t_mux and Vod come from the string and mux's step response read at the moment OUT1 reaches
+the trip (found by iteration), dV1 is OUT1's travel from its idle level to the trip (DC transfer
+of the extracted core), C_OUT1 is OUT1's capacitance from its admittance at 1 GHz, g1 = gm1 / A1,
+t_mirror is half the mirror pole's time constant, t_2 is stage 2's current ramp into OUT2 up to
+its load current, and t_buf is the buffer's delay at OUT2's slope (a transient table). The offset
+sigma adds the pair's and the load's threshold and current-factor mismatch (the kit's mismatch
+coefficients over the devices' gate areas, the load referred through gm_load / gm1), stage 2
+through A1 and the string's ratio error (nodal sensitivities of the unit resistors), and divides
+by the tap ratio. The noise adds the preamplifier's input noise and the tap's own noise in power.
+
+The row model_delay holds the model to the transistors at 50 mV, TAP 15, fast mode, at every
+corner. The model bench runs its block runs and the transistor delay itself, on the same netlist.
+
+## Sizing departures
+
+Every transistor is sized from the gm/ID tables (droop.size holds the netlists to its table). Two
+depart from the specification's rule of a pair near gm/ID 10 and lower mirrors, both for headroom
+at 1.08 V, slow and cold with the tap near 0.35 V:
+
+- The input pair is at gm/ID 13.6 (L 0.5 um) in the sizing table; in the circuit, fast mode, its
+  operating point gives 11.8 at tt, 14.1 at ss_cold and 10.1 to 10.3 at the hot corners (the model
+  bench's operating points). At gm/ID 10 its VSG would be 0.62 V instead of 0.56 V (ss_cold table), which leaves
+  the tail 0.11 V against its vdsat of 0.113 V, in triode at the trip point. droop.size refuses
+  that sizing (tests/test_size.py, test_refuses_pair_gm_id_10).
+- The tail is at gm/ID 18.5 (L 1 um) so that its vdsat stays near 0.11 V at ss_cold. At gm/ID 8
+  droop.size refuses it (test_refuses_tail_gm_id_8).
+
+With them the pair and tail keep 47.5 mV of saturation margin at ss_cold and 42.3 mV at ss_hot,
+both 1.08 V, fast mode (headroom bench, rows headroom and headroom_hot).
+
+## Known limits
+
+- The idle clamp loop's gain margin is 3.43 dB at worst (ff 1.08 V 105 C, low power) against the
+  10 dB the project asks; its loop gain never reaches 0 dB and a 20 mV idle-side step gives FLAG no
+  crossing (stability bench, listed in signoff/pending).
+- Middle taps are slower than TAP 15: TAP 7 takes 4.14 ns at tt, fast (taps bench), over the 4 ns
+  that holds at TAP 15.
+- The fast-mode noise and the 2 ns delay are stretch rows and are missed (1.94 mV and 3.34 ns at
+  ss_hot).
