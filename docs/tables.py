@@ -1,9 +1,10 @@
 """The datasheet's electrical table, typed from one sign-off run: python3 docs/tables.py RUN > table.md
 
-RUN is a `signoff run signoff/droop.toml` folder (build/signoff/droop after `make signoff` or CI). For
-every row of spec/values.csv it gives the least, the tt and the greatest value over the corners and
-points the run judged, and where the figure comes from (by its bench); the model's own figures are
-read from the model bench's logs. A row or log it cannot read stops the script.
+RUN is a `signoff run signoff/droop.toml` folder (build/signoff/droop after `make signoff` or CI).
+For every row of spec/values.csv it gives the least, the tt (a range where tt has several points)
+and the greatest value over the corners and points the run judged, and where the figure comes from
+(by its bench); the model's own figures are read from the model bench's logs. A row or log it
+cannot read stops the script.
 """
 import csv
 import re
@@ -31,7 +32,10 @@ def rows_of_config():
         data = tomllib.loads((ROOT / "signoff" / name).read_text())
         for spec in data.get("spec", []):
             bench = spec["figure"].split(".")[0]
-            rows[spec["name"]] = (spec.get("about", spec["name"]), SOURCES.get(bench, EXTRACTED))
+            where = SOURCES.get(bench, EXTRACTED)
+            if bench == "model" and spec["name"] != "model_delay":
+                where = "model"
+            rows[spec["name"]] = (spec.get("about", spec["name"]).replace("|", "\\|"), where)
     return rows
 
 
@@ -60,7 +64,8 @@ def main(run):
         if name not in config:
             sys.exit(f"tables: row {name} is not in signoff/")
         about, where = config[name]
-        print(f"| {about} ({name}) | {fmt(min(vals))} | {fmt(typ[0]) if typ else '-'} | "
+        typical = "-" if not typ else fmt(typ[0]) if len(set(typ)) == 1 else f"{fmt(min(typ))} to {fmt(max(typ))}"
+        print(f"| {about} ({name}) | {fmt(min(vals))} | {typical} | "
               f"{fmt(max(vals))} | {recs[0][2]} | {where} |")
     logs = sorted((run / "spec" / "model").glob("*/command.log"))
     if not logs:

@@ -29,7 +29,7 @@ IBIAS ---------------> bias ----------------------------+
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit ffa8036, which
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 4a9115d, which
 runs `signoff run signoff/core.toml` and `signoff run signoff/droop.toml`; the table is typed
 from that run's build/signoff/droop/spec/table.md and build/signoff/core/spec/table.md. Worst
 over the corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V
@@ -43,10 +43,9 @@ prints "on the schematic" beside them; headroom, stability and balance run on th
 bias, preamp and buffer because they probe device operating points or break a loop inside the
 preamp; core_step runs on the extracted core alone. The model bench's block runs use the
 extracted core for the stage runs and the schematics of string, mux, bias and buffer, and its
-transistor delay runs on the same netlists as the delay bench. The run's planted faults:
-mirror_side failed to build in that run (the kit's PCell library and concurrent builds, fixed
-since, docs/failures.md), tap_bits_swapped and pair_ninth_model were caught, and
-pair_ninth_offset is the listed miss in signoff/pending. The datasheet (docs/datasheet.md) gives
+transistor delay runs on the same netlists as the delay bench. The run's planted faults
+mirror_side, tap_bits_swapped and pair_ninth_model were caught, and pair_ninth_offset is the
+listed miss in signoff/pending (docs/review.md, R12). The datasheet (docs/datasheet.md) gives
 every row's least, typical and greatest figure.
 
 | row | limit | figure | where, bench | status |
@@ -164,10 +163,11 @@ Set up and run the main job (tables, generated netlists, the whole sign-off):
     python3 -m venv .venv && .venv/bin/python -m pip install numpy pytest klayout
     make tables signoff
 
-CI (`.ci/run`) installs the Python packages, builds the netlists and the drawn core, runs the
-tests, the layout measurement and both sign-offs, and prints signoff/pending. On a clean clone
-it took 2278 s on 8 cores (commit 8ceb831), over the 30 minutes it aims at; that is listed in
-signoff/pending.
+CI (`.ci/run`) installs the Python packages (and Icarus and patch from Debian's packages where
+missing), builds the netlists and the drawn core, runs the tests, the layout measurement and both
+sign-offs, and prints signoff/pending. On a clean clone of commit 4a9115d it took 1240 s on 8
+cores, inside the 30 minutes it aims at; its last lines were SIGNOFF PASS for core and SIGNOFF
+OPEN for droop (what fails is on the pending list).
 
 Run the tests (the README's test command, which CI calls):
 

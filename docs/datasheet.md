@@ -76,7 +76,7 @@ The trip point is set by TAP and is static in use:
 
 ## Electrical characteristics
 
-Every figure below is from one sign-off run, `.ci/run` on a clean clone of commit ffa8036, over
+Every figure below is from one sign-off run, `.ci/run` on a clean clone of commit 4a9115d, over
 the six corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V 105 C;
 ff_cold 1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C; fs_hot_hi fs 1.32 V 105 C) and the points each
 row names. The table was typed by docs/tables.py from that run's spec/values.csv and the model
@@ -91,7 +91,7 @@ and the gap to the bench has not been traced.
 |---|---|---|---|---|---|
 | Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.07 | 2.569 | 3.345 | ns | extracted core |
 | Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 6.953 | 7.978 | 9.269 | ns | extracted core |
-| Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -9.935 | -9.935 | 11.59 | mV | extracted core |
+| Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -9.935 | -9.935 to 11.59 | 11.59 | mV | extracted core |
 | Samples resolving 40 mV steps within 10 ns, ss -40 C 1.08 V (48 of 50) (resolve) | 1 | - | 1 |  | extracted core |
 | Fast-mode supply power, worse flag state (power_fast) | 524.5 | 524.5 | 524.5 | uW | extracted core |
 | Low-power supply power, worse flag state (power_lp) | 82.58 | 82.58 | 82.58 | uW | extracted core |
@@ -108,23 +108,23 @@ and the gap to the bench has not been traced.
 | Fast-mode input noise, 1 kHz to 1 GHz, from .noise (noise) | 0.6714 | 0.9679 | 1.945 | mV | extracted core |
 | Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.07 | 2.569 | 3.345 | ns | extracted core |
 | FLAG without IBIAS after power-up, least level, share of VDDA (modes_noibias) | 100 | 100 | 100 | % | extracted core |
-| FLAG 2 us after IBIAS starts, rail 50 mV above the trip, share of VDDA (modes_startup_flag0) | 1.073e-07 | 4.757e-06 | 0.0009489 | % | extracted core |
+| FLAG 2 us after IBIAS starts, rail 50 mV above the trip, share of VDDA (modes_startup_flag0) | 1.073e-07 | 4.757e-06 to 4.757e-06 | 0.0009489 | % | extracted core |
 | FLAG 2 us after IBIAS starts, rail 50 mV below the trip, share of VDDA (modes_startup_flag1) | 100 | 100 | 100 | % | extracted core |
 | FLAG with VSENSE at 0 V, share of VDDA (modes_vsense_zero) | 100 | 100 | 100 | % | extracted core |
-| FLAG with VSENSE at vsense_max, share of VDDA (modes_vsense_max) | 1.074e-07 | 4.757e-06 | 0.0009484 | % | extracted core |
+| FLAG with VSENSE at vsense_max, share of VDDA (modes_vsense_max) | 1.074e-07 | 4.757e-06 to 4.757e-06 | 0.0009484 | % | extracted core |
 | Fast-mode delay, droop from vsense_max to 50 mV below the trip (modes_droop_fast) | 1.748 | 2.051 | 2.627 | ns | extracted core |
 | Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 6.891 | 7.802 | 9.211 | ns | extracted core |
 | FLAG crossings of vdd/2 while SPEED changes both ways, rail 50 mV either side of the trip (modes_speed_crossings) | 0 | 0 | 0 |  | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.828 | 2.121 | 3.566 | ns | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.621 | 4.039 | 6.618 | ns | extracted core |
-| Rail points of the clamp loop under 45 degrees of phase margin (gain crosses 0 dB) or 10 dB of gain margin (it does not) (stability_short) | 0 | 0 | 30 |  | schematic |
-| Clamp loop gain margin (-max |T|), worst rail point whose loop gain stays under 0 dB (stability_gm) | 3.427 | 11.29 | 20.22 | dB | schematic |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.828 | 2.121 to 2.625 | 3.566 | ns | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.621 | 4.039 to 5.777 | 6.618 | ns | extracted core |
+| Rail points of the clamp loop under 45 degrees of phase margin (gain crosses 0 dB) or 10 dB of gain margin (it does not) (stability_short) | 0 | 0 to 13 | 30 |  | schematic |
+| Clamp loop gain margin (-max \|T\|), worst rail point whose loop gain stays under 0 dB (stability_gm) | 3.427 | 6.434 to 11.29 | 20.22 | dB | schematic |
 | FLAG crossings of vdd/2 on 20 mV idle-side rail steps at the worst rail point (stability_flag_crossings) | 0 | 0 | 0 |  | schematic |
 | Saturation margin of the pair and tail, ss 105 C 1.08 V, at the trip point and 100 mV either side (headroom_hot) | 42.34 | - | 133.2 | mV | schematic |
-| Input-referred trip of bias, preamp and buffer, no mismatch (stage-2 ratio and buffer threshold) (balance_offset) | -0.4605 | 0.1899 | 0.4208 | mV | schematic |
-| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.268 | 2.268 | 4.135 | ns | extracted core |
-| Fast-mode delay at 50 mV overdrive at the slowest taps, slower edge (taps_corners) | 3.466 | 4.104 | 5.071 | ns | extracted core |
-| Model's input sigma of the pair (offset budget's pair share) (model_offset_pair) | 0.4516 | 0.4527 | 0.454 | mV | model against extracted core |
+| Input-referred trip of bias, preamp and buffer, no mismatch (stage-2 ratio and buffer threshold) (balance_offset) | -0.4605 | -0.228 to 0.1899 | 0.4208 | mV | schematic |
+| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.268 | 2.268 to 4.135 | 4.135 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at the slowest taps, slower edge (taps_corners) | 3.466 | 4.1 to 4.135 | 5.071 | ns | extracted core |
+| Model's input sigma of the pair (offset budget's pair share) (model_offset_pair) | 0.4516 | 0.4527 | 0.454 | mV | model |
 | Model delay, fast, TAP 15, 50 mV | 2.037 | 2.46 | 3.195 | ns | model |
 | Transistor delay that the model bench runs, same point | 2.07 | 2.569 | 3.345 | ns | extracted core |
 | Model offset, mean and 3 sigma, fast, TAP 15 | 10.01 | 10.49 | 11.71 | mV | model |

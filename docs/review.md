@@ -17,8 +17,8 @@ in build/signoff/droop/report.json and spec/table.md.
 | R8 | FLAG undefined without bias | leakers XMKD, XMKO (symmetric), pull-up XMKU in cells/preamp.sp, VBP leaker XMKP in cells/bias.sp; modes bench (IBIAS absent; IBIAS 1 us after VDDA) | met: rows modes_noibias, modes_startup_flag0 and modes_startup_flag1 at every corner in both modes (CI run of e7d1dc9) |
 | R9 | SPEED toggle starves the bias | the switched units switched in their drains, gates on the diode (cells/bias.sp); modes_speed bench, SPEED toggled both ways with the rail 50 mV either side of the trip | met: modes_speed_crossings 0 at every corner (CI run of e7d1dc9) |
 | R10 | power tie of the x8 pin | tail 40/320 uA, stage 2 10/80 uA, bias branch 5/40 uA; power rows | met: 562 uW fast and 93.6 uW low power at tt, the larger flag state (power bench) |
-| R11 | model misses delay terms | droop.model: t_mux (string and mux step response), stage-1 slewing with dV1, C1, Cgd, gm1 and R_on, the VREF kick, the mirror pole, stage 2 and the buffer, each from block runs at the corner (model bench); row model_delay at every corner | met: 1.6 to 7.9 % over the six corners (`make datasheet` model run on the tree of ffa8036; CI run in the README); two failures on the way in docs/failures.md (model delay with stage 1's small-signal capacitance, model reading a slow tap too early) |
-| R12 | planted offset fault inside the limit | faults pair_ninth_offset (fails = spec:offset) and pair_ninth_model (fails = spec:model_offset_pair), tests/faults/pair_ninth.patch: the pair at W 16 um, L 0.17 um in schematic and layout | listed miss: the offset row reaches only -16.66 mV (3 sigma of 50 samples, tt 1.08 V, fast; `signoff sim` of the offset bench on a patched copy, and the same in the faults check of the CI run of ffa8036), inside +-24 mV, because this pair (48 um2 a side) is a small part of the offset: the load, stage 2 and string bring the clean design's sigma to 3.6 mV at the rail, 5.3 mV with the fault. The model's pair prediction catches it (model_offset_pair 1.34 to 1.35 mV against 1.0 mV over the six corners, faults check of the CI run of ffa8036). The design is not made weaker to catch the fault; droop:faults:*pair_ninth_offset* stands in signoff/pending |
+| R11 | model misses delay terms | droop.model: t_mux (string and mux step response), stage-1 slewing with dV1, C1, Cgd, gm1 and R_on, the VREF kick, the mirror pole, stage 2 and the buffer, each from block runs at the corner (model bench); row model_delay at every corner | met: 1.58 to 7.88 % over the six corners, 7.88 % at fs_hot_hi (CI run of 4a9115d); two failures on the way in docs/failures.md (model delay with stage 1's small-signal capacitance, model reading a slow tap too early) |
+| R12 | planted offset fault inside the limit | faults pair_ninth_offset (fails = spec:offset) and pair_ninth_model (fails = spec:model_offset_pair), tests/faults/pair_ninth.patch: the pair at W 16 um, L 0.17 um in schematic and layout | listed miss: the offset row reaches only -16.66 mV (3 sigma of 50 samples, tt 1.08 V, fast; `signoff sim` of the offset bench on a patched copy, and the same in the faults check of the CI run of 4a9115d), inside +-24 mV, because this pair (48 um2 a side) is a small part of the offset: the load, stage 2 and string bring the clean design's sigma to 3.6 mV at the rail, 5.3 mV with the fault. The model's pair prediction catches it (model_offset_pair 1.34 to 1.35 mV against 1.0 mV over the six corners, faults check of the CI run of 4a9115d). The design is not made weaker to catch the fault; droop:faults:*pair_ninth_offset* stands in signoff/pending |
 | C1 | pair out of saturation at idle with a plain mirror | OUT1 clamp XMC; droop.size checks INR and the tail with VTAP at 0.382 V; headroom bench | fixed: clamp built; headroom row met (43.4 mV); droop.size checks INR and the tail at VTAP 0.382 V and passes (55 mV on the OUT1 side, 41 mV on the tail, fast) |
 | C2 | settling after a SPEED change | modes_speed bench: the 50 mV step 20 ns after each change, held to the new mode's limit; the README's pin table states it | met: modes_settle_fast 3.57 ns (ss_hot), modes_settle_lp 6.62 ns (ff_hot_lo) (CI run of e7d1dc9) |
 
