@@ -140,24 +140,23 @@ the script and its output are committed together.
 
 ![delay against overdrive](plots/delay_overdrive.png)
 
-In fast mode the model follows the transistors at TAP 0 and TAP 15 within 3 % at 20 and 50 mV
-and reads 17 % low at 200 mV (TAP 15, falling rail). At TAP 7, the slowest tap, it reads 19 % high
-at 50 mV. In low-power mode the model reads 6 % high at 20 mV but 41 to 54 % high at 50 and
-200 mV, because it charges OUT2 with its small-signal capacitance (about 40 fF, from the .ac
-admittance of OUT2) while the transistors slew it as if it held about 26 fF (transient of the
-points run at TAP 15, 50 mV). The model's low-power curves are therefore an upper bound, and the
-transistor points are the figures to use.
+In fast mode the model is within 5 % of the transistors at TAP 0 and TAP 15 at 20 and 50 mV, and
+reads 16 to 17 % low at 200 mV. At TAP 7, the slowest tap,
+it reads 20 to 27 % high at 20 and 50 mV. In low-power mode it reads 6 to 27 % high at 20 mV and
+41 to 56 % high at 50 and 200 mV, because it charges OUT2 with its small-signal capacitance (about
+40 fF, from the .ac admittance of OUT2) while the transistors slew it as if it held about 26 fF
+(an estimate from the transient of the points run at TAP 15, 50 mV, taking the load's current at
+balance). The model's low-power curves are therefore an
+upper bound, and the transistor points are the figures to use. Delays in ns at tt:
 
-| point (tt) | transistors (ns) | model (ns) |
-|---|---|---|
-| fast, TAP 15, 20 mV | 4.14 | 4.02 |
-| fast, TAP 15, 50 mV | 2.57 | 2.46 |
-| fast, TAP 15, 200 mV | 1.47 | 1.22 |
-| fast, TAP 0, 50 mV | 2.27 | 2.22 |
-| fast, TAP 7, 50 mV | 4.14 | 4.94 |
-| low power, TAP 15, 20 mV | 13.52 | 14.36 |
-| low power, TAP 15, 50 mV | 7.98 | 11.26 |
-| low power, TAP 15, 200 mV | 6.09 | 9.38 |
+| mode, TAP | 20 mV transistors | 20 mV model | 50 mV transistors | 50 mV model | 200 mV transistors | 200 mV model |
+|---|---|---|---|---|---|---|
+| fast, 0 | 3.60 | 3.76 | 2.27 | 2.22 | 1.43 | 1.20 |
+| fast, 7 | 5.91 | 7.53 | 4.14 | 4.94 | 2.36 | 2.56 |
+| fast, 15 | 4.14 | 4.02 | 2.57 | 2.46 | 1.47 | 1.22 |
+| low power, 0 | 11.98 | 13.86 | 7.32 | 10.90 | 5.97 | 9.33 |
+| low power, 7 | 13.98 | 17.81 | 9.06 | 13.83 | 7.07 | 10.81 |
+| low power, 15 | 13.52 | 14.36 | 7.98 | 11.26 | 6.09 | 9.38 |
 
 ![trip point against tap](plots/trip_tap.png)
 
@@ -220,7 +219,7 @@ both 1.08 V, fast mode (headroom bench, rows headroom and headroom_hot).
 - The idle clamp loop's gain margin is 3.43 dB at worst (ff 1.08 V 105 C, low power) against the
   10 dB the project asks; its loop gain never reaches 0 dB and a 20 mV idle-side step gives FLAG no
   crossing (stability bench, listed in signoff/pending).
-- Middle taps are slower than TAP 15: TAP 7 takes 4.14 ns at tt, fast (taps bench), over the 4 ns
-  that holds at TAP 15.
+- Middle taps are slower than TAP 15: TAP 7 takes 4.14 ns at tt and 5.07 ns at ss_hot, fast
+  mode (taps bench, stretch rows taps_typical and taps_corners), over the 4 ns that holds at TAP 15.
 - The fast-mode noise and the 2 ns delay are stretch rows and are missed (1.94 mV and 3.34 ns at
   ss_hot).

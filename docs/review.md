@@ -65,7 +65,7 @@ Findings met while building the model, the logic's benches and flow, and the thi
 
 | id | finding | run or test | result |
 |---|---|---|---|
-| 9 | the model's low-power delay reads high | transistor points at tt (`make model-points`: TAPs 0, 7 and 15, 20, 50 and 200 mV, both modes) beside the model's curves | listed in the datasheet: 6 % high at 20 mV but 41 to 54 % high at 50 and 200 mV, TAP 15 (OUT2 charged with its small-signal capacitance, about 40 fF, where the transient slews it like about 26 fF); fast mode within 3 % at TAPs 0 and 15 up to 50 mV, 17 % low at 200 mV and 19 % high at TAP 7; no row holds these points |
+| 9 | the model's low-power delay reads high | transistor points at tt (`make model-points`: TAPs 0, 7 and 15, 20, 50 and 200 mV, both modes) beside the model's curves | listed in the datasheet: low power 6 to 27 % high at 20 mV and 41 to 56 % high at 50 and 200 mV (OUT2 charged with its small-signal capacitance, about 40 fF, where the transient slews it like about 26 fF, an estimate); fast mode within 5 % at TAPs 0 and 15 at 20 and 50 mV, 16 to 17 % low at 200 mV and 20 to 27 % high at TAP 7 at 20 and 50 mV; no row holds these points |
 | 10 | the model's falling-rail edge reads low | model bench logs at each corner: both edges beside the transistors' | listed: the falling rail is 13 % low at tt (1.78 against 2.04 ns); model_delay judges the slower edge, the rising rail, which leads at every corner |
 | 11 | FAST and FASTB drive 14 switch gates each in bias.sp, not 7 | flow/tap_decode.sdc loads them with 50 fF (SEL and SELB 20 fF) | the SDC holds these loads; slack_slow_ns 0.394 and slack_fast_ns 0.164 (flow bench, `signoff sim` at tt) |
 | 12 | the platform Liberty under $FLOW_HOME differs from the kit's copies under $PDK_ROOT (the files part from line 21) | none: the flow's timing uses the platform's own files, as ORFS's CORNERS sets them | not investigated; the logic's transistor runs use the kit's SPICE cells, not Liberty |
