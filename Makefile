@@ -61,17 +61,18 @@ datasheet: layout
 # drawn core: the kit's PCells placed and wired by layout/core.py. The kit's PCell library writes
 # and deletes a fixed file in the temporary folder while loading, so concurrent builds (the planted
 # faults redraw the core side by side) each get their own TMPDIR.
-KLAYOUT = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd gds=build/layout/core.gds
+klayout_core = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	klayout -zz -r layout/core.py -rd gds=build/layout/core.gds $(1); status=$$?; rm -rf $$tmp; exit $$status
 
 layout:
-	$(KLAYOUT); status=$$?; rm -rf $$tmp; exit $$status
+	$(call klayout_core)
 
 # LU.b tie distance and wide-line spacing measured on the drawn core
 layout-rules:
 	$(PYTHON) -m droop.layout_rules build/layout/core.gds --top core
 
 layout-png:
-	$(KLAYOUT) -rd png=docs/core_layout.png; status=$$?; rm -rf $$tmp; exit $$status
+	$(call klayout_core,-rd png=docs/core_layout.png)
 
 clean:
 	rm -rf build

@@ -195,14 +195,6 @@ def terms(p, fast, tap, overdrive_mv, edge):
             "vod": vod, "kick": kick, "dv1": dv1, "c1": c1, "i1": i1, "dv2": dv2}
 
 
-def worst(figures):
-    """The corner with the largest figure and the figure, from {corner: figure}; the first of equals."""
-    if not figures:
-        raise ModelError("no corner to pick from")
-    corner = max(figures, key=lambda c: figures[c])
-    return corner, figures[corner]
-
-
 # NOISE
 def noise(p, fast=1, tap=15):
     """Rail-referred rms noise, 1 kHz to 1 GHz: the preamp's input noise (.noise of the core) and the
@@ -404,10 +396,9 @@ STAGE_AC = """op
 print {names}
 ac dec 40 1e4 1e11
 let a1 = mag(v(xc.xpre_out1)/v(int))
-let ad = mag(v(xc.xpre_d)/v(int))
 let a2 = mag(v(xc.out2)/v(xc.xpre_out1))
 let ak = mag(v(inr)/v(xc.xpre_out1))
-wrdata {out_ac} a1 ad a2 ak
+wrdata {out_ac} a1 a2 ak
 noise v(xc.out2) VINT dec 20 1e3 1e9
 setplot noise1
 wrdata {out_noise} inoise_spectrum
@@ -520,10 +511,9 @@ def stage_runs(env, folder, fast, cref):
             folder, f"stage_dc_{fast}")
     vin, (out1, out2, flag, d) = read_table(Path(folder) / dc_out, 4)
     vbal = crossing(vin, flag, vdd / 2)
-    st = {"vbal": vbal, "v1_bal": interp(vbal, vin, out1), "vm": interp(vbal, vin, out2), "d_bal": interp(vbal, vin, d)}
+    st = {"vbal": vbal, "v1_bal": interp(vbal, vin, out1), "vm": interp(vbal, vin, out2)}
     keep = range(0, len(vin), 4)
-    st.update(vin=[vin[i] for i in keep], out1=[out1[i] for i in keep], out2=[out2[i] for i in keep],
-              d=[d[i] for i in keep])
+    st.update(vin=[vin[i] for i in keep], out1=[out1[i] for i in keep], out2=[out2[i] for i in keep])
 
     lets, names = [], []
     for key, (devices, kind, param) in OP_PARAMS.items():
@@ -542,10 +532,8 @@ def stage_runs(env, folder, fast, cref):
     for key in ("gm1", "id1", "gm_load", "gm2", "i2", "itail"):
         op[key] = abs(op[key])
     st["vn_in"] = need(values, "inoise_total")[0]
-    freq, (a1, ad, a2, ak) = read_table(Path(folder) / ac_out, 4)
+    freq, (a1, a2, ak) = read_table(Path(folder) / ac_out, 3)
     op["a1"] = a1[0]
-    f_u1 = crossing(freq, a1, 1.0)
-    op["c1"] = op["gm1"] / (2 * math.pi * f_u1)
     op["c2"] = op["gm2"] / (2 * math.pi * crossing(freq, a2, 1.0))
     op["kick"] = interp(1e8, freq, ak)
     op["cgd_t"] = abs(op.pop("cgd_t_int")) + abs(op.pop("cgd_t_ov"))
@@ -601,7 +589,7 @@ def string_run(env, folder, cin):
     return sp
 
 
-def buffer_run(env, folder, v2_low):
+def buffer_delays(env, folder, vm, v2_low):
     vdd = env["vdd"]
     body, meas = [], []
     for n, slope in enumerate(BUFFER_SLOPES):
@@ -610,17 +598,9 @@ def buffer_run(env, folder, v2_low):
                  f"XR{n} VDDA 0 IR{n} OR{n} buffer", f"CR{n} OR{n} 0 50f",
                  f"VF{n} IF{n} 0 PWL(0 {vdd} 1n {vdd} {1 + ramp}n {v2_low})",
                  f"XF{n} VDDA 0 IF{n} OF{n} buffer", f"CF{n} OF{n} 0 50f"]
-    stop = 2 + (vdd - v2_low) / min(BUFFER_SLOPES) + 2
-    return body, meas, stop
-
-
-def buffer_delays(env, folder, vm, v2_low):
-    vdd = env["vdd"]
-    body, _, stop = buffer_run(env, folder, v2_low)
-    meas = []
-    for n in range(len(BUFFER_SLOPES)):
         meas += [f"meas tran br{n} TRIG v(ir{n}) VAL={vm} RISE=1 TARG v(or{n}) VAL={vdd / 2} RISE=1",
                  f"meas tran bf{n} TRIG v(if{n}) VAL={vm} FALL=1 TARG v(of{n}) VAL={vdd / 2} FALL=1"]
+    stop = 2 + (vdd - v2_low) / min(BUFFER_SLOPES) + 2
     deck = BUFFER.format(header=env["header"], netlist=env["netlist"], vdd=vdd, body="\n".join(body), stop=stop,
                          meas="\n".join(meas))
     values = ngspice(deck, folder, "buffer")

@@ -126,14 +126,6 @@ def test_offset_pair_sigma_grows_three_times_at_a_ninth_of_the_area():
     assert model.offset(small)["pair_sigma_mv"] == pytest.approx(3 * model.offset(p)["pair_sigma_mv"], rel=1e-9)
 
 
-def test_worst_corner_in_both_orders():
-    assert model.worst({"tt": 2.0, "ss_hot": 3.3, "ff_cold": 1.7}) == ("ss_hot", 3.3)
-    assert model.worst({"ff_cold": 1.7, "ss_hot": 3.3, "tt": 2.0}) == ("ss_hot", 3.3)
-    assert model.worst({"a": 1.0, "b": 1.0}) == ("a", 1.0)
-    with pytest.raises(ModelError):
-        model.worst({})
-
-
 def test_noise_adds_in_power_and_refers_to_the_rail():
     p = hand_params()
     # hypot(100 uV, 30 uV) / 0.32 = 326.27 uV

@@ -121,10 +121,10 @@ at ss_hot the fast delay's mean and 3 sigma is 3.79 ns.
 - `benches/`: plain ngspice decks. On the detector (the extracted core where it is drawn): delay,
   offset, resolve, power, string, function, noise, modes (no IBIAS, IBIAS late, rail at 0 and at
   vsense_max, droop from the top), modes_speed (SPEED changes), taps (every tap), sharing
-  `detector.inc`, `tap15.inc` and `step.inc`. On the schematic of bias, preamp and buffer, because
-  they probe device operating points or break a loop inside the preamp (devices are renumbered
-  after extraction): headroom, stability (the idle clamp loop), balance (trip without mismatch).
-  On the core alone: core_step (signoff/core.toml).
+  `detector.inc`, `tap15.inc`, `tap_select.inc` and `step.inc`. On the schematic of bias,
+  preamp and buffer, because they probe device operating points or break a loop inside the
+  preamp (devices are renumbered after extraction): headroom, stability (the idle clamp loop),
+  balance (trip without mismatch). On the core alone: core_step (signoff/core.toml).
 - `droop/`: `gmid.py` (sweeps and tables), `size.py` (the sizing table of every transistor, held
   against the netlists, and the headroom rule), `layout_rules.py` (LU.b and the wide-line spacing
   measured on the drawn core), `model.py` (offset, delay and noise from block runs; as the model
