@@ -3,7 +3,7 @@ PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo pyth
 BENCH  ?= delay
 CORNER ?= tt
 
-.PHONY: all tables netlists test signoff sim crossings mismatch model-points datasheet layout layout-rules layout-png clean
+.PHONY: all tables netlists test signoff sim crossings mismatch hysteresis model-points datasheet layout layout-rules layout-png clean
 
 all: test
 
@@ -16,6 +16,7 @@ tables:
 netlists:
 	$(PYTHON) cells/tap_decode.py build/netlists/tap_decode.sp
 	$(PYTHON) cells/tap_string.py build/netlists/tap_string.sp
+	$(PYTHON) benches/chatter_noise.py build/netlists/chatter_noise.inc
 
 # unit tests, then the sizing table held against the netlists and the headroom rule
 test: tables
@@ -45,6 +46,16 @@ crossings:
 
 mismatch:
 	signoff sim sweeps/mismatch.toml delay --corner ss_hot --samples 20 --out build/mismatch -j 4
+
+# outside CI: the hysteresis rows at every corner of the configuration in both modes (CI runs
+# them at tt and at each row's worst corner), and the width at every tap at tt; recorded in
+# docs/crossings.md
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot_lo,fs_hot_hi
+hysteresis: layout
+	signoff sim signoff/droop.toml hyst_width --corner $(CORNERS) --at tap=15 --at hyst=1,2,3 --at fast=0,1 --out build/hysteresis/width -j 8
+	signoff sim signoff/droop.toml hyst_delay --corner $(CORNERS) --at hyst=1,2,3 --at fast=0,1 --out build/hysteresis/delay -j 8
+	signoff sim signoff/droop.toml chatter --corner $(CORNERS) --at hyst=0,1 --at fast=0,1 --out build/hysteresis/chatter -j 8
+	signoff sim signoff/droop.toml hyst_width --corner tt --at tap=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at hyst=1,2,3 --at fast=0,1 --out build/hysteresis/taps -j 8
 
 # outside CI: transistor points beside the model's delay curves (three taps, three overdrives, both
 # modes, tt), then the datasheet's runs and plots: the model's parameters at every corner, the 50

@@ -17,6 +17,10 @@ VT1 TIN1 0 PULSE({vdd} 0 {2*p} {e} {e} {2*p-e} {4*p})
 VT2 TIN2 0 PULSE({vdd} 0 {4*p} {e} {e} {4*p-e} {8*p})
 VT3 TIN3 0 PULSE({vdd} 0 {8*p} {e} {e} {8*p-e} {16*p})
 
+* HYST 0: no hysteresis
+VH0 HIN0 0 {vdd}
+VH1 HIN1 0 {vdd}
+
 * rail = 0.80 + 20 mV * TAP + shape (+60, -10, +10 mV), 100 ps edges
 VR3 RAIL R2 PULSE(0 0.16 {8*p} {e} {e} {8*p-e} {16*p})
 VR2 R2   R1 PULSE(0 0.08 {4*p} {e} {e} {4*p-e} {8*p})

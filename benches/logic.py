@@ -19,9 +19,9 @@ TOOLS = ("yosys", "iverilog", "vvp")
 TIMEOUT_S = 300  # each tool run; the whole bench takes a few seconds
 
 # SUMMARY LINES
-CODES = 32  # 16 TAP x 2 SPEED
-BITS = 34  # sel, selb, fast, fastb
-RESET_CODES = 8
+CODES = 256  # 16 TAP x 4 HYST x 2 FLAG x 2 SPEED
+BITS = 40  # 19 sel, 19 selb, fast, fastb
+RESET_CODES = 12
 CHECK_LINE = ("tap_decode_tb:", re.compile(r"tap_decode_tb: checks = (\d+), failures = (\d+)"))
 RESET_LINE = ("tap_decode_reset_tb:", re.compile(r"tap_decode_reset_tb: codes = (\d+), unknown = (\d+)"))
 
@@ -99,10 +99,10 @@ def gate_netlist(path):
 # SPICE TO VERILOG
 def verilog_net(name):
     """Port nets to the RTL's bus bits; inner nets as escaped names."""
-    m = re.fullmatch(r"(TAP|SELB|SEL)(\d+)", name)
+    m = re.fullmatch(r"(TAP|HYST|SELB|SEL)(\d+)", name)
     if m:
         return f"{m.group(1).lower()}[{m.group(2)}]"
-    if name in ("SPEED", "FAST", "FASTB"):
+    if name in ("FLAG", "SPEED", "FAST", "FASTB"):
         return name.lower()
     return f"\\{name} "
 
@@ -158,8 +158,9 @@ def spice_to_verilog(text, pins, ports):
     inner = sorted(n for n in nets if n not in ports)
     return "\n".join(
         ["// tap_decode from its SPICE netlist of kit cells",
-         "module tap_decode (tap, speed, sel, selb, fast, fastb);",
-         "    input [3:0] tap;", "    input speed;", "    output [15:0] sel, selb;", "    output fast, fastb;"]
+         "module tap_decode (tap, hyst, flag, speed, sel, selb, fast, fastb);",
+         "    input [3:0] tap;", "    input [1:0] hyst;", "    input flag, speed;",
+         "    output [18:0] sel, selb;", "    output fast, fastb;"]
         + [f"    wire {verilog_net(n)};" for n in inner] + cells + ["endmodule", ""])
 
 

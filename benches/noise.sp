@@ -22,7 +22,7 @@ dc vsrc $lo $hi 2u
 meas dc vt when v(flag)=$half fall=1
 set vt = "$&vt"
 alter vsrc dc = $vt
-noise v(xdut.xcore.out2) vsrc dec 20 1k 1G
+noise v(xdut.xcore.out2) vsrc dec 100 1k 1G
 * the integrated-noise plot is the current one after noise
 let vn_mv = 1e3*inoise_total
 let vtrip_v = $vt

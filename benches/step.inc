@@ -1,8 +1,9 @@
-* step.inc: the delay steps of overdrive {od} around trip point {vtrip}, shared by
-* delay and taps (od 50 mV) and points (od from the run)
+* step.inc: the delay steps of overdrive {od} around trip point {vtrip} and release
+* threshold {vrel}, shared by delay and taps (od 50 mV, vrel at the trip point),
+* points (od from the run) and hyst_delay (vrel 20*HYST mV above the trip point)
 * The rail steps from 100 mV above the trip point to od below it (FLAG
 * must rise), then, after a slow move to 100 mV below, steps to od above
-* it (FLAG must fall). tpd_ns is the slower edge, from the rail step's
+* the release threshold (FLAG must fall). tpd_ns is the slower edge, from the rail step's
 * midpoint to FLAG crossing vdd/2; a FLAG left at the wrong level sets it to
 * 1000 ns. Also printed: the VREF kick at the moment FLAG crosses vdd/2
 * (vref_dip_mv) and its peak over the window (vref_peak_mv), and the VTAP
@@ -11,13 +12,13 @@
 .param t1=20n
 .param t2={t1 + tw}
 VSRC  RAIL 0 PWL(0 {vtrip+0.1} {t1} {vtrip+0.1} {t1+0.1n} {vtrip-od}
-+     {t1+0.5*tw} {vtrip-od} {t1+0.75*tw} {vtrip-0.1} {t2} {vtrip-0.1} {t2+0.1n} {vtrip+od})
++     {t1+0.5*tw} {vtrip-od} {t1+0.75*tw} {vtrip-0.1} {t2} {vtrip-0.1} {t2+0.1n} {vrel+od})
 
 .option method=gear reltol=1e-4
 .tran 20p {t2+tw} 0 50p
 
 .meas tran tfall  TRIG v(vsense) VAL={vtrip+0.05-0.5*od} FALL=1 TARG v(flag) VAL={vdd/2} RISE=1
-.meas tran trise  TRIG v(vsense) VAL={vtrip-0.05+0.5*od} RISE=1 TARG v(flag) VAL={vdd/2} FALL=1
+.meas tran trise  TRIG v(vsense) VAL={0.5*(vtrip-0.1+vrel+od)} RISE=1 TARG v(flag) VAL={vdd/2} FALL=1
 .meas tran f0     FIND v(flag) AT={t1-1n}
 .meas tran f1     FIND v(flag) AT={t2-1n}
 .meas tran f2     FIND v(flag) AT={t2+tw-1n}

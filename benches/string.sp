@@ -1,6 +1,6 @@
 * string: tap string current and DC ratios at vsense_max, VTAP step at TAP 15
 * Copy 1, DC: VSENSE at vsense_max through 10 Ohm. i_ua is the current drawn;
-* t15_error_ppm (signed) and worst_error_ppm (largest |.| of the 16 taps) are
+* t15_error_ppm (signed) and worst_error_ppm (largest |.| of the 19 taps) are
 * the ratio errors T[k]/VSENSE against 0.35/(0.80+0.02k).
 * Copy 2, step: the rail falls 50 mV (1.20 to 1.15 V) in 100 ps through
 * 10 Ohm; the tap mux selects T15 onto VTAP, loaded by 330 fF for the pair
@@ -11,16 +11,16 @@
 * COPY 1: DC
 VSRC  RAIL 0 {vsense_max}
 RSRC  RAIL VSENSE 10
-XDC   VSENSE 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 tap_string
+XDC   VSENSE 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 tap_string
 
 * COPY 2: STEP
 VDD   VDDA 0 {vdd}
 VSTP  RAILS 0 PWL(0 1.20 5n 1.20 5.1n 1.15)
 RSTP  RAILS VSS2 10
-XST   VSS2 0 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 tap_string
-XMUX  S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
-+     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDDA
-+     VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA 0
+XST   VSS2 0 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 tap_string
+XMUX  S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDDA 0 0 0
++     VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA 0 VDDA VDDA VDDA
 +     VTAP VDDA 0 tap_mux
 CPAIR VTAP 0 330f
 
@@ -28,7 +28,7 @@ CPAIR VTAP 0 330f
 op
 let vs = v(vsense)
 let i_ua = -1e6*i(vsrc)
-let e = vector(16)
+let e = vector(19)
 let e[0]  = 1e6*(v(t0)/vs*0.80/0.35 - 1)
 let e[1]  = 1e6*(v(t1)/vs*0.82/0.35 - 1)
 let e[2]  = 1e6*(v(t2)/vs*0.84/0.35 - 1)
@@ -45,10 +45,13 @@ let e[12] = 1e6*(v(t12)/vs*1.04/0.35 - 1)
 let e[13] = 1e6*(v(t13)/vs*1.06/0.35 - 1)
 let e[14] = 1e6*(v(t14)/vs*1.08/0.35 - 1)
 let e[15] = 1e6*(v(t15)/vs*1.10/0.35 - 1)
+let e[16] = 1e6*(v(t16)/vs*1.12/0.35 - 1)
+let e[17] = 1e6*(v(t17)/vs*1.14/0.35 - 1)
+let e[18] = 1e6*(v(t18)/vs*1.16/0.35 - 1)
 let t15_error_ppm = e[15]
 let worst_error_ppm = vecmax(abs(e))
 let ratio = v(vtap)/v(vss2)
-echo "tap errors, ppm, T0 to T15: $&e"
+echo "tap errors, ppm, T0 to T18: $&e"
 set keep = ( i_ua t15_error_ppm worst_error_ppm )
 foreach f $keep
   if $f > -1e30

@@ -6,3 +6,7 @@ VTIN0 TIN0 0 0
 VTIN1 TIN1 0 0
 VTIN2 TIN2 0 0
 VTIN3 TIN3 0 0
+
+* HYST 0: no hysteresis
+VHIN0 HIN0 0 {vdd}
+VHIN1 HIN1 0 {vdd}

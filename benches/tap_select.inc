@@ -8,4 +8,9 @@ VTIN1 TIN1 0 {vdd*(1 - (floor(tap/2) - 2*floor(tap/4)))}
 VTIN2 TIN2 0 {vdd*(1 - (floor(tap/4) - 2*floor(tap/8)))}
 VTIN3 TIN3 0 {vdd*(1 - (floor(tap/8) - 2*floor(tap/16)))}
 
+* HYST 0: no hysteresis
+VHIN0 HIN0 0 {vdd}
+VHIN1 HIN1 0 {vdd}
+
 .param vtrip={0.80 + 0.02*tap}
+.param vrel={vtrip}

@@ -1,9 +1,12 @@
 * buffer: two inverters, the second sized for 50 fF
 .subckt buffer VDDA VSS IN OUT
 
-* small first stage keeps the load on OUT2 near 5 fF; its PMOS at 8 times the
-* NMOS puts the threshold high, near 0.7 V, so that OUT2 falls less on the
-* slower, rising-rail edge: 4.47 to 4.08 ns at ss_hot, fast mode
+* small first stage keeps the load on OUT2 near 5 fF. Its PMOS at 4 times the
+* NMOS puts the threshold near OUT2's level at balance (0.42 to 0.67 V), so the
+* preamp's finite gain leaves the trip within 0.5 mV at the input: with 4 um
+* (8 times) it sat 0.67 mV low at ff 1.08 V 105 C, and 1 um slowed the
+* rising-rail edge from 3.10 to 3.17 ns at ss_hot, fast mode (DC sweeps of INT
+* on bias, preamp and buffer, and the delay bench, recorded in docs/failures.md)
 XMN1 MID IN  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP1 MID IN  VDDA VDDA sg13_lv_pmos w=2u   l=0.13u ng=1
 

@@ -1,14 +1,15 @@
 * droop_detector: the macro's top level; the benches include it, the leaf cells come from the library
-.subckt droop_detector VDDA VSS VSENSE VREF IBIAS TAP0 TAP1 TAP2 TAP3 SPEED FLAG
+.subckt droop_detector VDDA VSS VSENSE VREF IBIAS TAP0 TAP1 TAP2 TAP3 HYST0 HYST1 SPEED FLAG
 
-* rail divider, 16 taps at 0.35/(0.80+0.02k) of VSENSE, cmim-compensated
-XSTR VSENSE VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 tap_string
+* rail divider, 19 taps at 0.35/(0.80+0.02k) of VSENSE, cmim-compensated
+XSTR VSENSE VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 tap_string
 
-* one-hot tap select and true/complement speed, SG13G2 standard cells
-XDEC TAP0 TAP1 TAP2 TAP3 SPEED SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 FAST FASTB VDDA VSS tap_decode
+* one-hot select of TAP, or of TAP + HYST while FLAG is 1, and true/complement
+* speed, SG13G2 standard cells; FLAG feeds back into the decode
+XDEC TAP0 TAP1 TAP2 TAP3 HYST0 HYST1 FLAG SPEED SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 FAST FASTB VDDA VSS tap_decode
 
 * one transmission gate a tap onto VTAP
-XMUX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 VTAP VDDA VSS tap_mux
+XMUX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 VTAP VDDA VSS tap_mux
 
 * IBIAS mirror, x8 by drain-switched units, VBP for tail and stage-2 loads
 XBIAS VDDA VSS IBIAS FAST FASTB VBP VBP2 bias

@@ -13,19 +13,21 @@ OUT = os.path.join(ROOT, "cells", "tap_decode.sp")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 LIB = os.path.join(KIT, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 SPICE = os.path.join(KIT, "spice", "sg13g2_stdcell.spice")
-MAX_DEPTH = 3  # cells from pin to pin
+MAX_DEPTH = 6  # cells from pin to pin: FLAG's buffer, the add of HYST while FLAG is 1, the one-hot decode
 DELAY_PS = 300  # ABC delay target: sizes the predecode nets, which fan out to 7 gates
 # ABC timing: TAP/SPEED come from a _1 inverter, every output carries ~20 fF of switch gate
 CONSTR = "set_driving_cell sg13g2_inv_1\nset_load 0.02\n"
 
-PORTS = ([f"TAP{i}" for i in range(4)] + ["SPEED"] + [f"SEL{i}" for i in range(16)]
-         + [f"SELB{i}" for i in range(16)] + ["FAST", "FASTB", "VDDA", "VSS"])
+PORTS = ([f"TAP{i}" for i in range(4)] + ["HYST0", "HYST1", "FLAG", "SPEED"] + [f"SEL{i}" for i in range(19)]
+         + [f"SELB{i}" for i in range(19)] + ["FAST", "FASTB", "VDDA", "VSS"])
 
 YOSYS = """
 read_liberty -lib {lib}
 read_slang {rtl}
 synth -flatten -top tap_decode
 abc -D {delay} -constr {constr} -liberty {lib}
+opt_clean -purge
+iopadmap -bits -inpad sg13g2_buf_1 X:A tap_decode/w:flag
 opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 insbuf -buf sg13g2_buf_1 A X
@@ -35,6 +37,8 @@ select -assert-none t:$*
 write_json {json}
 """
 # insbuf after opt_clean: only a pin-to-pin wire (fast = speed) is left, and it gets a real buffer.
+# iopadmap puts one buffer on FLAG: the decode's seven flag inputs (19.7 fF in the kit's typical
+# Liberty) would otherwise load the detector's output beside its 50 fF, where the buffer takes 2.3 fF.
 
 
 def die(msg):

@@ -1,5 +1,5 @@
-* tap_mux: 16 one-hot transmission gates onto VTAP
-.subckt tap_mux T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 VTAP VDDA VSS
+* tap_mux: 19 one-hot transmission gates onto VTAP
+.subckt tap_mux T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 VTAP VDDA VSS
 
 * At 0.35 V only the NMOS conducts at ss_cold: 4 um gives about 0.6 kOhm,
 * 0.15 ns into the pair's gate. The PMOS half is minimum size.
@@ -35,4 +35,13 @@ XMN14 T14 SEL14  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP14 T14 SELB14 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN15 T15 SEL15  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP15 T15 SELB15 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* HYSTERESIS TAPS
+* T16 to T18 carry VTAP only while FLAG is 1 with HYST at 1 to 3
+XMN16 T16 SEL16  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMP16 T16 SELB16 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN17 T17 SEL17  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMP17 T17 SELB17 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN18 T18 SEL18  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMP18 T18 SELB18 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends tap_mux

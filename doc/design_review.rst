@@ -1,30 +1,405 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification, each checked here with the shortest
-simulation that shows it, and kept as a row of the project's own review (docs/review.md).
+The plan was reviewed before any circuit by reading it against the specification, with short
+ngspice runs on the kit's devices for its figures (R1 to R12), and a second reading added C1 and
+C2. The first cut was then run with its benches at the hot corners and the crossings (findings 1
+to 8, R13 to R19), and building the model, the logic and the faults gave findings 9 to 13. Last,
+the landed design was run and the plan for hysteresis, a second rail and the whole macro was read
+(R20 to R25).
 
-1. Input pair out of saturation at idle with a plain mirror load
-----------------------------------------------------------------
+Severity:
 
-At ss, -40 C, 1.08 V, TAP 15 and the rail at 1.20 V (VTAP 0.382 V, 100 mV above the trip
-point) the pair splits its current unequally, and a plain NMOS mirror cannot take the
-difference: OUT1 rises until the OUT1-side device leaves saturation. The case held for the
-plan. The preamp now has a PMOS clamp from OUT1 to the mirror diode, gated by OUT2, which
-conducts only while the detector idles and is off at the trip point. With the clamp 8 um wide
-and its n-well on its source, the operating point at that corner leaves the OUT1-side device
-49 mV and the tail 41 mV of margin in fast mode. droop.size checks the tail and both pair
-devices with INT at 0.382, 0.35 and 0.318 V against INR at 0.35 V, in both modes, and refuses
-a margin under 30 mV; its test feeds it the first clamp's rise and sees the refusal. The
-headroom bench measures the same three points on the kit devices.
+- high: a binding row of the specification fails, or FLAG is wrong
+- medium: a project row, a margin or a budget fails
+- low: a bench, a record or the run time
 
-2. Settling time after a change of SPEED
-----------------------------------------
+The CI run is ``signoff run signoff/droop.toml`` as ``.ci/run`` calls it on a clean clone, with the
+core drawn and extracted (figures in build/signoff/droop/report.json and spec/table.md); "CI run of
+X" names the commit. "Crossings" and "mismatch" are ``make crossings`` and ``make mismatch`` on the
+extracted core and the cells of f9fe68b, before the VBP2 leaker XMKP2, recorded in
+docs/crossings.md.
 
-SPEED may change in use. Eight times the tail current lifts the pair's common source by about
-0.1 V; the pair's gate capacitance couples part of that into VTAP, which recovers through the
-tap's resistance and capacitance over about 100 ns, while VBP and its cmim settle too. A 50 mV
-droop soon after the change may then take longer than the fast-mode limit. The case holds for
-the plan as a risk: it is not simulated yet. The pin table states a settling time after a SPEED
-change, and the modes bench, when built, applies the 50 mV delay step that long after each
-change and holds it to the new mode's delay limit; until then it stands in the pending list.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 24 20 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - Miller kick into the tap. With VTAP on the pair device whose drain is OUT1, its Cgd (10 to
+       17 fF) times the stage-1 swing draws 7 to 9 fC through the 17 to 22 kOhm tap: 7 to 19 ns
+       at TAP 15, fast mode, and resolve fails with it.
+     - high
+     - VTAP on the diode-side gate (INT), VREF on the output-side gate (INR); a two-inverter buffer
+       keeps FLAG's polarity; the VREF cmim sized for a kick under 1.6 mV.
+     - Delay bench at every corner, ``vref_dip_mv`` (VREF's move when FLAG switches).
+     - Met: 1.19 to 1.43 mV in fast mode over the four corners, 0.55 to 0.85 mV in low-power mode
+       (20 pF); 2.2 to 2.7 mV with 10 pF, recorded in docs/failures.md.
+   * - R2
+     - Input RC of the string. 22 kOhm Thevenin at T15 into 90 to 290 fF of gate, junction and
+       wire takes 2 to 6 ns to cross VREF, against a 0.7 ns share; at ss_cold the mux conducts
+       through its NMOS alone at 0.35 V.
+     - high
+     - cmim across three sections of equal RC (tap_string.py), T15 at least 20 times its MOS load;
+       the selected NMOS switch sized for R_on*C under 0.2 ns at ss_cold, 1.08 V.
+     - AC run of the string alone at tt and ff_cold against the load from an .op of mux and pair;
+       delay bench (``vtap_step_error_pct``); string bench (``step_error_pct``).
+     - T15 holds 20.4 times its largest MOS load; VTAP 1 ns after the rail step within -1.5 to
+       +2.2 % of its settled step (fast mode, four corners); ``step_error_pct`` -0.88 to +0.51 %.
+   * - R3
+     - Stage-1 node swamped by stage 2. Stage 2 at the mirror load's density and L puts 0.3 to
+       0.45 pF on OUT1: 15 to 25 ns in fast mode, 60 to 100 ns in low power.
+     - high
+     - Stage-2 NMOS at short L, VGS matched to the diode; stage 2 on its own small load; a ledger of
+       OUT1's capacitance in cells/preamp.sp (target 60 fF or less).
+     - Capacitance extraction of the drawn core; delay and function at every corner.
+     - Met: extracted wiring on OUT1 22.8 fF; function 32 of 32 at every corner; delay_fast
+       3.34 ns at ss_hot on the extracted core (CI run of e7d1dc9).
+   * - R4
+     - Headroom at ss_cold, 1.08 V. At L 0.13 um and gm/ID 10 the pair's VSG is 0.68 V
+       (measured): 0.35 + 0.68 + 0.13 V of tail saturation is 1.16 V, above 1.08 V.
+     - high
+     - gm/ID targets at the fast-mode current from the ss_cold table; pair near gm/ID 12 at
+       L >= 0.5 um, tail at gm/ID >= 16 and L >= 1 um; droop.size refuses a margin under 30 mV.
+     - tests/test_size.py (tail at gm/ID 8, pair at L 0.13 um, the first clamp's rise, each to be
+       refused); headroom row.
+     - Met: the test passes, refusals seen; headroom 43.4 mV at ss_cold, 1.08 V, fast mode.
+   * - R5
+     - Headroom only at balance. The detector idles steered, where the common source rises 20 to
+       70 mV; a row measured at balance cannot see the tail fall into triode there.
+     - medium
+     - The headroom row covers the trip point and 100 mV either side, both modes;
+       ``idle_margin_mv`` reported at vsense_max.
+     - Headroom bench.
+     - Met: least margin 43.4 mV (fast) and 148.5 mV (low power); ``idle_margin_mv`` at
+       vsense_max (rail 220 mV above TAP 15's trip, 520 mV above TAP 0's) -33.9 mV in fast mode,
+       119.7 mV in low power: reported, outside the row's range.
+   * - R6
+     - String ratio drifts with heads. rppd heads (-950 ppm/K against +170 ppm/K, off the sheet
+       corner) on segments of 470 Ohm to 45 kOhm move the T15 trip -4.6 mV at ss_hot and +5.1 mV
+       at ff_cold, the whole trip-error share.
+     - medium
+     - One unit rppd throughout, in series and parallel (tap_string.py).
+     - String bench at every corner (``t15_error_ppm``, ``worst_error_ppm``).
+     - Met: worst tap ratio error 94.9 ppm, T15 -9.3 ppm, equal within 0.02 ppm at all four
+       corners.
+   * - R7
+     - Polarity that benches cannot see. A preamp written as OUT2 = A(INP - INN) inverts FLAG,
+       while offset, power and a delay timed at any 50 % crossing still pass.
+     - high
+     - Preamp inputs named by the device they drive (INT, INR); delay and resolve time FLAG rising
+       on the falling step and falling on the rising one, and check its final level.
+     - Delay and resolve (``flag_ok``); planted fault mirror_side (stage 1 inverted) must fail
+       function_typical.
+     - Met: ``flag_ok`` 1 at every corner; mirror_side caught (faults check of the CI run). The CI
+       run of 8ceb831 did not catch it, because its patch changed layout/core.py while the
+       detector was judged on the GDS drawn before the patch; the fault now redraws the core
+       (``build = "make layout"`` in signoff/droop.toml).
+   * - R8
+     - FLAG undefined without bias. With IBIAS at 0, or while VBP is pulled down after power-up
+       (about 0.4 us), OUT1 and OUT2 float and FLAG may sit at 0: no stretch while blind.
+     - high
+     - Symmetric leakers XMKD, XMKO on the stage-1 drains and pull-up XMKU on OUT2
+       (cells/preamp.sp); VBP leaker XMKP (cells/bias.sp).
+     - Modes bench (IBIAS absent; IBIAS 1 us after VDDA): rows modes_noibias,
+       modes_startup_flag0, modes_startup_flag1.
+     - Met at every corner in both modes (CI run of e7d1dc9). On the way FLAG stayed at 0 at ff
+       1.08 V 105 C without IBIAS, fixed by XMKU at 0.2/5 um and XMKP (docs/failures.md, FLAG at 0
+       without IBIAS at ff, 105 C): FLAG at 100 % of VDDA from 1 us after VDDA at every corner in
+       both modes, up for good 0.73 us after VDDA at ff_hot_lo, fast, the latest (CI run of
+       e7d1dc9). XMKP moved the trip 0.89 mV at the pair's input at ff_cold, low power
+       (balance_offset, CI run of 8ceb831); the VBP2 leaker XMKP2 brought it to -0.46 to
+       +0.42 mV over the six corners (CI run of e7d1dc9), with one crossing still missed
+       (docs/failures.md, trip shift from the VBP leaker).
+   * - R9
+     - SPEED toggle starves the bias. Switching 7 mirror units by their gates shares the diode's
+       charge: every mirror is off for about 20 to 30 ns, and a droop in that window is missed.
+     - high
+     - Gates of all 8 units on the diode; the 7 switched in their drains (cells/bias.sp).
+     - Modes_speed bench: SPEED toggled both ways with the rail 50 mV either side of the trip.
+     - Met: modes_speed_crossings 0 at every corner (CI run of e7d1dc9).
+   * - R10
+     - Power tie of the x8 pin. Buying stage-1 speed with current breaks power_lp: a 420 uA fast
+       tail is 52 uA in low power, about 123 uW.
+     - high
+     - Split: tail 40/320 uA, stage 2 10/80 uA, bias branch 5/40 uA.
+     - Power rows (power bench).
+     - Met: 562 uW fast and 93.6 uW low power at tt, the larger flag state.
+   * - R11
+     - Model misses delay terms. String RC plus gm1*Vin on C1 omits the kick, R_on (2 times
+       between ff_cold and ss_cold), the mirror pole and dV1's spread (about 13 %): it cannot hold
+       15 %.
+     - high
+     - droop.model: t_mux (string and mux step response), stage-1 slewing with dV1, C1, Cgd, gm1
+       and R_on, the VREF kick, the mirror pole, stage 2 and the buffer, each from block runs at
+       the corner (model bench).
+     - Row model_delay at every corner.
+     - Met: 1.58 to 7.88 % over the six corners, 7.88 % at fs_hot_hi (CI run of 4a9115d); two
+       failures on the way in docs/failures.md (model delay with stage 1's small-signal
+       capacitance, model reading a slow tap too early).
+   * - R12
+     - Planted offset fault inside the limit. A pair at a quarter of its area gives 3 sigma of 22
+       to 25.5 mV with a 50-sample spread of about 10 %: it may fail nothing.
+     - medium
+     - The pair at a ninth of its area, W 16 um, L 0.17 um in schematic and layout
+       (tests/faults/pair_ninth.patch): faults pair_ninth_offset (fails = spec:offset) and
+       pair_ninth_model (fails = spec:model_offset_pair). The design is not made weaker to catch
+       the fault.
+     - ``signoff sim`` of the offset bench on a patched copy; faults check of the CI run of
+       4a9115d.
+     - Listed miss: the offset row reaches only -16.66 mV (3 sigma of 50 samples, tt 1.08 V,
+       fast), inside +-24 mV, because this pair (48 um2 a side) is a small part of the offset:
+       the load, stage 2 and string bring the clean design's sigma to 3.6 mV at the rail, 5.3 mV
+       with the fault. The model's pair prediction catches it (model_offset_pair 1.34 to 1.35 mV
+       against 1.0 mV over the six corners, faults check of the CI run of 4a9115d).
+       ``droop:faults:*pair_ninth_offset*`` stands in signoff/pending.
+   * - C1
+     - Pair out of saturation at idle with a plain mirror. At ss, -40 C, 1.08 V, TAP 15 and the
+       rail at 1.20 V (VTAP 0.382 V, 100 mV above the trip) the pair splits its current unequally
+       and a plain NMOS mirror cannot take the difference: OUT1 rises until the OUT1-side device
+       leaves saturation.
+     - medium
+     - PMOS clamp XMC from OUT1 to the mirror diode, gated by OUT2, on only while the detector
+       idles: 8 um wide, n-well on its source. droop.size checks the tail and both pair devices
+       with INT at 0.382, 0.35 and 0.318 V against INR at 0.35 V, both modes, and refuses a margin
+       under 30 mV.
+     - droop.size and its test (fed the first clamp's rise, refusal seen); headroom bench at the
+       same three points.
+     - Fixed: headroom row met (43.4 mV). The operating point at that corner leaves the OUT1-side
+       device 49 mV and the tail 41 mV (fast); droop.size passes with 55 mV on the OUT1 side and
+       41 mV on the tail (fast).
+   * - C2
+     - Settling after a SPEED change. Eight times the tail current lifts the pair's common source
+       by about 0.1 V; the pair's gate capacitance couples part into VTAP, which recovers through
+       the tap over about 100 ns while VBP and its cmim settle, so a 50 mV droop soon after may
+       miss the new mode's delay limit.
+     - medium
+     - The pin table states a settling time after a SPEED change.
+     - Modes_speed bench: the 50 mV step 20 ns after each change, held to the new mode's limit.
+     - Met: modes_settle_fast 3.57 ns (ss_hot), modes_settle_lp 6.62 ns (ff_hot_lo) (CI run of
+       e7d1dc9).
+   * - 1
+     - Headroom at hot, low supply: -64 mV at ss 1.08 V 105 C, fast.
+     - medium
+     - NMOS mirror load at gm/ID 10 (docs/failures.md, pair out of saturation at hot); gm/ID
+       tables at ss and ff 105 C (droop.gmid); droop.size's rule at ss_hot and ss_cold, both
+       modes, trip and 100 mV either side.
+     - tests/test_size.py (test_design_headroom, test_hot_model_tracks_bench,
+       test_hot_tables_missing); project row headroom_hot; headroom bench at every corner and
+       crossing.
+     - Fixed: headroom_hot 42.3 mV at ss_hot, fast; headroom 47.5 mV at ss_cold (CI run of
+       e7d1dc9); crossings: least 29.2 mV (sf 1.32 V 105 C, fast).
+   * - 2
+     - delay_fast 4.01 ns at ss_hot.
+     - high
+     - Stage-2 load on its own diode (finding 4, R14).
+     - Delay bench on the extracted core, every corner; crossings; mismatch.
+     - Fixed: delay_fast 3.34 ns at ss_hot on the extracted core, 2.07 ns at the fastest corner
+       (CI run of e7d1dc9); crossings at most 3.37 ns (ss 105 C, bcs passives); 20 mismatch
+       samples at ss_hot: mean and 3 sigma 3.79 ns.
+   * - 3
+     - delay_lp 47.7 ns at fs 1.32 V 105 C (R19).
+     - high
+     - Low clamp XMCN removed and stage 2 on its own load (docs/failures.md, FLAG held near
+       mid-rail by the low clamp); ff_hot_lo and fs_hot_hi kept as corners of signoff/droop.toml.
+     - Delay bench at those corners, so delay_lp holds there; crossings.
+     - Fixed: delay_lp 9.27 ns at ss_hot, 7.77 ns at ff_hot_lo and 9.24 ns at fs_hot_hi (CI run
+       of e7d1dc9); crossings at most 9.55 ns (ss 105 C, bcs).
+   * - 4
+     - OUT2 load about 128 fF.
+     - high
+     - Stage-2 load: two 3.62 um PMOS on their own diode (VBP2).
+     - OUT2 ledger in cells/preamp.sp; capacitance extraction of the drawn core
+       (signoff/core.toml).
+     - Fixed: 12 fF of devices and 14.0 fF of extracted wiring on OUT2.
+   * - 5
+     - Middle-section taps slow (TAP 7 4.2 ns at tt).
+     - medium
+     - None kept: three attempts on the pair and mux load (docs/failures.md, middle taps slower
+       than TAP 15) each broke headroom's 30 mV rule or did not help; the rows are stretch rows
+       at 4 ns and gate nothing.
+     - Taps bench: all 16 taps at tt (taps_typical), TAPs 6 to 8 at every corner (taps_corners).
+     - Listed: taps_typical 4.14 ns (TAP 7 at tt; five taps over 4 ns) and taps_corners 5.07 ns
+       (TAP 7, ss_hot), against 4 ns (CI run of e7d1dc9).
+   * - 6
+     - Idle clamp loop not shown stable.
+     - medium
+     - None kept after three attempts (docs/failures.md, clamp loop gain margin); stability_gm and
+       stability_short stand in signoff/pending with the best figure.
+     - Stability bench: loop gain broken at the clamp gates, rail from 1.00 V to vsense_max in
+       5 mV steps, both modes, every corner; 20 mV idle-side step at the worst point.
+     - Listed: gain margin 3.43 dB at ff_hot_lo in low power and 4.22 dB there in fast mode,
+       against 10 dB; the loop gain reaches 0 dB nowhere; 30 rail points short at ff_hot_lo,
+       fast (CI run of e7d1dc9). stability_flag_crossings met: no FLAG crossing on the 20 mV steps
+       at any corner.
+   * - 7
+     - No run times a droop from vsense_max.
+     - medium
+     - Rows modes_droop_fast and modes_droop_lp.
+     - Modes bench: droop from vsense_max to 50 mV below the TAP 15 trip.
+     - Fixed: modes_droop_fast 2.63 ns (ss_hot) and modes_droop_lp 9.21 ns (fs_hot_hi) (CI run of
+       e7d1dc9).
+   * - 8
+     - Pair and mirrors off the gm/ID rule of thumb, with no test.
+     - low
+     - The mirror load now at gm/ID 10 as the rule asks; the pair's departure held by a test.
+     - tests/test_size.py::test_refuses_pair_gm_id_10: the design's sizing with the pair at
+       gm/ID 10 (L 0.5 um) must be refused by droop.size's headroom rule.
+     - Fixed: the test passes. The pair at gm/ID 10 needs VSG 0.62 V at ss -40 C, which leaves the
+       tail in triode at the trip point (fast mode, ss_cold) and under 30 mV at ss_hot.
+   * - 9
+     - The model's low-power delay reads high.
+     - low
+     - None: the datasheet states the errors and gives the transistor points; no row holds these
+       points.
+     - Transistor points at tt (``make model-points``: TAPs 0, 7 and 15; 20, 50 and 200 mV; both
+       modes) beside the model's curves.
+     - Listed in the datasheet: low power 6 to 27 % high at 20 mV and 41 to 56 % high at 50 and
+       200 mV (OUT2 charged with its small-signal capacitance, about 40 fF, where the transient
+       slews it like about 26 fF, an estimate); fast mode within 5 % at TAPs 0 and 15 at 20 and
+       50 mV, 16 to 17 % low at 200 mV and 20 to 27 % high at TAP 7 at 20 and 50 mV.
+   * - 10
+     - The model's falling-rail edge reads low.
+     - low
+     - None: model_delay judges the slower edge, the rising rail, which leads at every corner.
+     - Model bench logs at each corner: both edges beside the transistors'.
+     - Listed: the falling rail 13 % low at tt (1.78 against 2.04 ns).
+   * - 11
+     - FAST and FASTB drive 14 switch gates each in bias.sp, not 7.
+     - low
+     - flow/tap_decode.sdc loads them with 50 fF (SEL and SELB 20 fF).
+     - Flow bench, ``signoff sim`` at tt.
+     - slack_slow_ns 0.394 and slack_fast_ns 0.164.
+   * - 12
+     - The platform Liberty under $FLOW_HOME differs from the kit's copies under $PDK_ROOT (the
+       files part from line 21).
+     - low
+     - None: the flow's timing uses the platform's own files, as ORFS's CORNERS sets them; the
+       logic's transistor runs use the kit's SPICE cells, not Liberty.
+     - None.
+     - Not investigated.
+   * - 13
+     - logic_reset's row speaks of the routed netlist.
+     - low
+     - benches/logic.py runs the reset test on the Yosys mapping of rtl/tap_decode.sv and on the
+       committed cells/tap_decode.sp, with the kit's Verilog cell models.
+     - Logic bench; the flow run's 6_final.v (flow bench, ``signoff sim`` at tt).
+     - Listed: the routed netlist is not simulated, because benches share no results. 6_final.v
+       holds the mapping's logic cells plus 37 sg13g2_buf_1 that the flow inserts at the ports;
+       these hold no state, but the reset test has not been run on them.
+   * - R13
+     - Headroom at hot, low supply. Fast mode: -64 mV at ss 1.08 V 105 C, -82 mV at sf 1.08 V
+       105 C, -54 mV at ff 1.08 V 105 C, -42 mV at fs 1.32 V 105 C; tables and rule were cold
+       only.
+     - medium
+     - As finding 1.
+     - As finding 1.
+     - Fixed (finding 1).
+   * - R14
+     - Stage-2 load on the tail's bias. Two 98 um PMOS at gm/ID 18.5 put about 128 fF on OUT2;
+       the rising-rail edge misses 4 ns at ss_hot (4.01 ns) and sf hot (4.33 ns).
+     - high
+     - As finding 4; the stage-2 diode fed by switched 2.5 uA NMOS units (one in low power, eight
+       fast).
+     - Power bench for the new branch.
+     - Fixed: power_fast 524 uW and power_lp 82.6 uW at tt (CI run of e7d1dc9), against 93.6 uW
+       low power in the first cut.
+   * - R15
+     - Stability row with no 0 dB crossing. The loop gain stays near -8 dB (estimate), so a
+       phase-margin row has no figure.
+     - low
+     - Phase margin where the loop gain crosses 0 dB, gain margin where it does not; a point with
+       neither fails the bench.
+     - Stability bench.
+     - Built as asked; listed: the loop gain never reaches 0 dB, so every point is judged by gain
+       margin, under 10 dB in fast mode at every corner but ss_cold and in low power at
+       ff_hot_lo (finding 6).
+   * - R16
+     - Middle-section taps slow. At 50 mV, fast: TAP 7 4.2 ns at tt and 5.7 ns at ss_hot, against
+       2.5 and 4.0 ns at TAP 15.
+     - medium
+     - As finding 5; delay per tap in the datasheet from the taps bench.
+     - Taps bench.
+     - Listed (finding 5). The trial's pair at L 0.25 um was attempt 1 and left 22 mV of headroom
+       at ss_hot, under the 30 mV rule.
+   * - R17
+     - Low-power falling-rail edge at fs hot: 47.7 ns at fs 1.32 V 105 C against 40 ns.
+     - high
+     - As finding 3 (cause in R19).
+     - delay_lp at the corners ff_hot_lo and fs_hot_hi of signoff/droop.toml.
+     - Fixed (finding 3).
+   * - R18
+     - Droop from the top of the rail. With VSENSE at vsense_max and TAP 15 the OUT1-side pair
+       device idles 34 mV in triode (fast); no row times a droop from there.
+     - medium
+     - As finding 7.
+     - As finding 7.
+     - Fixed (finding 7).
+   * - R19
+     - Stage 2 not turned off in low power at hot fast-NMOS corners. OUT1 falls only to the
+       mirror's triode edge, where XMN2 still sinks most of its 10 uA load: FLAG rises after
+       47.7 ns at fs 1.32 V 105 C, and with XMN2 at 8.9 um never at ff 1.08 V 105 C or fs 1.32 V
+       105 C.
+     - high
+     - XMCN removed: OUT1 falls to its floor and stage 2 turns off.
+     - Delay bench in low power at ff_hot_lo and fs_hot_hi; modes bench (droop from vsense_max,
+       low power).
+     - Fixed: delay_lp 7.77 ns at ff 1.08 V 105 C and 9.24 ns at fs 1.32 V 105 C (CI run of
+       e7d1dc9), against 47.7 ns in the first cut.
+   * - R20
+     - Clamp-loop margin measured as loop gain. stability_gm took -max\|T\| as the gain margin:
+       3.43 dB at ff_hot_lo, low power, rail 1.105 V, where \|T\| is -3.43 dB from 1 kHz to 1 MHz
+       with its phase near 0 degrees and falls to -40.7 dB at 10 GHz, where the phase reaches
+       -169 degrees.
+     - medium
+     - The stability bench measures the phase margin at each 0 dB crossing and the gain margin
+       where the phase first reaches -180 degrees (at the sweep's top as a stated lower bound
+       where it never does); the low-frequency loop gain printed apart; limits 45 degrees and
+       10 dB unchanged.
+     - Stability bench, every corner, both modes (rows stability_short, stability_gm).
+     - TBD
+   * - R21
+     - Release through uncompensated hysteresis taps. With FLAG at 1 the pair sees T17 (1.1 kOhm)
+       or T18 (1.6 kOhm) into 0.4 pF: the HYST 3 release takes about 4.3 ns at ss_hot (estimate).
+     - medium
+     - Release rows bind at HYST 1; HYST 2 and 3 are the stretch row hyst_release_fast_all.
+     - hyst_release bench.
+     - TBD
+   * - R22
+     - CI time with the new modes. Every-corner chatter, width ramps and channel B's rows add
+       about 25 to 30 minutes to today's 23 on 8 cores (estimate).
+     - low
+     - New rows in CI at tt and their worst corner, each bench's step count stated in the README;
+       every corner and mode in ``make hysteresis``, recorded in docs/crossings.md.
+     - The CI run's wall time.
+     - TBD
+   * - R23
+     - Crosstalk through a shared VREF. One decision kicks 22 to 27 fC into VREF; on one shared
+       40 pF node that moves the other channel's trip by 1.0 to 1.2 mV at its rail, against a
+       1 mV row.
+     - medium
+     - Each channel's 20 pF behind its own rppd of about 5 kOhm from the pin.
+     - Not built yet (it belongs to the second rail).
+     - TBD
+   * - R24
+     - Macro area. The strings' cmim is 27 pF each, and the decode's default ORFS die is
+       140 x 140 um with its ring on TopMetal: 94,000 um2 before bias, mux, straps and spacing,
+       against 0.1 mm2.
+     - medium
+     - Decode on a die sized to its cells, fed by the macro's straps; target restated at
+       0.12 mm2.
+     - Not built yet (it belongs to the drawn macro).
+     - TBD
+   * - R25
+     - Chatter ramp too short. A 60 mV ramp centred on the trip never reaches trip + 40 mV or
+       trip + 60 mV plus noise peaks, so at HYST 2 and 3 FLAG would never fall.
+     - low
+     - The chatter bench ramps from trip - 30 mV to trip + 20*HYST + 30 mV and back at
+       60 mV/us.
+     - Chatter bench (rows chatter_extra_edges, chatter_edges_hyst0).
+     - TBD

@@ -18,6 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 VREF = 0.35
 TAPS = range(16)
+STRING_TAPS = range(19)  # the string and mux also carry T16 to T18, the hysteresis taps
 MODES = (0, 1)
 IDLE_MV = 100.0  # delay steps start 100 mV beyond the trip point
 STEP_MV = 150.0  # string block run: trip + 100 mV to trip - 50 mV, 100 ps edge
@@ -197,10 +198,16 @@ def terms(p, fast, tap, overdrive_mv, edge):
 
 # NOISE
 def noise(p, fast=1, tap=15):
-    """Rail-referred rms noise, 1 kHz to 1 GHz: the preamp's input noise (.noise of the core) and the
+    """Rail-referred rms noise, 1 kHz to 1 GHz: the preamp's input noise density (.noise of the core),
+    raised by the pole that the selected switch's on-resistance makes with the pair's gate (the tap
+    reaches the gate through it, so input-referred noise grows as |1 + j*2*pi*f*R_on*Cgg|), and the
     tap's own noise (.noise of string and mux), uncorrelated, divided by the tap ratio. An estimate
     from .noise: ngspice's devices are silent in transient."""
-    pre = p["stage"][str(fast)]["vn_in"]
+    st = p["stage"][str(fast)]
+    tau = 2 * math.pi * p["string"]["r_on"][tap] * p["op"][str(fast)]["cgg_t"]
+    f, density = st["noise_f"], st["noise_density"]
+    power = [d * d * (1 + (x * tau) ** 2) for x, d in zip(f, density)]
+    pre = math.sqrt(sum((f[i + 1] - f[i]) * (power[i] + power[i + 1]) / 2 for i in range(len(f) - 1)))
     tapn = p["string"]["vn_tap"][tap]
     return math.hypot(pre, tapn) / p["string"]["ratio"][tap]
 
@@ -399,7 +406,7 @@ let a1 = mag(v(xc.xpre_out1)/v(int))
 let a2 = mag(v(xc.out2)/v(xc.xpre_out1))
 let ak = mag(v(inr)/v(xc.xpre_out1))
 wrdata {out_ac} a1 a2 ak
-noise v(xc.out2) VINT dec 20 1e3 1e9
+noise v(xc.out2) VINT dec 100 1e3 1e9
 setplot noise1
 wrdata {out_noise} inoise_spectrum
 setplot noise2
@@ -531,7 +538,6 @@ def stage_runs(env, folder, fast, cref):
     op["c1_rise"], op["c1_fall"] = (c1_lo + c1_bal) / 2, (c1_hi + c1_bal) / 2
     for key in ("gm1", "id1", "gm_load", "gm2", "i2", "itail"):
         op[key] = abs(op[key])
-    st["vn_in"] = need(values, "inoise_total")[0]
     freq, (a1, a2, ak) = read_table(Path(folder) / ac_out, 3)
     op["a1"] = a1[0]
     op["c2"] = op["gm2"] / (2 * math.pi * crossing(freq, a2, 1.0))
@@ -553,9 +559,9 @@ def string_run(env, folder, cin):
     body = []
     for k in TAPS:
         vt = trip_v(k)
-        sel = " ".join("VDDA" if j == k else "0" for j in TAPS)
-        selb = " ".join("0" if j == k else "VDDA" for j in TAPS)
-        t = " ".join(f"T{j}_{k}" for j in TAPS)
+        sel = " ".join("VDDA" if j == k else "0" for j in STRING_TAPS)
+        selb = " ".join("0" if j == k else "VDDA" for j in STRING_TAPS)
+        t = " ".join(f"T{j}_{k}" for j in STRING_TAPS)
         body += [f"VS{k} S{k} 0 dc {vt + 0.1} ac 1 PWL(0 {vt + 0.1} 1n {vt + 0.1} 1.1n {vt - 0.05})",
                  f"XS{k} S{k} 0 {t} tap_string",
                  f"XM{k} {t} {sel} {selb} VTAP{k} VDDA 0 tap_mux",

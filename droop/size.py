@@ -130,9 +130,9 @@ ROWS = (
     ruled("buffer", ("XMN2",), "second inverter, NMOS", "nmos", 1.5, 0.13, 1, "drive: 50 fF on FLAG"),
     ruled("buffer", ("XMP2",), "second inverter, PMOS", "pmos", 3.0, 0.13, 1, "drive: 50 fF on FLAG"),
     # TAP MUX
-    ruled("tap_mux", names("XMN", 0, 15), "transmission gates, NMOS half", "nmos", 4.0, 0.13, 2,
+    ruled("tap_mux", names("XMN", 0, 18), "transmission gates, NMOS half", "nmos", 4.0, 0.13, 2,
           "on-resistance: the half that conducts at 0.35 V at ss_cold"),
-    ruled("tap_mux", names("XMP", 0, 15), "transmission gates, PMOS half", "pmos", 0.5, 0.13, 1,
+    ruled("tap_mux", names("XMP", 0, 18), "transmission gates, PMOS half", "pmos", 0.5, 0.13, 1,
           "minimum size"),
 )
 

@@ -1,14 +1,21 @@
-// Tap and speed decode: one-hot TAP select for the analog tap mux, true/complement SPEED for the bias mirror.
+// Tap, hysteresis and speed decode: one-hot select of tap TAP (TAP + HYST while FLAG is 1) for the analog tap mux, true/complement SPEED for the bias mirror.
 module tap_decode (
     input  logic [3:0]  tap,    // static trip point 0.80 + 0.02*tap V
+    input  logic [1:0]  hyst,   // static release threshold 20*hyst mV above the trip point
+    input  logic        flag,   // the detector's own output: the shift holds while it is 1
     input  logic        speed,
-    output logic [15:0] sel,    // transmission gate NMOS gates
-    output logic [15:0] selb,   // transmission gate PMOS gates
+    output logic [18:0] sel,    // transmission gate NMOS gates
+    output logic [18:0] selb,   // transmission gate PMOS gates
     output logic        fast,   // bias mirror drain switch
     output logic        fastb
 );
+    logic [4:0] index;
+
+    // a lower tap while flagged: positive feedback, the release threshold sits above the trip point
+    assign index = 5'(tap) + (flag ? 5'(hyst) : 5'd0);
+
     always_comb begin
-        for (int k = 0; k < 16; k++) sel[k] = (tap == 4'(k));
+        for (int k = 0; k < 19; k++) sel[k] = (index == 5'(k));
     end
 
     assign selb  = ~sel;

@@ -22,14 +22,21 @@ def test_clean_run_reads_zero():
     assert logic.check_failures(case("logic_check_clean.txt")) == 0
 
 
-def test_swapped_bits_read_64():
-    # 16 codes with TAP bits 0 and 1 unequal, two sel and two selb bits wrong in each
-    assert logic.check_failures(case("logic_check_swapped.txt")) == 64
+def test_swapped_bits_read_512():
+    # 128 codes with TAP bits 0 and 1 unequal (8 TAP x 4 HYST x 2 FLAG x 2 SPEED), two sel and
+    # two selb bits wrong in each
+    assert logic.check_failures(case("logic_check_swapped.txt")) == 512
 
 
-def test_reset_reads_8_unknown():
-    # fastb unknown at each of the 8 codes
-    assert logic.reset_unknown(case("logic_reset_fastb_unknown.txt")) == 8
+def test_subtracted_shift_reads_360():
+    # FLAG 1 and HYST 1 to 3: 96 codes; 84 select TAP - HYST (four bits wrong), and 12 with TAP
+    # below HYST select nothing (the wanted sel and selb bits wrong)
+    assert logic.check_failures(case("logic_check_subtracts.txt")) == 84 * 4 + 12 * 2
+
+
+def test_reset_reads_12_unknown():
+    # fastb unknown at each of the 12 codes
+    assert logic.reset_unknown(case("logic_reset_fastb_unknown.txt")) == 12
 
 
 # REFUSALS
@@ -58,13 +65,13 @@ def test_two_summaries_fail():
 
 def test_short_run_fails():
     # half the codes checked
-    text = case("logic_check_clean.txt").replace("checks = 1088", "checks = 544")
-    with pytest.raises(logic.BenchError, match="544"):
+    text = case("logic_check_clean.txt").replace("checks = 10240", "checks = 5120")
+    with pytest.raises(logic.BenchError, match="5120"):
         logic.check_failures(text)
 
 
 def test_more_failures_than_checks_fails():
-    text = case("logic_check_clean.txt").replace("failures = 0", "failures = 1089")
+    text = case("logic_check_clean.txt").replace("failures = 0", "failures = 10241")
     with pytest.raises(logic.BenchError, match="exceeds"):
         logic.check_failures(text)
 
@@ -83,21 +90,21 @@ def fake_runs(monkeypatch, runs):
 
 
 def test_sum_of_runs(monkeypatch, tmp_path):
-    # failures: RTL 0, mapped 64, netlist 0; unknown: mapped 8, netlist 0
+    # failures: RTL 0, mapped 512, netlist 0; unknown: mapped 12, netlist 0
     fake_runs(monkeypatch, {"rtl": "logic_check_clean.txt", "mapped": "logic_check_swapped.txt",
                             "netlist": "logic_check_clean.txt", "mapped_reset": "logic_reset_fastb_unknown.txt",
                             "netlist_reset": "logic_reset_clean.txt"})
-    assert logic.bench(str(tmp_path)) == (64, 8)
+    assert logic.bench(str(tmp_path)) == (512, 12)
     # the other way round
     fake_runs(monkeypatch, {"rtl": "logic_check_clean.txt", "mapped": "logic_check_clean.txt",
                             "netlist": "logic_check_swapped.txt", "mapped_reset": "logic_reset_clean.txt",
                             "netlist_reset": "logic_reset_fastb_unknown.txt"})
-    assert logic.bench(str(tmp_path)) == (64, 8)
+    assert logic.bench(str(tmp_path)) == (512, 12)
     # RTL and both netlists at fault
     fake_runs(monkeypatch, {"rtl": "logic_check_swapped.txt", "mapped": "logic_check_swapped.txt",
                             "netlist": "logic_check_swapped.txt", "mapped_reset": "logic_reset_fastb_unknown.txt",
                             "netlist_reset": "logic_reset_fastb_unknown.txt"})
-    assert logic.bench(str(tmp_path)) == (192, 16)
+    assert logic.bench(str(tmp_path)) == (1536, 24)
 
 
 def test_garbled_run_prints_no_figure(monkeypatch, tmp_path, capsys):
@@ -121,8 +128,8 @@ def test_missing_tool_fails(tmp_path):
 
 
 # SPICE TO VERILOG
-PINS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}
-PORTS = ["TAP0", "SPEED", "SEL0", "FASTB", "VDDA", "VSS"]
+PINS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"]}
+PORTS = ["TAP0", "HYST1", "FLAG", "SPEED", "SEL0", "SEL18", "FASTB", "VDDA", "VSS"]
 
 
 def test_netlist_to_verilog():
@@ -130,12 +137,16 @@ def test_netlist_to_verilog():
     assert "    sg13g2_inv_1 \\XFASTB (.Y(fastb), .A(speed));" in text
     assert "    sg13g2_inv_1 \\XN1 (.Y(\\N1 ), .A(tap[0]));" in text
     assert "    sg13g2_inv_1 \\XSEL0 (.Y(sel[0]), .A(\\N1 ));" in text
+    assert "    sg13g2_nand2_1 \\XSEL18 (.Y(sel[18]), .A(hyst[1]), .B(flag));" in text
     assert text.count("sg13g2_inv_1 ") == 3
     assert "    wire \\N1 ;" in text
+    # the RTL's ports, whatever subset the netlist names
+    assert "module tap_decode (tap, hyst, flag, speed, sel, selb, fast, fastb);" in text
+    assert "    output [18:0] sel, selb;" in text
 
 
 @pytest.mark.parametrize("old, new, error", [
-    ("TAP0 SPEED SEL0", "SPEED TAP0 SEL0", "ports"),
+    ("TAP0 HYST1 FLAG", "TAP0 FLAG HYST1", "ports"),
     ("C1 N1 VSS 1f", "R1 N1 VSS 1", "not a kit cell"),
     ("XSEL0 SEL0 N1 VDDA VSS", "XSEL0 SEL0 N1 VSS VSS", "VDD on VSS"),
     ("XSEL0 SEL0 N1 VDDA VSS", "XSEL0 SEL0 VDDA VDDA VSS", "tied to VDDA"),

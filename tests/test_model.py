@@ -25,10 +25,11 @@ def hand_params():
              "vin": [0.300, 0.352, 0.400],
              "out1": [0.125, 0.45, 0.75],  # 6.25 V/V either side: 200 mV of OUT1 from each idle input
              "out2": [1.25, 0.6, 0.0],  # 1.0 V at the rising edge's idle input, 0.2 V at the falling one's
-             "vn_in": 1e-4}
+             # 1e-7 V/rtHz flat to 1 MHz: 100 uV at the input without the gate's pole
+             "noise_f": [1e3 * k for k in range(1001)], "noise_density": [1e-7] * 1001}
     op = {"gm1": 1e-3, "gm_load": 0.5e-3, "gm_id1": 10.0, "a1": 20.0, "itail": 1.0,
           "c1_fall": 95e-15, "c1_rise": 145e-15, "cgd_t": 10e-15, "d_swing": 0.5, "kick": 0.01,
-          "tau_d": 0.4e-9, "c2": 30e-15, "gm2": 0.4e-3, "i2": 30e-6}
+          "tau_d": 0.4e-9, "c2": 30e-15, "gm2": 0.4e-3, "i2": 30e-6, "cgg_t": 0.0}
     ratio = [model.nominal_ratio(k) for k in model.TAPS]
     ratio[15] = 0.32
     string = {"ratio": ratio, "r_on": [1000.0] * 16, "vn_tap": [3e-5] * 16,
@@ -129,6 +130,16 @@ def test_offset_pair_sigma_grows_three_times_at_a_ninth_of_the_area():
 def test_noise_adds_in_power_and_refers_to_the_rail():
     p = hand_params()
     # hypot(100 uV, 30 uV) / 0.32 = 326.27 uV
+    assert model.noise(p, 1, 15) == pytest.approx(math.hypot(1e-4, 3e-5) / 0.32, rel=1e-9)
+
+
+def test_noise_rises_with_the_gate_pole():
+    p = hand_params()
+    # 2*pi*R_on*Cgg*1 MHz = sqrt(3): the integral of 1 + (f*tau)^2 to 1 MHz doubles, so the
+    # preamp's share grows by sqrt(2); R_on 1 kOhm, Cgg 275.7 pF
+    p["op"]["1"]["cgg_t"] = math.sqrt(3) / (2 * math.pi * 1e3 * 1e6)
+    assert model.noise(p, 1, 15) == pytest.approx(math.hypot(math.sqrt(2) * 1e-4, 3e-5) / 0.32, rel=1e-5)
+    p["string"]["r_on"][15] = 0.0
     assert model.noise(p, 1, 15) == pytest.approx(math.hypot(1e-4, 3e-5) / 0.32, rel=1e-9)
 
 

@@ -45,7 +45,7 @@ preamp; core_step runs on the extracted core alone. The model bench's block runs
 extracted core for the stage runs and the schematics of string, mux, bias and buffer, and its
 transistor delay runs on the same netlists as the delay bench. The run's planted faults
 mirror_side, tap_bits_swapped and pair_ninth_model were caught, and pair_ninth_offset is the
-listed miss in signoff/pending (docs/review.md, R12). The datasheet (docs/datasheet.md) gives
+listed miss in signoff/pending (doc/design_review.rst, R12). The datasheet (docs/datasheet.md) gives
 every row's least, typical and greatest figure.
 
 | row | limit | figure | where, bench | status |
@@ -147,9 +147,8 @@ at ss_hot the fast delay's mean and 3 sigma is 3.79 ns.
   extraction, one row), `pending` (what is not met or not built yet).
 - `sweeps/`: configurations for runs outside CI, `crossings.toml` (`make crossings`) and
   `mismatch.toml` (`make mismatch`); their results are in docs/crossings.md.
-- `docs/failures.md` (design failures, cause and fix), `docs/review.md` (the review table),
-  `docs/crossings.md` (crossings and mismatch runs), `doc/design_review.rst` (cases from the
-  second review of the plan).
+- `docs/failures.md` (design failures, cause and fix), `docs/crossings.md` (crossings and
+  mismatch runs), `doc/design_review.rst` (the design review's table).
 
 ## Running it
 

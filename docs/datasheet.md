@@ -24,7 +24,7 @@ diode side so that stage 1's swing couples into the decoupled VREF and not into 
 an NMOS common source on a PMOS current-source load with its own bias diode, left uncompensated.
 A PMOS clamp from OUT1 to the mirror diode, gated by OUT2, keeps the pair saturated while the rail
 is far from the trip point. The preamplifier and buffer (the core) are drawn by script from the
-kit's PCells and occupy 63.14 x 75.64 um.
+kit's PCells and occupy 63.1 x 75.6 um.
 
 ![core layout](core_layout.png)
 
@@ -80,55 +80,54 @@ Every figure below is from one sign-off run, `.ci/run` on a clean clone of commi
 the six corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V 105 C;
 ff_cold 1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C; fs_hot_hi fs 1.32 V 105 C) and the points each
 row names. The table was typed by docs/tables.py from that run's spec/values.csv and the model
-bench's logs. "Extracted core" means the preamplifier and buffer from their drawn layout with
+bench's logs, then rounded by hand to three significant digits. "Extracted core" means the preamplifier and buffer from their drawn layout with
 capacitance extraction, and the string, mux, decode and bias as schematics. Where a row holds at
 one corner only, min and max are taken over its points (modes, samples' bounds). The model's noise
-estimate reads lower than the noise bench (0.64 to 1.25 mV against 0.67 to 1.94 mV). It adds in
-power the preamplifier's noise, with the pair driven from an ideal source, and the tap's own noise,
-and the gap to the bench has not been traced.
+estimate reads lower than the noise bench (0.643 to 1.25 mV against 0.671 to 1.94 mV), because it
+leaves out the mux's pole (see the noise density below).
 
 | figure | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|
-| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.07 | 2.569 | 3.345 | ns | extracted core |
-| Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 6.953 | 7.978 | 9.269 | ns | extracted core |
-| Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -9.935 | -9.935 to 11.59 | 11.59 | mV | extracted core |
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.07 | 2.57 | 3.34 | ns | extracted core |
+| Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 6.95 | 7.98 | 9.27 | ns | extracted core |
+| Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -9.94 | -9.94 to 11.6 | 11.6 | mV | extracted core |
 | Samples resolving 40 mV steps within 10 ns, ss -40 C 1.08 V (48 of 50) (resolve) | 1 | - | 1 |  | extracted core |
-| Fast-mode supply power, worse flag state (power_fast) | 524.5 | 524.5 | 524.5 | uW | extracted core |
-| Low-power supply power, worse flag state (power_lp) | 82.58 | 82.58 | 82.58 | uW | extracted core |
-| Model against transistors, fast-mode delay at 50 mV (model_delay) | 1.583 | 4.234 | 7.883 | % | model against extracted core |
-| Current from the sensed rail at its highest level (string_current) | 11.9 | 13.24 | 14.78 | uA | extracted core |
-| Saturation margin of the pair and tail, ss -40 C 1.08 V (headroom) | 47.47 | - | 166 | mV | schematic |
+| Fast-mode supply power, worse flag state (power_fast) | 524 | 524 | 524 | uW | extracted core |
+| Low-power supply power, worse flag state (power_lp) | 82.6 | 82.6 | 82.6 | uW | extracted core |
+| Model against transistors, fast-mode delay at 50 mV (model_delay) | 1.58 | 4.23 | 7.88 | % | model against extracted core |
+| Current from the sensed rail at its highest level (string_current) | 11.9 | 13.2 | 14.8 | uA | extracted core |
+| Saturation margin of the pair and tail, ss -40 C 1.08 V (headroom) | 47.5 | - | 166 | mV | schematic |
 | Right flag decisions at 16 taps, both modes, tt (of 32) (function_typical) | 32 | 32 | 32 |  | extracted core |
 | Right flag decisions at 16 taps, fast mode (of 32) (function_corners) | 32 | 32 | 32 |  | extracted core |
 | Logic outputs that differ from its model (logic_bench) | 0 | 0 | 0 |  | RTL and mapped netlist |
 | Unknown logic outputs after power-up, Icarus (logic_reset) | 0 | 0 | 0 |  | RTL and mapped netlist |
 | Routing and antenna violations of the logic (flow_violations) | 0 | 0 | 0 |  | routed logic |
-| Worst slack of the logic, slow corner, 5% derate (flow_slack_slow) | 0.3941 | 0.3941 | 0.3941 | ns | routed logic |
-| Worst slack of the logic, fast corner, 5% derate (flow_slack_fast) | 0.1636 | 0.1636 | 0.1636 | ns | routed logic |
-| Fast-mode input noise, 1 kHz to 1 GHz, from .noise (noise) | 0.6714 | 0.9679 | 1.945 | mV | extracted core |
-| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.07 | 2.569 | 3.345 | ns | extracted core |
+| Worst slack of the logic, slow corner, 5% derate (flow_slack_slow) | 0.394 | 0.394 | 0.394 | ns | routed logic |
+| Worst slack of the logic, fast corner, 5% derate (flow_slack_fast) | 0.164 | 0.164 | 0.164 | ns | routed logic |
+| Fast-mode input noise, 1 kHz to 1 GHz, from .noise (noise) | 0.671 | 0.968 | 1.94 | mV | extracted core |
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.07 | 2.57 | 3.34 | ns | extracted core |
 | FLAG without IBIAS after power-up, least level, share of VDDA (modes_noibias) | 100 | 100 | 100 | % | extracted core |
-| FLAG 2 us after IBIAS starts, rail 50 mV above the trip, share of VDDA (modes_startup_flag0) | 1.073e-07 | 4.757e-06 to 4.757e-06 | 0.0009489 | % | extracted core |
+| FLAG 2 us after IBIAS starts, rail 50 mV above the trip, share of VDDA (modes_startup_flag0) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
 | FLAG 2 us after IBIAS starts, rail 50 mV below the trip, share of VDDA (modes_startup_flag1) | 100 | 100 | 100 | % | extracted core |
 | FLAG with VSENSE at 0 V, share of VDDA (modes_vsense_zero) | 100 | 100 | 100 | % | extracted core |
-| FLAG with VSENSE at vsense_max, share of VDDA (modes_vsense_max) | 1.074e-07 | 4.757e-06 to 4.757e-06 | 0.0009484 | % | extracted core |
-| Fast-mode delay, droop from vsense_max to 50 mV below the trip (modes_droop_fast) | 1.748 | 2.051 | 2.627 | ns | extracted core |
-| Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 6.891 | 7.802 | 9.211 | ns | extracted core |
+| FLAG with VSENSE at vsense_max, share of VDDA (modes_vsense_max) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
+| Fast-mode delay, droop from vsense_max to 50 mV below the trip (modes_droop_fast) | 1.75 | 2.05 | 2.63 | ns | extracted core |
+| Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 6.89 | 7.80 | 9.21 | ns | extracted core |
 | FLAG crossings of vdd/2 while SPEED changes both ways, rail 50 mV either side of the trip (modes_speed_crossings) | 0 | 0 | 0 |  | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.828 | 2.121 to 2.625 | 3.566 | ns | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.621 | 4.039 to 5.777 | 6.618 | ns | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.83 | 2.12 to 2.63 | 3.57 | ns | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.62 | 4.04 to 5.78 | 6.62 | ns | extracted core |
 | Rail points of the clamp loop under 45 degrees of phase margin (gain crosses 0 dB) or 10 dB of gain margin (it does not) (stability_short) | 0 | 0 to 13 | 30 |  | schematic |
-| Clamp loop gain margin (-max \|T\|), worst rail point whose loop gain stays under 0 dB (stability_gm) | 3.427 | 6.434 to 11.29 | 20.22 | dB | schematic |
+| Clamp loop gain margin (-max \|T\|), worst rail point whose loop gain stays under 0 dB (stability_gm) | 3.43 | 6.43 to 11.3 | 20.2 | dB | schematic |
 | FLAG crossings of vdd/2 on 20 mV idle-side rail steps at the worst rail point (stability_flag_crossings) | 0 | 0 | 0 |  | schematic |
-| Saturation margin of the pair and tail, ss 105 C 1.08 V, at the trip point and 100 mV either side (headroom_hot) | 42.34 | - | 133.2 | mV | schematic |
-| Input-referred trip of bias, preamp and buffer, no mismatch (stage-2 ratio and buffer threshold) (balance_offset) | -0.4605 | -0.228 to 0.1899 | 0.4208 | mV | schematic |
-| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.268 | 2.268 to 4.135 | 4.135 | ns | extracted core |
-| Fast-mode delay at 50 mV overdrive at the slowest taps, slower edge (taps_corners) | 3.466 | 4.1 to 4.135 | 5.071 | ns | extracted core |
-| Model's input sigma of the pair (offset budget's pair share) (model_offset_pair) | 0.4516 | 0.4527 | 0.454 | mV | model |
-| Model delay, fast, TAP 15, 50 mV | 2.037 | 2.46 | 3.195 | ns | model |
-| Transistor delay that the model bench runs, same point | 2.07 | 2.569 | 3.345 | ns | extracted core |
-| Model offset, mean and 3 sigma, fast, TAP 15 | 10.01 | 10.49 | 11.71 | mV | model |
-| Model input noise, fast, 1 kHz to 1 GHz, from .noise | 643.4 | 865.8 | 1246 | uV | model |
+| Saturation margin of the pair and tail, ss 105 C 1.08 V, at the trip point and 100 mV either side (headroom_hot) | 42.3 | - | 133 | mV | schematic |
+| Input-referred trip of bias, preamp and buffer, no mismatch (stage-2 ratio and buffer threshold) (balance_offset) | -0.461 | -0.228 to 0.190 | 0.421 | mV | schematic |
+| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.27 | 2.27 to 4.14 | 4.14 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at the slowest taps, slower edge (taps_corners) | 3.47 | 4.10 to 4.14 | 5.07 | ns | extracted core |
+| Model's input sigma of the pair (offset budget's pair share) (model_offset_pair) | 0.452 | 0.453 | 0.454 | mV | model |
+| Model delay, fast, TAP 15, 50 mV | 2.04 | 2.46 | 3.20 | ns | model |
+| Transistor delay that the model bench runs, same point | 2.07 | 2.57 | 3.34 | ns | extracted core |
+| Model offset, mean and 3 sigma, fast, TAP 15 | 10.0 | 10.5 | 11.7 | mV | model |
+| Model input noise, fast, 1 kHz to 1 GHz, from .noise | 0.643 | 0.866 | 1.25 | mV | model |
 
 ## Curves
 
@@ -154,9 +153,9 @@ upper bound, and the transistor points are the figures to use. Delays in ns at t
 | fast, 0 | 3.60 | 3.76 | 2.27 | 2.22 | 1.43 | 1.20 |
 | fast, 7 | 5.91 | 7.53 | 4.14 | 4.94 | 2.36 | 2.56 |
 | fast, 15 | 4.14 | 4.02 | 2.57 | 2.46 | 1.47 | 1.22 |
-| low power, 0 | 11.98 | 13.86 | 7.32 | 10.90 | 5.97 | 9.33 |
-| low power, 7 | 13.98 | 17.81 | 9.06 | 13.83 | 7.07 | 10.81 |
-| low power, 15 | 13.52 | 14.36 | 7.98 | 11.26 | 6.09 | 9.38 |
+| low power, 0 | 12.0 | 13.9 | 7.32 | 10.9 | 5.97 | 9.33 |
+| low power, 7 | 14.0 | 17.8 | 9.06 | 13.8 | 7.07 | 10.8 |
+| low power, 15 | 13.5 | 14.4 | 7.98 | 11.3 | 6.09 | 9.38 |
 
 ![trip point against tap](plots/trip_tap.png)
 
@@ -167,14 +166,39 @@ spread at the rail is 6.8 to 7.5 mV at TAP 0 and 9.6 to 10.5 mV at TAP 15. The s
 ![offset histogram](plots/offset_histogram.png)
 
 The 50 fixed-seed samples of the offset bench at tt and 1.08 V, in each mode, with the string
-included: -9.94 to +11.59 mV (mean and 3 sigma), against the specification's +-24 mV.
+included: -9.94 to +11.6 mV (mean and 3 sigma), against the specification's +-24 mV.
 
 ![noise density](plots/noise_density.png)
 
-The noise density is referred to the rail at TAP 15 from .noise of the extracted core at OUT2.
-Above about 100 MHz the stage's gain falls and the input-referred density rises, which dominates
-the 1 kHz to 1 GHz integral. ngspice's devices are silent in transient, so this is an estimate
-from .noise.
+The noise density is referred to the rail at TAP 15 from .noise of the extracted core at OUT2,
+with the pair's gate driven from an ideal source (the model's stage run). Above about 100 MHz the
+stage's gain falls and the input-referred density rises, which dominates the 1 kHz to 1 GHz
+integral. ngspice's devices are silent in transient, so this is an estimate from .noise.
+
+We traced why the model reads lower than the noise bench, most at ss_hot, on the cells with the
+hysteresis taps (`signoff sim signoff/droop.toml noise` and `model` at ss_hot and tt). Both take
+.noise of the same extracted core at OUT2 from 1 kHz to 1 GHz at 20 points a decade, with the same
+bias and VREF network. The model drives the pair's gate from an ideal source and divides by the DC
+tap ratio, while the bench drives it from the string through the selected mux switch. That switch
+(1.02 kOhm at ss_hot, 446 Ohm at tt, from the model's string run) into the pair's gate capacitance
+(about 0.3 pF) is a pole near 0.5 GHz at ss_hot and 1.1 GHz at tt. At 1 GHz the rail therefore
+reaches the gate at 0.518 of the tap ratio at ss_hot and 0.806 at tt (.ac of the bench's deck), and
+the bench divides the top decade's noise by that smaller gain. Three runs of the bench's deck at
+TAP 15, fast mode, which differ only in what drives the pair's gate, show it (rail-referred, mV):
+
+| pair's gate driven by | ss_hot | tt |
+|---|---|---|
+| the rail times the tap ratio, ideal source (the model's stage term) | 1.20 | 0.825 |
+| the same behind a noiseless resistor equal to the switch's on-resistance | 2.02 | 0.949 |
+| string and mux (the noise bench) | 1.98 | 0.975 |
+| the model, stage term and tap noise in power | 1.25 | 0.865 |
+
+The tap's own noise, which the model adds, moves its figure by under 0.05 mV; the missing term is
+the mux's pole in the referral of the preamplifier's noise. At 200 points a decade the same decks
+give 1.71 mV (bench) and 1.08 mV (ideal source) at ss_hot, and 0.873 and 0.749 mV at tt: at 20
+points a decade ngspice's integrated total reads 10 to 16 % high, because the density rises
+steeply in the top decade, and the bench and the model share that error. We did not trace the
+string's and the mux's own noise apart, the other taps or low-power mode.
 
 ## Model
 
@@ -192,7 +216,8 @@ its load current, and t_buf is the buffer's delay at OUT2's slope (a transient t
 sigma adds the pair's and the load's threshold and current-factor mismatch (the kit's mismatch
 coefficients over the devices' gate areas, the load referred through gm_load / gm1), stage 2
 through A1 and the string's ratio error (nodal sensitivities of the unit resistors), and divides
-by the tap ratio. The noise adds the preamplifier's input noise and the tap's own noise in power.
+by the tap ratio. The noise adds the preamplifier's input noise and the tap's own noise in power,
+and leaves out the mux's pole at the pair's gate (see the noise density above).
 
 The row model_delay holds the model to the transistors at 50 mV, TAP 15, fast mode, at every
 corner. The model bench runs its block runs and the transistor delay itself, on the same netlist.
