@@ -59,13 +59,14 @@ hysteresis: layout
 
 # outside CI: transistor points beside the model's delay curves (three taps, three overdrives, both
 # modes, tt), then the datasheet's runs and plots: the model's parameters at every corner, the 50
-# offset samples at tt and docs/plots.py (needs matplotlib in $(PYTHON))
+# offset samples at tt, the hysteresis loop at tt and docs/plots.py (needs matplotlib in $(PYTHON))
 model-points: layout
 	signoff sim sweeps/points.toml points --corner tt --at tap=0,7,15 --at od=0.02,0.05,0.2 --at fast=0,1 --out build/datasheet/points -j 6
 
 datasheet: layout
 	signoff sim signoff/droop.toml model --out build/datasheet/model -j 6
 	signoff sim signoff/droop.toml offset --corner tt --out build/datasheet/offset -j 6
+	signoff sim sweeps/loop.toml hyst_loop --corner tt --at hyst=0,1,2,3 --at fast=0,1 --out build/datasheet/loop -j 8
 	$(MAKE) model-points
 	$(PYTHON) docs/plots.py
 

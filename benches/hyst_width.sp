@@ -3,8 +3,8 @@
 * ramps in a transient, twice down through the trip point and twice up
 * through the release threshold: at HYST 0 first, then at the parameter
 * hyst, switched while FLAG is 0 and the rail is high. Each crossing is a
-* slow ramp over 10 mV centred on the threshold (5 mV/us in low power, 20
-* fast), reached by 20 ns slews from 30 mV beyond it. The rail's level where
+* slow ramp at 5 mV/us over 10 mV centred on the threshold, reached by 20 ns
+* slews from 30 mV beyond it. The rail's level where
 * FLAG crosses vdd/2 gives trip0_v, release0_v (HYST 0) and trip_v,
 * release_v (HYST hyst). width_error_mv is release_v - trip_v less 20*hyst
 * mV, trip_shift_mv is trip_v - trip0_v, and ramp_width_mv the width at
@@ -22,7 +22,7 @@ VTIN3 TIN3 0 {vdd*(1 - (floor(tap/8) - 2*floor(tap/16)))}
 
 .param vtrip={0.80 + 0.02*tap}
 .param vrel={vtrip + 0.02*hyst}
-.param rate={5 + 15*fast}
+.param rate=5
 .param half=0.005
 .param far=0.03
 .param slew=20n

@@ -1,47 +1,131 @@
-* tap_mux: 19 one-hot transmission gates onto VTAP
+* tap_mux: 19 one-hot transmission gates onto VTAP, each NMOS half on a local gate driver
 .subckt tap_mux T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 VTAP VDDA VSS
 
+* SWITCHES
 * At 0.35 V only the NMOS conducts at ss_cold: 4 um gives about 0.6 kOhm,
-* 0.15 ns into the pair's gate. The PMOS half is minimum size.
-XMN0  T0  SEL0   VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+* 0.15 ns into the pair's gate. The PMOS half is minimum size. T16 to T18
+* carry VTAP only while FLAG is 1 with HYST at 1 to 3.
+XMN0  T0  G0     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP0  T0  SELB0  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN1  T1  SEL1   VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN1  T1  G1     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP1  T1  SELB1  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN2  T2  SEL2   VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN2  T2  G2     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP2  T2  SELB2  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN3  T3  SEL3   VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN3  T3  G3     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP3  T3  SELB3  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN4  T4  SEL4   VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN4  T4  G4     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP4  T4  SELB4  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN5  T5  SEL5   VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN5  T5  G5     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP5  T5  SELB5  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN6  T6  SEL6   VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN6  T6  G6     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP6  T6  SELB6  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN7  T7  SEL7   VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN7  T7  G7     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP7  T7  SELB7  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN8  T8  SEL8   VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN8  T8  G8     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP8  T8  SELB8  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN9  T9  SEL9   VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN9  T9  G9     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP9  T9  SELB9  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN10 T10 SEL10  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN10 T10 G10    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP10 T10 SELB10 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN11 T11 SEL11  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN11 T11 G11    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP11 T11 SELB11 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN12 T12 SEL12  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN12 T12 G12    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP12 T12 SELB12 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN13 T13 SEL13  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN13 T13 G13    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP13 T13 SELB13 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN14 T14 SEL14  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN14 T14 G14    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP14 T14 SELB14 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN15 T15 SEL15  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN15 T15 G15    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP15 T15 SELB15 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-
-* HYSTERESIS TAPS
-* T16 to T18 carry VTAP only while FLAG is 1 with HYST at 1 to 3
-XMN16 T16 SEL16  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN16 T16 G16    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP16 T16 SELB16 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN17 T17 SEL17  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN17 T17 G17    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP17 T17 SELB17 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN18 T18 SEL18  VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
+XMN18 T18 G18    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
 XMP18 T18 SELB18 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* GATE DRIVERS: MAKE BEFORE BREAK
+* With HYST at 1 to 3 a falling FLAG hands VTAP from T[TAP + HYST] back to
+* T[TAP]. Driven straight from the decode, the old NMOS turned off first and
+* its channel charge pulled the floating VTAP 6.5 mV down for 0.4 ns, and on a
+* slow ramp FLAG rose again (hyst_width, ss_hot, fast, HYST 1). Each NMOS
+* gate is driven by a second inverter with a strong PMOS and a weak NMOS, so
+* a switch turns on in tens of ps and off over about a nanosecond: the new
+* tap holds VTAP while the old one lets go.
+XMAN0  SN0  SEL0  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP0  SN0  SEL0  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN0  G0   SN0   VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP0  G0   SN0   VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN1  SN1  SEL1  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP1  SN1  SEL1  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN1  G1   SN1   VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP1  G1   SN1   VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN2  SN2  SEL2  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP2  SN2  SEL2  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN2  G2   SN2   VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP2  G2   SN2   VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN3  SN3  SEL3  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP3  SN3  SEL3  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN3  G3   SN3   VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP3  G3   SN3   VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN4  SN4  SEL4  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP4  SN4  SEL4  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN4  G4   SN4   VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP4  G4   SN4   VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN5  SN5  SEL5  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP5  SN5  SEL5  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN5  G5   SN5   VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP5  G5   SN5   VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN6  SN6  SEL6  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP6  SN6  SEL6  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN6  G6   SN6   VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP6  G6   SN6   VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN7  SN7  SEL7  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP7  SN7  SEL7  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN7  G7   SN7   VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP7  G7   SN7   VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN8  SN8  SEL8  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP8  SN8  SEL8  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN8  G8   SN8   VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP8  G8   SN8   VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN9  SN9  SEL9  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP9  SN9  SEL9  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN9  G9   SN9   VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP9  G9   SN9   VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN10 SN10 SEL10 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP10 SN10 SEL10 VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN10 G10  SN10  VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP10 G10  SN10  VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN11 SN11 SEL11 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP11 SN11 SEL11 VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN11 G11  SN11  VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP11 G11  SN11  VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN12 SN12 SEL12 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP12 SN12 SEL12 VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN12 G12  SN12  VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP12 G12  SN12  VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN13 SN13 SEL13 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP13 SN13 SEL13 VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN13 G13  SN13  VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP13 G13  SN13  VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN14 SN14 SEL14 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP14 SN14 SEL14 VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN14 G14  SN14  VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP14 G14  SN14  VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN15 SN15 SEL15 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP15 SN15 SEL15 VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN15 G15  SN15  VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP15 G15  SN15  VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN16 SN16 SEL16 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP16 SN16 SEL16 VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN16 G16  SN16  VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP16 G16  SN16  VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN17 SN17 SEL17 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP17 SN17 SEL17 VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN17 G17  SN17  VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP17 G17  SN17  VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
+XMAN18 SN18 SEL18 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMAP18 SN18 SEL18 VDDA VDDA sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBN18 G18  SN18  VSS  VSS  sg13_lv_nmos w=0.15u l=1u    ng=1
+XMBP18 G18  SN18  VDDA VDDA sg13_lv_pmos w=2u    l=0.13u ng=1
 .ends tap_mux

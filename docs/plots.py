@@ -3,6 +3,7 @@
     model/   signoff sim signoff/droop.toml model, every corner: the model's parameters (model_params.json)
     points/  signoff sim sweeps/points.toml points at tt: transistor delays at three taps, overdrives and modes
     offset/  signoff sim signoff/droop.toml offset at tt 1.08 V: the 50 mismatch samples in both modes
+    loop/    signoff sim sweeps/loop.toml hyst_loop at tt: FLAG against a slow rail ramp, HYST 0 to 3
 
 The model's curves are computed here from those parameters by droop.model; nothing is simulated.
 Every plot names the run it comes from. A run or figure that is missing stops the script.
@@ -161,6 +162,35 @@ def plot_noise(ps):
     fig.savefig(OUT / "noise_density.png", dpi=90)
 
 
+def plot_loop():
+    """FLAG against the rail, down and up, from the loop runs' loop.txt (time, VSENSE, time, FLAG)."""
+    base = RUNS / "loop" / "spec" / "hyst_loop"
+    fig, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
+    for ax, fast in zip(axes, (1, 0)):
+        for hyst in range(4):
+            folder = base / f"tt_fast_{fast}.0_hyst_{hyst}.0"
+            path = folder / "loop.txt"
+            if not path.is_file():
+                sys.exit(f"plots: {path} is missing: run make datasheet")
+            rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+            try:
+                rail = [float(r[1]) for r in rows]
+                flag = [float(r[3]) for r in rows]
+            except (IndexError, ValueError):
+                sys.exit(f"plots: cannot read {path}")
+            ax.plot(rail, flag, lw=1, color=f"C{hyst}", label=f"HYST {hyst}")
+        ax.set_xlim(1.07, 1.18)
+        ax.set_xlabel("VSENSE (V)")
+        ax.set_title(f"{'fast' if fast else 'low-power'} mode, TAP 15, tt, 20 mV/us down and up", fontsize=9)
+        ax.grid(True, lw=0.3)
+        ax.legend(fontsize=7)
+    axes[0].set_ylabel("FLAG (V)")
+    fig.suptitle(f"Hysteresis loop: the trip point stays at 1.10 V, release 20 mV * HYST above it ({SOURCE})",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / "hysteresis_loop.png", dpi=90)
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     ps = {c: params(c) for c in CORNERS}
@@ -168,6 +198,7 @@ def main():
     plot_trip(ps)
     plot_offset()
     plot_noise(ps)
+    plot_loop()
     print(f"plots: written to {OUT}")
 
 

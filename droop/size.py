@@ -134,6 +134,14 @@ ROWS = (
           "on-resistance: the half that conducts at 0.35 V at ss_cold"),
     ruled("tap_mux", names("XMP", 0, 18), "transmission gates, PMOS half", "pmos", 0.5, 0.13, 1,
           "minimum size"),
+    ruled("tap_mux", names("XMAN", 0, 18), "gate driver, first inverter, NMOS", "nmos", 0.5, 0.13, 1,
+          "drive: one second-inverter gate"),
+    ruled("tap_mux", names("XMAP", 0, 18), "gate driver, first inverter, PMOS", "pmos", 1.0, 0.13, 1,
+          "drive: one second-inverter gate"),
+    ruled("tap_mux", names("XMBN", 0, 18), "gate driver, second inverter, NMOS", "nmos", 0.15, 1.0, 1,
+          "weak: the switch turns off over about a nanosecond (make before break)"),
+    ruled("tap_mux", names("XMBP", 0, 18), "gate driver, second inverter, PMOS", "pmos", 2.0, 0.13, 1,
+          "strong: the switch turns on in tens of ps"),
 )
 
 

@@ -147,6 +147,15 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   20 mV step leaves OUT2 7.3 % of overshoot and FLAG without a crossing. Before the VBP2 leaker
   XMKP2 the low-power figure there was 1.97 dB (CI run of commit 8ceb831).
 
+- Measured wrongly: the figure above was -max|T|, the loop's low-frequency gain, not a margin.
+  At ff_hot_lo, low power, rail 1.105 V, |T| is -3.43 dB from 1 kHz to 1 MHz with its phase near
+  0 degrees and falls to -40.7 dB at 10 GHz, where the phase reaches -169 degrees. The bench now
+  takes the gain margin where the phase reaches -180 degrees (at the sweep's top as a stated
+  bound where it never does) and the phase margin at each 0 dB crossing, and prints the
+  low-frequency gain apart (lf_gain_db): no rail point falls short at any corner in either mode,
+  and the worst gain margin is 15.4 dB at ff_hot_lo, fast, rail 1.32 V (stability bench at every
+  corner, both modes). The circuit did not change.
+
 ## FLAG at 0 without IBIAS at ff, 105 C
 - Seen: with IBIAS absent at ff 1.08 V 105 C the modes bench held FLAG at 0 in low-power mode
   (OUT2 pulled down by XMN2) with the OUT2 pull-up XMKU at 0.15/10 um; with XMKU at 0.2/5 um
@@ -225,3 +234,46 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   one's file.
 - Fix: `make layout` and `make layout-png` give each KLayout run its own TMPDIR. Four builds run
   at once in separate copies then all finished.
+
+## Release hand-over kicking FLAG back
+- Seen: with HYST 1, fast mode, ss_hot and the rail ramping up at 5 mV/us, FLAG fell at the
+  release threshold, rose again 2.8 ns later and fell once more (hyst_width, three falling and
+  three rising crossings where two of each are right).
+- Cause: on a slow ramp OUT2 crawls through the buffer's threshold, so FLAG spends nanoseconds
+  near mid-rail. When it passed the decode's threshold the old switch (T16, its NMOS gate on a
+  fast-falling NOR output) turned off 0.15 ns before the new one (T15, on a slowly rising NOR
+  output) turned on, and its channel charge pulled the floating VTAP 6.5 mV down for 0.4 ns:
+  enough to turn the preamp back while it still sat at balance.
+- Attempts (hand runs of that deck): a dummy NMOS on VTAP gated by SELB16 to SELB18 (1.5, 2 and
+  3 um) removed the extra edges there, but SELB lags SEL by one gate, so VTAP still dipped 5 mV
+  for 60 ps before the dummy caught up, a timing left to the synthesised decode.
+- Fix: every NMOS switch gate is driven by two local inverters, the second with a 2 um PMOS and a
+  0.15/1 um NMOS, so a switch turns on fast and off slowly and the new tap holds VTAP while the old
+  one lets go (make before break).
+
+## Operating point with the hysteresis loop at ss_cold
+- Seen: hyst_delay at ss_cold, fast mode, HYST 1 and 3 stopped at the operating point (gmin and
+  source stepping failed, then the transient operating point).
+- Cause: with HYST set the operating point must solve the positive loop FLAG -> decode -> mux ->
+  VTAP, which has two solutions near the trip point.
+- Attempt: `.nodeset v(flag)=0`, since every hysteresis bench starts with the rail above the trip
+  point: that run then gave 2.43 ns droop and 3.27 ns release delay, but with the mux's gate
+  drivers in, four of 36 runs over the six corners still failed there (ss_cold, and tt low power
+  at HYST 2).
+- Fix: the benches apply HYST 5 ns into the run (hyst15.inc), so the operating point is solved
+  without the loop; HYST is a static pin, set before the rail moves.
+
+## Hysteresis width read from a fast ramp
+- Seen: at 20 mV/us, fast mode, HYST 3 the width came out 0.26 mV (tt) and 0.63 mV (ss_hot)
+  short of 60 mV, against 0.13 and 0.01 mV at HYST 1; at 5 mV/us the ss_hot figure was 0.02 mV
+  (hyst_width).
+- Cause: the release at HYST 3 reads the rail through T18, which is not compensated, and its
+  error grows with the ramp's rate; at HYST 0 both edges also lag a ramp (0.19, 0.56 and 1.45 mV
+  of apparent width at 3, 10 and 30 mV/us, tt, low power).
+- Fix: the width bench ramps at 5 mV/us through each threshold in both modes.
+
+## FLAG loaded by the decode
+- Seen: with FLAG fed back to the decode, seven kit cell inputs sat on it, 19.7 fF in the kit's
+  typical Liberty beside the 50 fF that the delay rows assume.
+- Fix: the mapper puts one sg13g2_buf_1 on FLAG (iopadmap in cells/tap_decode.py): 2.3 fF.
+
