@@ -9,7 +9,7 @@
 * release_v (HYST hyst). width_error_mv is release_v - trip_v less 20*hyst
 * mV, trip_shift_mv is trip_v - trip0_v, and ramp_width_mv the width at
 * HYST 0, which is the two edges' lag behind a ramp (0.19, 0.56 and 1.45 mV
-* at 3, 10 and 30 mV/us, tt, low power, TAP 15). width_edges counts FLAG's
+* at 3, 10 and 30 mV/us over a 20 mV window, tt, low power, TAP 15). width_edges counts FLAG's
 * crossings of vdd/2, which must be 4; any other count prints 1000 for every
 * width figure.
 .include $ROOT/benches/detector.inc
@@ -57,7 +57,9 @@ VSRC RAIL 0 PWL(0 {vtrip+far} {ta} {vtrip+far} {tb} {vtrip+half} {tc} {vtrip-hal
 VHIN0 HIN0 0 PWL(0 {vdd} {tsw} {vdd} {tsw+1n} {vdd*(1 - (hyst - 2*floor(hyst/2)))})
 VHIN1 HIN1 0 PWL(0 {vdd} {tsw} {vdd} {tsw+1n} {vdd*(1 - floor(hyst/2))})
 
-.option method=gear reltol=1e-4
+* trtol 1 (7 by default): at ss_cold, fast, HYST 2 the step collapsed at the droop edge's
+* hand-over from T15 to T17 (timestep too small at 5.41 us); 6 % more steps
+.option method=gear reltol=1e-4 trtol=1
 .tran 1n {tend} 0 2n
 
 * the code for the control block

@@ -6,7 +6,7 @@ ngspice runs on the kit's devices for its figures (R1 to R12), and a second read
 C2. The first cut was then run with its benches at the hot corners and the crossings (findings 1
 to 8, R13 to R19), and building the model, the logic and the faults gave findings 9 to 13. Last,
 the landed design was run and the plan for hysteresis, a second rail and the whole macro was read
-(R20 to R25).
+(R20 to R25), and building the hysteresis gave findings 14 and 15.
 
 Severity:
 
@@ -368,8 +368,10 @@ docs/crossings.md.
        or T18 (1.6 kOhm) into 0.4 pF: the HYST 3 release takes about 4.3 ns at ss_hot (estimate).
      - medium
      - Release rows bind at HYST 1; HYST 2 and 3 are the stretch row hyst_release_fast_all.
-     - hyst_release bench.
-     - TBD
+     - hyst_delay bench (rows hyst_release_fast, hyst_release_lp, hyst_release_fast_all).
+     - ``make hysteresis``, every corner: the release at HYST 1 takes at most 3.74 ns fast and
+       9.67 ns low power (ss_hot), met; at HYST 2 and 3 4.11 and 4.48 ns at ss_hot, 3.99 ns at
+       ss_cold and HYST 3, under 4 ns elsewhere: the stretch row is missed at ss_hot.
    * - R22
      - CI time with the new modes. Every-corner chatter, width ramps and channel B's rows add
        about 25 to 30 minutes to today's 23 on 8 cores (estimate).
@@ -385,7 +387,7 @@ docs/crossings.md.
      - medium
      - Each channel's 20 pF behind its own rppd of about 5 kOhm from the pin.
      - Not built yet (it belongs to the second rail).
-     - TBD
+     - Not built yet.
    * - R24
      - Macro area. The strings' cmim is 27 pF each, and the decode's default ORFS die is
        140 x 140 um with its ring on TopMetal: 94,000 um2 before bias, mux, straps and spacing,
@@ -394,7 +396,7 @@ docs/crossings.md.
      - Decode on a die sized to its cells, fed by the macro's straps; target restated at
        0.12 mm2.
      - Not built yet (it belongs to the drawn macro).
-     - TBD
+     - Not built yet.
    * - R25
      - Chatter ramp too short. A 60 mV ramp centred on the trip never reaches trip + 40 mV or
        trip + 60 mV plus noise peaks, so at HYST 2 and 3 FLAG would never fall.
@@ -403,3 +405,22 @@ docs/crossings.md.
        60 mV/us.
      - Chatter bench (rows chatter_extra_edges, chatter_edges_hyst0).
      - TBD
+   * - 14
+     - Release hand-over kicks FLAG back. With HYST 1, fast mode, ss_hot and the rail rising at
+       5 mV/us, the old switch turned off 0.15 ns before the new one turned on and its channel
+       charge pulled the floating VTAP 6.5 mV down for 0.4 ns while OUT2 still sat at the
+       buffer's threshold: FLAG fell, rose and fell again (hyst_width).
+     - high
+     - Each NMOS switch gate on a local driver with a strong PMOS and a weak NMOS: a switch turns
+       on fast and off slowly, so the new tap holds VTAP while the old one lets go (make before
+       break); a dummy switch on SELB was tried and left a 5 mV dip for 60 ps.
+     - hyst_width (rows hyst_width_error, hyst_trip_shift: four crossings or the run fails),
+       hyst_delay (row hyst_release_edges) and chatter (row chatter_extra_edges).
+     - TBD
+   * - 15
+     - FLAG loaded by the decode. Fed back to the decode, FLAG drove seven kit cell inputs,
+       19.7 fF in the kit's typical Liberty, beside the 50 fF the delay rows assume.
+     - low
+     - One sg13g2_buf_1 on FLAG in the mapping (cells/tap_decode.py): 2.3 fF.
+     - cells/tap_decode.sp, rebuilt check; delay rows on the detector.
+     - Met: FLAG drives one buffer input; delay_fast TBD.

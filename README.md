@@ -1,12 +1,16 @@
 # reckon-droop
 
 A supply-droop detector hard macro for a processor die, on IHP SG13G2 (sg13_lv devices, 1.08 to
-1.32 V, -40 to 105 C). A 16-tap rppd string divides the core rail VSENSE; a tap mux picks the tap
-set by TAP[3:0] (trip point 0.80 + 0.02*TAP V); a two-stage continuous-time preamplifier compares
-it with a 0.35 V reference; two inverters drive FLAG, which tells the clock generator to stretch
-cycles while the rail is below the trip point. A bias mirror fed by a 5 uA bench current sets every
-branch, eight times higher with SPEED at 1. The transistors are sized from gm/ID tables that the
-project builds from ngspice sweeps of the kit's devices (droop.gmid, droop.size).
+1.32 V, -40 to 105 C). An rppd string divides the core rail VSENSE into 19 taps; a tap mux picks
+the tap set by TAP[3:0] (trip point 0.80 + 0.02*TAP V); a two-stage continuous-time preamplifier
+compares it with a 0.35 V reference; two inverters drive FLAG, which tells the clock generator to
+stretch cycles while the rail is below the trip point. A bias mirror fed by a 5 uA bench current
+sets every branch, eight times higher with SPEED at 1. The transistors are sized from gm/ID tables
+that the project builds from ngspice sweeps of the kit's devices (droop.gmid, droop.size).
+
+HYST[1:0] adds hysteresis by tap shift: while FLAG is 1 the mux selects T[TAP + HYST], so the
+droop edge keeps its trip point and the rail must rise 20*HYST mV above it before FLAG falls. The
+width is a resistor ratio, so it holds over corners. HYST 0 is the specification's detector.
 
 Every block is built as transistors and holds at the specification's corners and at two hot
 crossings kept as corners; the preamplifier and buffer (the core) are drawn and the detector's rows
@@ -18,14 +22,18 @@ is docs/datasheet.md. What is not met is listed in signoff/pending, which CI pri
 ## Block diagram
 
 ```
-VSENSE -> tap_string --T[15:0]--> tap_mux --VTAP--> preamp.INT (diode-side gate)
+VSENSE -> tap_string --T[18:0]--> tap_mux --VTAP--> preamp.INT (diode-side gate)
           (rppd units, cmim           ^ SEL/SELB     preamp.INR (output-side gate) <-- VREF (+cmim)
-           across 3 sections)         |              preamp --OUT2--> buffer (2 inverters) --> FLAG, 50 fF
-TAP[3:0], SPEED -> tap_decode --------+                 ^ VBP (tail), VBP2 (stage-2 load)
-                       | FAST/FASTB                     |
-IBIAS ---------------> bias ----------------------------+
+           across 3 sections)         |              preamp --OUT2--> buffer (2 inverters) --+--> FLAG, 50 fF
+TAP[3:0], HYST[1:0], SPEED ----> tap_decode <------------------------------------------------+
+                                      | FAST/FASTB      ^ VBP (tail), VBP2 (stage-2 load)
+IBIAS ---------------> bias ----------+-----------------+
                       [core = preamp + buffer: drawn by layout/core.py]
 ```
+
+The decode selects T[TAP] while FLAG is 0 and T[TAP + HYST] while it is 1 (T16 to T18 lie below
+T15 at 0.35/1.12, 0.35/1.14 and 0.35/1.16 of VSENSE). Each switch of the mux turns on fast and off
+slowly, so the tap that takes over holds VTAP while the old one lets go.
 
 ## Results
 
@@ -105,8 +113,9 @@ at ss_hot the fast delay's mean and 3 sigma is 3.79 ns.
 | VREF | analog in | 0.35 V reference, decoupled on the macro by 20 pF of cmim |
 | IBIAS | analog in | 5 uA sunk into the macro |
 | TAP[3:0] | static digital in | trip point 0.80 + 0.02*TAP V (TAP 15: 1.10 V) |
+| HYST[1:0] | static digital in | release threshold 20*HYST mV above the trip point (0, 20, 40, 60 mV); 0 gives the detector without hysteresis |
 | SPEED | digital in | 1 fast mode, 0 low-power mode (every biased branch at 1/8). May change in use; each mode's delay limit holds for a 50 mV droop that starts 20 ns after a change, either way (modes_speed bench, rows modes_settle_fast and modes_settle_lp), and FLAG does not cross vdd/2 during a change with the rail held 50 mV either side of the trip (modes_speed_crossings) |
-| FLAG | digital out | 1 while VSENSE is below the trip point, and while IBIAS is absent (from under 1 us after VDDA is up: modes bench, row modes_noibias); drives 50 fF |
+| FLAG | digital out | 1 while VSENSE is below the trip point (with HYST, until it rises 20*HYST mV above it), and while IBIAS is absent (from under 1 us after VDDA is up: modes bench, row modes_noibias); drives 50 fF, beside the decode's one buffer input (2.3 fF) |
 
 ## Files
 
@@ -114,7 +123,7 @@ at ss_hot the fast delay's mean and 3 sigma is 3.79 ns.
   `tap_mux.sp`, `droop_detector.sp` (top level). Generated, with their generators beside them:
   `tap_decode.sp` (by `tap_decode.py`: Yosys maps `rtl/tap_decode.sv` to sg13g2 cells) and
   `tap_string.sp` (by `tap_string.py`).
-- `rtl/tap_decode.sv`: TAP and SPEED decode (synthesisable SystemVerilog).
+- `rtl/tap_decode.sv`: TAP, HYST and SPEED decode (synthesisable SystemVerilog).
 - `layout/core.py`: the drawn core (preamp and buffer), the kit's SG13_dev PCells placed one at a
   time and wired by explicit paths; `make layout` writes build/layout/core.gds (not committed) and
   `make layout-png` the picture docs/core_layout.png (generated by it, committed beside it).
@@ -125,13 +134,16 @@ at ss_hot the fast delay's mean and 3 sigma is 3.79 ns.
   preamp and buffer, because they probe device operating points or break a loop inside the
   preamp (devices are renumbered after extraction): headroom, stability (the idle clamp loop),
   balance (trip without mismatch). On the core alone: core_step (signoff/core.toml).
+  The hysteresis benches (hyst_width, hyst_delay, chatter, and hyst_loop for the datasheet) share
+  `hyst15.inc`; chatter's rail noise is `chatter_noise.inc`, generated by `chatter_noise.py`
+  (fixed seed) and committed beside it.
 - `droop/`: `gmid.py` (sweeps and tables), `size.py` (the sizing table of every transistor, held
   against the netlists, and the headroom rule), `layout_rules.py` (LU.b and the wide-line spacing
   measured on the drawn core), `model.py` (offset, delay and noise from block runs; as the model
   bench, `python3 -m droop.model` under signoff, it makes its block runs and the transistor delay at
   50 mV at the corner and prints delay_error_pct).
 - `benches/logic.py` with `tap_decode_tb.sv` and `tap_decode_reset_tb.sv`: the logic's Icarus
-  bench of rtl/tap_decode.sv against a reference model (every TAP and SPEED code) and the reset
+  bench of rtl/tap_decode.sv against a reference model (every TAP, HYST, FLAG and SPEED code) and the reset
   test on the Yosys mapping and on the committed netlist, with the kit's cell models.
 - `flow/`: `run.py` runs ORFS (in $FLOW_HOME) on tap_decode with `config.mk` and
   `tap_decode.sdc` (a virtual clock, input and output delays, slow and fast corners, 5 % derate)
@@ -141,12 +153,14 @@ at ss_hot the fast delay's mean and 3 sigma is 3.79 ns.
 - `docs/datasheet.md` with `docs/plots/` (generated by `docs/plots.py` from `make datasheet`,
   committed beside it) and `docs/tables.py` (types the electrical table from a sign-off run).
 - `tests/`: pytest, with its inputs in `tests/cases/`; `tests/faults/` the planted faults that
-  the sign-off applies to a copy (mirror_side, core_without_ties, pair_ninth, tap_bits_swapped).
+  the sign-off applies to a copy (mirror_side, core_without_ties, pair_ninth, tap_bits_swapped,
+  hyst_subtracts).
 - `signoff/`: `droop.limits.toml` (the specification's locked rows, an equal copy), `droop.toml`
   (cells, benches, faults, the project's own rows), `core.toml` (the drawn core: DRC, LVS,
   extraction, one row), `pending` (what is not met or not built yet).
 - `sweeps/`: configurations for runs outside CI, `crossings.toml` (`make crossings`) and
-  `mismatch.toml` (`make mismatch`); their results are in docs/crossings.md.
+  `mismatch.toml` (`make mismatch`), whose results are in docs/crossings.md with those of `make
+  hysteresis`, and `loop.toml` (the datasheet's hysteresis loop).
 - `docs/failures.md` (design failures, cause and fix), `docs/crossings.md` (crossings and
   mismatch runs), `doc/design_review.rst` (the design review's table).
 

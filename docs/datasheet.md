@@ -2,7 +2,9 @@
 
 reckon-droop watches a processor's core rail and raises FLAG while the rail is below a trip point
 chosen by a static 4-bit code, so that the clock generator can stretch cycles before timing fails.
-The rail is divided by a 16-tap rppd string, a transmission-gate mux picks the tap, and a two-stage
+A static 2-bit code adds hysteresis: FLAG then falls only once the rail has risen 20, 40 or 60 mV
+above the trip point. The rail is divided by a 19-tap rppd string, a transmission-gate mux picks
+the tap, and a two-stage
 continuous-time preamplifier compares it with a 0.35 V reference. Two inverters drive FLAG. A bias
 mirror fed from a 5 uA reference current sets every branch, eight times higher in fast mode. The
 macro is built on IHP SG13G2 with sg13_lv devices, rppd resistors and cmim capacitors, and every
@@ -11,12 +13,12 @@ transistor is sized from gm/ID tables made from ngspice sweeps of the kit's devi
 ## Block diagram
 
 ```
-VSENSE -> tap_string --T[15:0]--> tap_mux --VTAP--> preamp INT (diode side)
+VSENSE -> tap_string --T[18:0]--> tap_mux --VTAP--> preamp INT (diode side)
           (rppd, cmim across          ^ SEL/SELB     preamp INR (output side) <-- VREF (20 pF cmim)
-           three sections)            |              preamp --OUT2--> buffer --> FLAG (50 fF)
-TAP[3:0], SPEED -> tap_decode --------+                 ^ VBP, VBP2
-                       | FAST/FASTB                     |
-IBIAS ---------------> bias ----------------------------+
+           three sections)            |              preamp --OUT2--> buffer --+--> FLAG (50 fF)
+TAP[3:0], HYST[1:0], SPEED ----> tap_decode <--------------------------------+
+                                      | FAST/FASTB      ^ VBP, VBP2
+IBIAS ---------------> bias ----------+-----------------+
 ```
 
 The preamplifier's first stage is a PMOS pair (ABBA) on an NMOS mirror (ABBA). VTAP drives the
@@ -37,8 +39,9 @@ kit's PCells and occupy 63.1 x 75.6 um.
 | VREF | analog in | 0.35 V reference; decoupled on the macro by 20 pF of cmim |
 | IBIAS | analog in | 5 uA reference current sunk into the macro |
 | TAP[3:0] | static digital in | trip point 0.80 V + 20 mV * TAP |
+| HYST[1:0] | static digital in | release threshold 20 mV * HYST above the trip point; 0 for none |
 | SPEED | digital in | 1 fast mode, 0 low-power mode (every biased branch at 1/8); may change in use |
-| FLAG | digital out | 1 while VSENSE is below the trip point, and while IBIAS is absent; drives 50 fF |
+| FLAG | digital out | 1 while VSENSE is below the trip point (with HYST, until it is 20 mV * HYST above it), and while IBIAS is absent; drives 50 fF |
 
 ## Operating conditions
 
@@ -73,6 +76,51 @@ The trip point is set by TAP and is static in use:
   at every corner (modes bench, row modes_noibias).
 - The string draws up to about 15 uA from VSENSE at 1.32 V (string bench), so the rail sensed
   should be measured at a point where that load does not matter.
+
+## Hysteresis
+
+HYST[1:0] sets a release threshold 20 mV * HYST above the trip point, static in use. While FLAG is
+1 the decode selects the tap T[TAP + HYST] instead of T[TAP], so the droop edge keeps its trip
+point and the rail must rise 20, 40 or 60 mV above it before FLAG falls. The width is a ratio of
+unit resistors in the same string, so it follows neither process nor temperature. HYST 0 is the
+detector without hysteresis, on which every row of the specification is judged. The string's taps
+T16 to T18 serve TAP 15 at HYST 1 to 3 (and lower TAP codes use taps inside the string).
+
+![hysteresis loop](plots/hysteresis_loop.png)
+
+FLAG against a slow rail ramp (20 mV/us down and up) at tt, TAP 15, HYST 0 to 3 (hyst_loop bench,
+`make datasheet`). The figures below are from `make hysteresis` (docs/crossings.md) over the six
+corners of signoff/droop.toml in both modes, TAP 15, on the extracted core; CI judges each row at tt
+and at its worst corner.
+
+| figure | min | max | unit | row |
+|---|---|---|---|---|
+| Width less 20 mV * HYST, HYST 1 to 3, ramps at 5 mV/us | -0.019 | 0.358 | mV | hyst_width_error (+-1 mV) |
+| Droop-edge trip at HYST 3 less the one at HYST 0 | 0 | 0.024 | mV | hyst_trip_shift (+-0.5 mV) |
+| Width at HYST 0, the ramp's lag of both edges | 0.089 | 0.334 | mV | printed |
+| Droop-edge delay at HYST 3, 50 mV, fast | 1.75 | 2.59 | ns | hyst_droop_fast (4 ns) |
+| Droop-edge delay at HYST 3, 50 mV, low power | 6.85 | 9.36 | ns | hyst_droop_lp (40 ns) |
+| Release delay at HYST 1, fast | 2.36 | 3.74 | ns | hyst_release_fast (4 ns) |
+| Release delay at HYST 1, low power | 7.29 | 9.67 | ns | hyst_release_lp (40 ns) |
+| Release delay at HYST 2 and 3, fast | 2.66 | 4.48 | ns | hyst_release_fast_all (stretch, 4 ns) |
+| FLAG's crossings after the release step, HYST 1 to 3 | 1 | 1 | | hyst_release_edges (exactly 1) |
+| Extra FLAG edges, noisy 60 mV/us ramp, HYST 1, fast | 0 | 0 | | chatter_extra_edges (0) |
+| Extra FLAG edges, the same ramp at HYST 0, fast | 0 | 4 | | chatter_edges_hyst0 (printed) |
+
+The release delay runs from a rail step that starts 100 mV below the trip point and ends 50 mV
+above the release threshold, to FLAG's 50 % point. At HYST 2 and 3 the release reads the rail
+through T17 and T18, which the string's capacitors do not compensate, so it is slower: it misses
+4 ns at ss_hot (4.11 and 4.48 ns), a stretch row. The chatter ramp runs from 30 mV above the
+release threshold to 30 mV below the trip point and back at 60 mV/us, with 2 mV rms of seeded rail
+noise in 1 ns steps: without hysteresis FLAG toggles up to four extra times on it, with HYST 1
+never. The mux hands VTAP over from one tap to the next make before break (each switch turns on
+fast and off slowly), so the old switch's channel charge cannot kick FLAG back on a slow release.
+
+The width is measured from slow ramps because a DC sweep would follow whichever branch it
+converged to. Its small positive error is the two edges' lag behind the 5 mV/us ramp, which grows
+with the rail's rate of change (0.19, 0.56 and 1.45 mV at 3, 10 and 30 mV/us, tt, low power, HYST
+0, hyst_width runs with the rate changed and a 20 mV window). A part on a rail that moves faster sees a proportionally
+wider window.
 
 ## Electrical characteristics
 
@@ -216,8 +264,9 @@ its load current, and t_buf is the buffer's delay at OUT2's slope (a transient t
 sigma adds the pair's and the load's threshold and current-factor mismatch (the kit's mismatch
 coefficients over the devices' gate areas, the load referred through gm_load / gm1), stage 2
 through A1 and the string's ratio error (nodal sensitivities of the unit resistors), and divides
-by the tap ratio. The noise adds the preamplifier's input noise and the tap's own noise in power,
-and leaves out the mux's pole at the pair's gate (see the noise density above).
+by the tap ratio. The noise integrates the preamplifier's input noise density raised by the pole
+that the selected switch's on-resistance makes with the pair's gate, |1 + j 2 pi f R_on Cgg|, and
+adds the tap's own noise in power (see the noise density above).
 
 The row model_delay holds the model to the transistors at 50 mV, TAP 15, fast mode, at every
 corner. The model bench runs its block runs and the transistor delay itself, on the same netlist.
