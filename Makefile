@@ -50,12 +50,14 @@ mismatch:
 # outside CI: the hysteresis rows at every corner of the configuration, each at its own HYST
 # codes and modes (CI runs them at tt and at each row's worst corner); the chatter bench in low
 # power as well, where its rows (fast mode) do not apply, so that run records counts and its
-# verdict is not the target's; and the width at every tap at tt. Recorded in docs/crossings.md.
+# verdict is not the target's; and the width at every tap at tt in both modes, and at ss_cold and
+# ss_hot in fast mode, where the mux's hand-over kick turned FLAG back. Recorded in docs/crossings.md.
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot_lo,fs_hot_hi
 hysteresis: layout
 	signoff sim signoff/droop.toml hyst_width hyst_delay chatter --corner $(CORNERS) --out build/hysteresis/rows -j 8
 	-signoff sim signoff/droop.toml chatter --corner $(CORNERS) --at hyst=0,1 --at fast=0 --out build/hysteresis/chatter_lp -j 8
 	signoff sim signoff/droop.toml hyst_width --corner tt --at tap=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at hyst=1,2,3 --at fast=0,1 --out build/hysteresis/taps -j 8
+	signoff sim signoff/droop.toml hyst_width --corner ss_cold,ss_hot --at tap=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at hyst=1,2,3 --at fast=1 --out build/hysteresis/taps_slow -j 8
 
 # outside CI: transistor points beside the model's delay curves (three taps, three overdrives, both
 # modes, tt), then the datasheet's runs and plots: the model's parameters at every corner, the 50

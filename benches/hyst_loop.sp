@@ -7,7 +7,9 @@
 .param tdown={0.14/20e3}
 VSRC RAIL 0 PWL(0 1.20 50n 1.20 {50n+tdown} 1.06 {50n+2*tdown} 1.20)
 
-.option method=gear reltol=1e-4
+* trtol 1 (7 by default), as in hyst_width: at tt, fast, HYST 3 the step collapsed at the
+* droop edge's hand-over (timestep too small at 5.09 us, mux of the commit before the dummies)
+.option method=gear reltol=1e-4 trtol=1
 .tran 1n {100n+2*tdown} 0 5n
 
 .control

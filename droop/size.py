@@ -138,10 +138,12 @@ ROWS = (
           "drive: one second-inverter gate"),
     ruled("tap_mux", names("XMAP", 0, 18), "gate driver, first inverter, PMOS", "pmos", 1.0, 0.13, 1,
           "drive: one second-inverter gate"),
-    ruled("tap_mux", names("XMBN", 0, 18), "gate driver, second inverter, NMOS", "nmos", 0.15, 1.0, 1,
-          "weak: the switch turns off over about a nanosecond (make before break)"),
-    ruled("tap_mux", names("XMBP", 0, 18), "gate driver, second inverter, PMOS", "pmos", 2.0, 0.13, 1,
-          "strong: the switch turns on in tens of ps"),
+    ruled("tap_mux", names("XMBN", 0, 18), "gate driver, second inverter, NMOS", "nmos", 1.0, 0.13, 1,
+          "strong: the switch's edge follows its dummy's by tens of ps"),
+    ruled("tap_mux", names("XMBP", 0, 18), "gate driver, second inverter, PMOS", "pmos", 4.0, 0.13, 1,
+          "strong: the switch's edge follows its dummy's by tens of ps"),
+    ruled("tap_mux", names("XMD", 0, 18), "dummy switch on VTAP, source and drain joined", "nmos", 1.5, 0.13, 1,
+          "takes back the channel charge the switch gives VTAP; under half the switch, for VTAP's load"),
 )
 
 

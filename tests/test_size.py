@@ -10,7 +10,7 @@ from droop import gmid, size
 
 REPO = Path(__file__).resolve().parents[1]
 TABLES = REPO / gmid.DEFAULT_ROOT
-MOS_IN_CELLS = 198  # bias 57, preamp 23, buffer 4, tap_mux 114, core 0
+MOS_IN_CELLS = 217  # bias 57, preamp 23, buffer 4, tap_mux 133, core 0
 
 
 @pytest.fixture(scope="module")
