@@ -6,7 +6,7 @@ ngspice runs on the kit's devices for its figures (R1 to R12), and a second read
 C2. The first cut was then run with its benches at the hot corners and the crossings (findings 1
 to 8, R13 to R19), and building the model, the logic and the faults gave findings 9 to 13. Last,
 the landed design was run and the plan for hysteresis, a second rail and the whole macro was read
-(R20 to R25), and building the hysteresis gave findings 14 and 15.
+(R20 to R25), and building the hysteresis gave findings 14 to 16.
 
 Severity:
 
@@ -17,8 +17,7 @@ Severity:
 The CI run is ``signoff run signoff/droop.toml`` as ``.ci/run`` calls it on a clean clone, with the
 core drawn and extracted (figures in build/signoff/droop/report.json and spec/table.md); "CI run of
 X" names the commit. "Crossings" and "mismatch" are ``make crossings`` and ``make mismatch`` on the
-extracted core and the cells of f9fe68b, before the VBP2 leaker XMKP2, recorded in
-docs/crossings.md.
+extracted core, recorded in docs/crossings.md with the commit of their cells.
 
 .. list-table::
    :header-rows: 1
@@ -424,3 +423,15 @@ docs/crossings.md.
      - One sg13g2_buf_1 on FLAG in the mapping (cells/tap_decode.py): 2.3 fF.
      - cells/tap_decode.sp, rebuilt check; delay rows on the detector.
      - Met: FLAG drives one buffer input; delay_fast TBD.
+   * - 16
+     - Droop hand-over kicks FLAG back at other taps. With the make-before-break drivers of
+       finding 14 the new switch turned on in tens of ps with nothing to cancel its channel
+       charge: at tt, fast mode, HYST 1, TAP 2 it pushed VTAP 13 mV up for 0.3 ns at the droop
+       edge and FLAG rose, fell and rose (hyst_width at every tap: 10 of 48 fast-mode runs at
+       tt; TAP 15, the rows' tap, was clean).
+     - high
+     - A 1.5 um dummy NMOS per switch on VTAP, gated by the switch gate's complement one
+       inverter earlier, and a strong symmetric second inverter (cells/tap_mux.sp).
+     - hyst_width at every tap and HYST 1 to 3: both modes at tt, fast mode at ss_cold and
+       ss_hot (``make hysteresis``).
+     - TBD

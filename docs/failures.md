@@ -251,6 +251,30 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   0.15/1 um NMOS, so a switch turns on fast and off slowly and the new tap holds VTAP while the old
   one lets go (make before break).
 
+## Droop hand-over kicking FLAG back at the other taps
+- Seen: `make hysteresis` ran the width at every tap at tt: in fast mode 10 of 48 runs gave six
+  crossings of FLAG instead of four (HYST 1 at TAP 2, 4, 6, 8, 10 and 12; HYST 2 at TAP 1, 4, 5
+  and 8), where TAP 15, the only tap of the rows, gave four at every corner. Run again at
+  ss_hot, ss_cold and ff_cold, TAP 2, HYST 1 failed the same way.
+- Cause: the make-before-break drivers above turn a switch on in tens of ps and off over a
+  nanosecond, so at the droop edge nothing cancelled the new switch's turn-on: its channel
+  charge pushed VTAP 13 mV up for 0.3 ns (tt, TAP 2 to T3) while FLAG was at 0.8 V, and the
+  preamplifier, still at balance on a 5 mV/us ramp, turned back. Where TAP + HYST changes one
+  bit of the code the decode hands over fastest; TAP 15 (01111 to 10000 and beyond) changes
+  several and had hidden it.
+- Attempts (hand runs of the failing decks with the mux's devices changed): (1) slower turn-on
+  (second inverter 0.15 um PMOS at L 0.13 to 1 um, NMOS at L 2 to 4 um) still gave six
+  crossings at tt, TAP 2; with the slowest the droop edge held but the release failed, where
+  the weak drivers' gates bootstrapped to 1.5 V and -0.5 V; (2) slow symmetric
+  edges (0.15 um devices, both L 0.25 to 1 um) failed at tt, ss_hot and at TAP 15; (3) a dummy
+  NMOS per switch on VTAP, source and drain joined, gated by the switch gate's complement SN
+  one inverter earlier, with a strong symmetric second inverter: four crossings at tt, ss_hot,
+  ss_cold and ff_cold for TAP 2 and at ss_hot and ss_cold for TAP 15, with dummies of 1, 1.5
+  and 2 um.
+- Fix: the third, with 1.5 um dummies. The unselected dummies load VTAP: with 2 um, delay_fast
+  at ss_hot went from 3.34 to 3.48 ns and hyst_release_fast from 3.74 to 3.95 ns, so the
+  dummy is kept under half the switch's width.
+
 ## Operating point with the hysteresis loop at ss_cold
 - Seen: hyst_delay at ss_cold, fast mode, HYST 1 and 3 stopped at the operating point (gmin and
   source stepping failed, then the transient operating point).
