@@ -10,7 +10,8 @@
 VSRC  RAIL 0 PWL(0 {vsense_max} {tw} {vsense_max} {tw+0.1n} 1.05)
 
 .option method=gear reltol=1e-4
-.tran 0.1n {2*tw}
+* max step 1 ns (0.1 ns, the print step, by default): each average is over a settled state
+.tran 0.1n {2*tw} 0 1n
 
 .meas tran p0 AVG par('-v(vdda)*i(vdd) - v(rail)*i(vsrc)') FROM={0.5*tw} TO={tw}
 .meas tran p1 AVG par('-v(vdda)*i(vdd) - v(rail)*i(vsrc)') FROM={1.5*tw} TO={2*tw}

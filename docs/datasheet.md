@@ -89,32 +89,34 @@ T16 to T18 serve TAP 15 at HYST 1 to 3 (and lower TAP codes use taps inside the 
 ![hysteresis loop](plots/hysteresis_loop.png)
 
 FLAG against a slow rail ramp (20 mV/us down and up) at tt, TAP 15, HYST 0 to 3 (hyst_loop bench,
-`make datasheet`). The figures below are from `make hysteresis` (docs/crossings.md) over the six
-corners of signoff/droop.toml in both modes, TAP 15, on the extracted core; CI judges each row at tt
-and at its worst corner.
+`make datasheet`). The figures below are from `make hysteresis` (docs/crossings.md) on the cells
+of commit c0a7f6a, over the six corners of signoff/droop.toml in both modes, TAP 15, on the
+extracted core (the last row over every TAP); CI judges each row at tt and at its worst corner.
 
 | figure | min | max | unit | row |
 |---|---|---|---|---|
-| Width less 20 mV * HYST, HYST 1 to 3, ramps at 5 mV/us | -0.019 | 0.358 | mV | hyst_width_error (+-1 mV) |
-| Droop-edge trip at HYST 3 less the one at HYST 0 | 0 | 0.024 | mV | hyst_trip_shift (+-0.5 mV) |
-| Width at HYST 0, the ramp's lag of both edges | 0.089 | 0.334 | mV | printed |
-| Droop-edge delay at HYST 3, 50 mV, fast | 1.75 | 2.59 | ns | hyst_droop_fast (4 ns) |
-| Droop-edge delay at HYST 3, 50 mV, low power | 6.85 | 9.36 | ns | hyst_droop_lp (40 ns) |
-| Release delay at HYST 1, fast | 2.36 | 3.74 | ns | hyst_release_fast (4 ns) |
-| Release delay at HYST 1, low power | 7.29 | 9.67 | ns | hyst_release_lp (40 ns) |
-| Release delay at HYST 2 and 3, fast | 2.66 | 4.48 | ns | hyst_release_fast_all (stretch, 4 ns) |
+| Width less 20 mV * HYST, HYST 1 to 3, ramps at 5 mV/us | 0.003 | 0.385 | mV | hyst_width_error (+-1 mV) |
+| Droop-edge trip at HYST 3 less the one at HYST 0 | -0.002 | 0.017 | mV | hyst_trip_shift (+-0.5 mV) |
+| Width at HYST 0, the ramp's lag of both edges | 0.112 | 0.361 | mV | printed |
+| Droop-edge delay at HYST 3, 50 mV, fast | 1.79 | 2.69 | ns | hyst_droop_fast (4 ns) |
+| Droop-edge delay at HYST 3, 50 mV, low power | 6.91 | 9.49 | ns | hyst_droop_lp (40 ns) |
+| Release delay at HYST 1, fast | 2.44 | 3.89 | ns | hyst_release_fast (4 ns) |
+| Release delay at HYST 1, low power | 7.44 | 9.86 | ns | hyst_release_lp (40 ns) |
+| Release delay at HYST 2 and 3, fast | 2.81 | 4.78 | ns | hyst_release_fast_all (stretch, 4 ns) |
 | FLAG's crossings after the release step, HYST 1 to 3 | 1 | 1 | | hyst_release_edges (exactly 1) |
 | Extra FLAG edges, noisy 60 mV/us ramp, HYST 1, fast | 0 | 0 | | chatter_extra_edges (0) |
-| Extra FLAG edges, the same ramp at HYST 0, fast | 0 | 4 | | chatter_edges_hyst0 (printed) |
+| Extra FLAG edges, the same ramp at HYST 0, fast | 0 | 2 | | chatter_edges_hyst0 (printed) |
+| Width less 20 mV * HYST at every TAP, HYST 1 to 3 (tt both modes; ss_cold, ss_hot fast) | 0.002 | 0.452 | mV | make hysteresis only |
 
 The release delay runs from a rail step that starts 100 mV below the trip point and ends 50 mV
 above the release threshold, to FLAG's 50 % point. At HYST 2 and 3 the release reads the rail
 through T17 and T18, which the string's capacitors do not compensate, so it is slower: it misses
-4 ns at ss_hot (4.11 and 4.48 ns), a stretch row. The chatter ramp runs from 30 mV above the
+4 ns at ss_hot (4.34 and 4.78 ns) and at ss_cold at HYST 3 (4.33 ns), a stretch row. The chatter ramp runs from 30 mV above the
 release threshold to 30 mV below the trip point and back at 60 mV/us, with 2 mV rms of seeded rail
-noise in 1 ns steps: without hysteresis FLAG toggles up to four extra times on it, with HYST 1
-never. The mux hands VTAP over from one tap to the next make before break (each switch turns on
-fast and off slowly), so the old switch's channel charge cannot kick FLAG back on a slow release.
+noise in 1 ns steps: without hysteresis FLAG toggles up to two extra times on it in fast mode, with HYST 1
+never. Each edge of FLAG hands VTAP from one tap to another while the preamplifier is at its
+decision point; a dummy switch beside each of the mux's NMOS switches takes back the switch's
+channel charge, so the hand-over does not kick FLAG back at either edge, at any tap.
 
 The width is measured from slow ramps because a DC sweep would follow whichever branch it
 converged to. Its small positive error is the two edges' lag behind the 5 mV/us ramp, which grows
