@@ -12,8 +12,7 @@ VSRC  RAIL 0 PWL(0 {vtrip+0.1} {t1} {vtrip+0.1} {t1+0.1n} {vtrip-0.04}
 +     {t1+0.5*tw} {vtrip-0.04} {t1+0.75*tw} {vtrip-0.1} {t2} {vtrip-0.1} {t2+0.1n} {vtrip+0.04})
 
 .option method=gear reltol=1e-4
-* max step 0.2 ns: the rail's 0.1 ns steps are breakpoints and FLAG's edges set their own steps
-.tran 20p {t2+tw} 0 0.2n
+.tran 20p {t2+tw} 0 50p
 
 .meas tran vdda  FIND v(vdda) AT=1n
 .meas tran f0    FIND v(flag) AT={t1-1n}
