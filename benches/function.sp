@@ -30,9 +30,10 @@ VSH RS   RB PWL(0 0.06 {e} 0.06 {0.2*p} 0.06 {0.2*p+e} -0.01 {0.6*p} -0.01 {0.6*
 VRB RB   0  0.80
 
 .option method=gear reltol=1e-4
-* max step 1 ns (0.1 ns, the print step, by default): the decisions are levels at the end
-* of each hold, and the rail's 0.1 ns edges are breakpoints; 81,000 steps in low power at tt before
-.tran 0.1n {16*p} 0 1n
+* max step 5 ns (0.1 ns, the print step, by default): the decisions are levels at the end
+* of each hold, and the rail's 0.1 ns edges are breakpoints; 81,000 steps in low power at tt
+* at 0.1 ns, 10,000 at 1 ns (trtol 1 took more steps than 7 in fast mode)
+.tran 0.1n {16*p} 0 5n
 
 .meas tran lo0 FIND v(flag) AT={(0+0.6)*p-1n}
 .meas tran hi0 FIND v(flag) AT={(0+1)*p-1n}

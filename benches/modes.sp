@@ -19,6 +19,8 @@
 .include $ROOT/benches/tap15.inc
 
 VSRC  RAIL 0 {vsense_max}
+* steps by truncation error at trtol 1, as in step.inc; the droop run at most 0.5 ns
+.option trtol=1
 
 .control
 set nfail = 0
@@ -50,7 +52,7 @@ set t1 = "$&t1"
 set t1e = "$&t1e"
 set tend = "$&tend"
 alter @vsrc[pwl] = [ 0 $vmax $t1 $vmax $t1e 1.05 ]
-tran 20p $tend 0 50p
+tran 20p $tend 0 0.5n
 let mid = ($vmax + 1.05)/2
 set mid = "$&mid"
 meas tran r1_tpd TRIG v(vsense) VAL=$mid FALL=1 TARG v(flag) VAL=$half RISE=1

@@ -18,6 +18,8 @@
 .param tsettle=20n
 VSRC  RAIL 0 1.15
 VTS   TSET 0 {tsettle}
+* steps by truncation error at trtol 1, as in step.inc; the settling run at most 0.5 ns
+.option trtol=1
 
 .control
 set nfail = 0
@@ -66,7 +68,7 @@ set tqb = "$&tqb"
 set tqe = "$&tqe"
 
 alter @vsrc[dc] = 1.15
-tran 0.2n $tend 0 1n
+tran 0.2n $tend 0 5n
 meas tran h1_sa FIND v(speed) AT=$tqa
 meas tran h1_sb FIND v(speed) AT=$tqb
 meas tran h1_se FIND v(speed) AT=$tqe
@@ -85,7 +87,7 @@ if (abs(h1_sa - $spd0) < $lo) & (abs(h1_sb - $spd1) < $lo) & (abs(h1_se - $spd0)
 end
 
 alter @vsrc[dc] = 1.05
-tran 0.2n $tend 0 1n
+tran 0.2n $tend 0 5n
 meas tran h2_sa FIND v(speed) AT=$tqa
 meas tran h2_sb FIND v(speed) AT=$tqb
 meas tran h2_se FIND v(speed) AT=$tqe
@@ -147,7 +149,7 @@ set t2e = "$&t2e"
 set tend = "$&tend"
 alter @vsin[pwl] = [ 0 $sin0 $ta $sin0 $tae $sin1 $tb $sin1 $tbe $sin0 ]
 alter @vsrc[pwl] = [ 0 1.20 $t1 1.20 $t1e 1.05 $t1m 1.05 $t1n 1.00 $t2 1.00 $t2e 1.15 ]
-tran 20p $tend 0 50p
+tran 20p $tend 0 0.5n
 let tq = $t1 - 1n
 meas tran s_f0 FIND v(flag) AT=$&tq
 meas tran s_s0 FIND v(speed) AT=$&tq

@@ -6,6 +6,8 @@
 .include $ROOT/benches/tap15.inc
 
 VSRC  RAIL 0 DC 1.10 AC 1
+* ngspice 45 runs no .noise with KLU, the configuration's solver: Sparse here
+.option sparse
 
 .control
 op

@@ -14,8 +14,10 @@
 VSRC  RAIL 0 PWL(0 {vtrip+0.1} {t1} {vtrip+0.1} {t1+0.1n} {vtrip-od}
 +     {t1+0.5*tw} {vtrip-od} {t1+0.75*tw} {vtrip-0.1} {t2} {vtrip-0.1} {t2+0.1n} {vrel+od})
 
-.option method=gear reltol=1e-4
-.tran 20p {t2+tw} 0 50p
+* steps by truncation error at trtol 1 up to 0.5 ns: small through the edges, long on the
+* holds (tmax 50 ps at trtol 7 before: 4,456 steps against 643 at tt, fast, delays within 6 ps)
+.option method=gear reltol=1e-4 trtol=1
+.tran 20p {t2+tw} 0 0.5n
 
 .meas tran tfall  TRIG v(vsense) VAL={vtrip+0.05-0.5*od} FALL=1 TARG v(flag) VAL={vdd/2} RISE=1
 .meas tran trise  TRIG v(vsense) VAL={0.5*(vtrip-0.1+vrel+od)} RISE=1 TARG v(flag) VAL={vdd/2} FALL=1

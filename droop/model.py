@@ -354,12 +354,15 @@ VF FAST 0 {{vdd*fast}}
 VFB FASTB 0 {{vdd*(1-fast)}}
 """
 
+# the decks with .noise go back to Sparse: ngspice 45 runs no .noise with KLU, the configuration's solver
+SPARSE = ".option sparse\n"
+
 # the drawn core from its extraction with its own bias, VREF as the macro feeds it; a schematic
 # preamp and buffer beside it on their own bias give the devices' operating points
 STAGE = """* stage {fast}
 .include "{header}"
 .include "{netlist}"
-.param fast={fast}
+""" + SPARSE + """.param fast={fast}
 """ + SUPPLY + """IB VDDA IBIAS 5u
 VINT INT 0 dc {vin} ac 1
 VREFS REFS 0 {vref}
@@ -427,7 +430,7 @@ IDLE_IN = 0.035  # V from the trip at the input: the idle levels of the delay st
 STRING = """* string and mux
 .include "{header}"
 .include "{netlist}"
-VDD VDDA 0 {vdd}
+""" + SPARSE + """VDD VDDA 0 {vdd}
 {body}
 .control
 op
