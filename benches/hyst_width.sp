@@ -60,7 +60,7 @@ VHIN1 HIN1 0 PWL(0 {vdd} {tsw} {vdd} {tsw+1n} {vdd*(1 - floor(hyst/2))})
 * trtol 1 (7 by default): at ss_cold, fast, HYST 2 the step collapsed at the droop edge's
 * hand-over from T15 to T17 (timestep too small at 5.41 us); 6 % more steps
 .option method=gear reltol=1e-4 trtol=1
-.tran 1n {tend} 0 2n
+.tran 1n {tend} 0 5n
 
 * the code for the control block
 VHC HC 0 {hyst}

@@ -19,7 +19,11 @@
 .include $ROOT/benches/tap15.inc
 
 VSRC  RAIL 0 {vsense_max}
-* steps by truncation error at trtol 1, as in step.inc; the droop run at most 0.5 ns
+* steps by truncation error at trtol 1, as in step.inc: the droop run at most 0.5 ns, the others
+* (levels at the ends of holds) at most 5 ns
+* At ss_cold the operating point of run 4 (VDDA and IBIAS at 0, the rail at 1.15 V)
+* converges only by ngspice's transient fallback, with KLU and with Sparse alike (signoff
+* notes it): every node is unpowered there, and the fallback ramps the rail's source from 0
 .option trtol=1
 
 .control
@@ -86,7 +90,7 @@ set t2 = "$&t2"
 set t2e = "$&t2e"
 set tend = "$&tend"
 alter @vsrc[pwl] = [ 0 $vmax $t1 $vmax $t1e 0 $t2 0 $t2e $vmax ]
-tran 0.1n $tend 0 1n
+tran 0.1n $tend 0 5n
 let tq = $t1 - 1n
 meas tran r2_top FIND v(flag) AT=$&tq
 let tq = $t2 - 1n

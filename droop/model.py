@@ -430,7 +430,7 @@ IDLE_IN = 0.035  # V from the trip at the input: the idle levels of the delay st
 STRING = """* string and mux
 .include "{header}"
 .include "{netlist}"
-""" + SPARSE + """VDD VDDA 0 {vdd}
+VDD VDDA 0 {vdd}
 {body}
 .control
 op
@@ -438,7 +438,22 @@ op
 print {names}
 tran 10p {stop}n
 wrdata {out_tran} {vtaps}
-{noise}
+.endc
+.end
+"""
+
+# one tap's string and mux alone for its .noise: the copies share only ideal sources, so each
+# tap's noise is its own copy's, and a .noise of the 16 copies together took half the run's time
+STRING_NOISE = """* string and mux noise, tap {k}
+.include "{header}"
+.include "{netlist}"
+""" + SPARSE + """VDD VDDA 0 {vdd}
+{body}
+.control
+noise v(vtap{k}) VS{k} dec 10 1e3 1e9
+setplot noise2
+let vn{k} = onoise_total
+print vn{k}
 .endc
 .end
 """
@@ -559,31 +574,32 @@ def stage_runs(env, folder, fast, cref):
 
 def string_run(env, folder, cin):
     vdd = env["vdd"]
-    body = []
+    copy = {}
     for k in TAPS:
         vt = trip_v(k)
         sel = " ".join("VDDA" if j == k else "0" for j in STRING_TAPS)
         selb = " ".join("0" if j == k else "VDDA" for j in STRING_TAPS)
         t = " ".join(f"T{j}_{k}" for j in STRING_TAPS)
-        body += [f"VS{k} S{k} 0 dc {vt + 0.1} ac 1 PWL(0 {vt + 0.1} 1n {vt + 0.1} 1.1n {vt - 0.05})",
-                 f"XS{k} S{k} 0 {t} tap_string",
-                 f"XM{k} {t} {sel} {selb} VTAP{k} VDDA 0 tap_mux",
-                 f"CIN{k} VTAP{k} 0 {cin}"]
+        copy[k] = [f"VS{k} S{k} 0 dc {vt + 0.1} ac 1 PWL(0 {vt + 0.1} 1n {vt + 0.1} 1.1n {vt - 0.05})",
+                   f"XS{k} S{k} 0 {t} tap_string",
+                   f"XM{k} {t} {sel} {selb} VTAP{k} VDDA 0 tap_mux",
+                   f"CIN{k} VTAP{k} 0 {cin}"]
+    body = [line for k in TAPS for line in copy[k]]
     lets, names = [], []
     for k in TAPS:
         lets.append(f"let ratio{k} = v(vtap{k})/v(s{k})")
         lets.append(f"let gon{k} = @n.xm{k}.xmn{k}.nsg13_lv_nmos[gds] + @n.xm{k}.xmp{k}.nsg13_lv_pmos[gds]")
         names += [f"ratio{k}", f"gon{k}"]
-    noise = []
-    for k in TAPS:
-        # each .noise adds a spectrum plot and an integrated one: noise1 and noise2, then noise3 and noise4
-        noise += [f"noise v(vtap{k}) VS{k} dec 10 1e3 1e9", f"setplot noise{2 * k + 2}", f"let vn{k} = onoise_total",
-                  f"print vn{k}"]
     out_tran = "string_tran.txt"
     deck = STRING.format(header=env["header"], netlist=env["netlist"], vdd=vdd, body="\n".join(body),
                          lets="\n".join(lets), names=" ".join(names), stop=1 + 8,
-                         out_tran=out_tran, vtaps=" ".join(f"v(vtap{k})" for k in TAPS), noise="\n".join(noise))
+                         out_tran=out_tran, vtaps=" ".join(f"v(vtap{k})" for k in TAPS))
     values = ngspice(deck, folder, "string")
+    for k in TAPS:
+        # the .noise adds a spectrum plot and an integrated one: noise1 and noise2
+        deck = STRING_NOISE.format(header=env["header"], netlist=env["netlist"], vdd=vdd, k=k,
+                                   body="\n".join(copy[k]))
+        values.update(ngspice(deck, folder, f"string_noise_{k}"))
     t, vt = read_table(Path(folder) / out_tran, 16)
     start = bisect.bisect_left(t, 1.05e-9)  # the rail step's midpoint
     sp = {"ratio": [], "r_on": [], "vn_tap": [], "s": []}
