@@ -150,12 +150,14 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        pair_ninth_model (fails = spec:model_offset_pair). The design is not made weaker to catch
        the fault.
      - ``signoff sim`` of the offset bench on a patched copy; faults check of the CI run of
-       4a9115d.
-     - Listed miss: the offset row reaches only -16.66 mV (3 sigma of 50 samples, tt 1.08 V,
-       fast), inside +-24 mV, because this pair (48 um2 a side) is a small part of the offset:
-       the load, stage 2 and string bring the clean design's sigma to 3.6 mV at the rail, 5.3 mV
-       with the fault. The model's pair prediction catches it (model_offset_pair 1.34 to 1.35 mV
-       against 1.0 mV over the six corners, faults check of the CI run of 4a9115d).
+       94de6e8.
+     - Listed miss: the offset row reaches only -18.33 mV (mean and 3 sigma of 50 samples, tt
+       1.08 V, fast), inside +-24 mV, because this pair (48 um2 a side) is a small part of the
+       offset: the load, stage 2 and string bring the clean design's sigma to 3.27 mV at the rail,
+       6.02 mV with the fault. The model's pair prediction catches it (model_offset_pair 1.34 to
+       1.35 mV against 1.0 mV over the six corners). Faults check of the CI run of 94de6e8; the
+       CI runs of ffa8036 and 4a9115d, on the cells before the hysteresis and with the offset
+       bench's single 0.25 mV sweep, gave -16.66 mV.
        ``droop:faults:*pair_ninth_offset*`` stands in signoff/pending.
    * - C1
      - Pair out of saturation at idle with a plain mirror. At ss, -40 C, 1.08 V, TAP 15 and the
@@ -192,7 +194,8 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        test_hot_tables_missing); project row headroom_hot; headroom bench at every corner and
        crossing.
      - Fixed: headroom_hot 42.3 mV at ss_hot, fast; headroom 47.5 mV at ss_cold (CI run of
-       e7d1dc9); crossings: least 29.2 mV (sf 1.32 V 105 C, fast).
+       e7d1dc9); crossings: least 29.2 mV (sf 1.32 V 105 C, fast) on the cells of f9fe68b,
+       31.1 mV on those of 94de6e8.
    * - 2
      - delay_fast 4.01 ns at ss_hot.
      - high
@@ -200,7 +203,9 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
      - Delay bench on the extracted core, every corner; crossings; mismatch.
      - Fixed: delay_fast 3.34 ns at ss_hot on the extracted core, 2.07 ns at the fastest corner
        (CI run of e7d1dc9); crossings at most 3.37 ns (ss 105 C, bcs passives); 20 mismatch
-       samples at ss_hot: mean and 3 sigma 3.79 ns.
+       samples at ss_hot: mean and 3 sigma 3.79 ns (cells of f9fe68b). With the hysteresis
+       (cells of 94de6e8): delay_fast 3.44 ns at ss_hot in CI, crossings at most 3.46 ns,
+       mismatch 3.86 ns.
    * - 3
      - delay_lp 47.7 ns at fs 1.32 V 105 C (R19).
      - high
@@ -208,7 +213,8 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        mid-rail by the low clamp); ff_hot_lo and fs_hot_hi kept as corners of signoff/droop.toml.
      - Delay bench at those corners, so delay_lp holds there; crossings.
      - Fixed: delay_lp 9.27 ns at ss_hot, 7.77 ns at ff_hot_lo and 9.24 ns at fs_hot_hi (CI run
-       of e7d1dc9); crossings at most 9.55 ns (ss 105 C, bcs).
+       of e7d1dc9); crossings at most 9.55 ns (ss 105 C, bcs; cells of f9fe68b and of 94de6e8
+       alike).
    * - 4
      - OUT2 load about 128 fF.
      - high
@@ -361,24 +367,41 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        where it never does); the low-frequency loop gain printed apart; limits 45 degrees and
        10 dB unchanged.
      - Stability bench, every corner, both modes (rows stability_short, stability_gm).
-     - TBD
+     - Fixed (CI run of 94de6e8): |T| stays under 0 dB at every rail point, corner and mode, so
+       no phase margin applies; the worst gain margin is 15.4 dB where the phase reaches -180
+       degrees at 1.26 GHz (ff_hot_lo, fast, rail 1.32 V), stability_short 0 everywhere; the
+       low-frequency loop gain, printed, is at most -3.43 dB (ff_hot_lo, low power).
    * - R21
      - Release through uncompensated hysteresis taps. With FLAG at 1 the pair sees T17 (1.1 kOhm)
        or T18 (1.6 kOhm) into 0.4 pF: the HYST 3 release takes about 4.3 ns at ss_hot (estimate).
      - medium
      - Release rows bind at HYST 1; HYST 2 and 3 are the stretch row hyst_release_fast_all.
      - hyst_delay bench (rows hyst_release_fast, hyst_release_lp, hyst_release_fast_all).
-     - ``make hysteresis``, every corner: the release at HYST 1 takes at most 3.74 ns fast and
-       9.67 ns low power (ss_hot), met; at HYST 2 and 3 4.11 and 4.48 ns at ss_hot, 3.99 ns at
-       ss_cold and HYST 3, under 4 ns elsewhere: the stretch row is missed at ss_hot.
+     - ``make hysteresis`` on the cells of c0a7f6a, every corner: the release at HYST 1 takes at
+       most 3.89 ns fast and 9.86 ns low power (ss_hot), met; at HYST 2 and 3 4.34 and 4.78 ns
+       at ss_hot and 4.33 ns at ss_cold and HYST 3, under 4 ns at the other four corners: the
+       stretch row is missed at ss_hot and ss_cold (docs/crossings.md, Hysteresis).
    * - R22
      - CI time with the new modes. Every-corner chatter, width ramps and channel B's rows add
        about 25 to 30 minutes to today's 23 on 8 cores (estimate).
      - low
      - New rows in CI at tt and their worst corner, each bench's step count stated in the README;
-       every corner and mode in ``make hysteresis``, recorded in docs/crossings.md.
-     - The CI run's wall time.
-     - TBD
+       every corner and mode in ``make hysteresis``, recorded in docs/crossings.md. The detector
+       grew from about 430 to 726 transistors (decode 424, mux 133 with its gate drivers and
+       dummy switches), and ngspice's cost goes with devices times steps: the spec check alone
+       took 2682 s (CI run of a61e464). The transient benches now step by truncation error at
+       trtol 1 (at most 0.5 ns through edges, 5 ns on holds; delay at tt, fast 643 steps
+       against 4,456, its delays within 6 ps), KLU solves every deck without .noise (4 times
+       faster on offset's DC sweeps), the model's string noise runs on each tap's copy alone,
+       and the longest runs are listed first.
+     - The CI run's wall time on a clean clone with an empty HOME.
+     - Missed: 1982 s on a clean clone of 94de6e8 with an empty HOME (SIGNOFF PASS core,
+       SIGNOFF OPEN droop), against 30 minutes: the spec check 1196 s with all eight cores busy
+       to its end, the faults check 664 s, where signoff runs each fault's rows on two cores
+       and the offset fault's 100 runs set the length. On the way: the spec check alone 2682 s
+       (CI run of a61e464, stopped in its faults check); with the steps by truncation error and
+       KLU, 2984 s in all, the faults check 1149 s (dacf58d); with each tap's noise on its own
+       copy, 2045 s (ccf6e73). ``ci:wall_time`` stands in signoff/pending.
    * - R23
      - Crosstalk through a shared VREF. One decision kicks 22 to 27 fC into VREF; on one shared
        40 pF node that moves the other channel's trip by 1.0 to 1.2 mV at its rail, against a
@@ -403,7 +426,8 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
      - The chatter bench ramps from trip - 30 mV to trip + 20*HYST + 30 mV and back at
        60 mV/us.
      - Chatter bench (rows chatter_extra_edges, chatter_edges_hyst0).
-     - TBD
+     - Met: ``make hysteresis`` (cells of c0a7f6a), 0 extra edges at HYST 1 at all six corners;
+       at HYST 0, 2 at tt, ss_hot and ff_cold in fast mode, 0 elsewhere and in low power.
    * - 14
      - Release hand-over kicks FLAG back. With HYST 1, fast mode, ss_hot and the rail rising at
        5 mV/us, the old switch turned off 0.15 ns before the new one turned on and its channel
@@ -415,14 +439,16 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        break); a dummy switch on SELB was tried and left a 5 mV dip for 60 ps.
      - hyst_width (rows hyst_width_error, hyst_trip_shift: four crossings or the run fails),
        hyst_delay (row hyst_release_edges) and chatter (row chatter_extra_edges).
-     - TBD
+     - Fixed, then replaced by the dummy switches of finding 16: ``make hysteresis`` (cells of
+       c0a7f6a) gives four crossings in all 36 width runs at TAP 15 and one crossing after every
+       release step (36 runs).
    * - 15
      - FLAG loaded by the decode. Fed back to the decode, FLAG drove seven kit cell inputs,
        19.7 fF in the kit's typical Liberty, beside the 50 fF the delay rows assume.
      - low
      - One sg13g2_buf_1 on FLAG in the mapping (cells/tap_decode.py): 2.3 fF.
      - cells/tap_decode.sp, rebuilt check; delay rows on the detector.
-     - Met: FLAG drives one buffer input; delay_fast TBD.
+     - Met: FLAG drives one buffer input; delay_fast 3.44 ns at ss_hot (CI run of 94de6e8).
    * - 16
      - Droop hand-over kicks FLAG back at other taps. With the make-before-break drivers of
        finding 14 the new switch turned on in tens of ps with nothing to cancel its channel
@@ -434,4 +460,6 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        inverter earlier, and a strong symmetric second inverter (cells/tap_mux.sp).
      - hyst_width at every tap and HYST 1 to 3: both modes at tt, fast mode at ss_cold and
        ss_hot (``make hysteresis``).
-     - TBD
+     - Fixed: four crossings in all 192 every-tap runs of ``make hysteresis`` (cells of
+       c0a7f6a); width error +0.002 to +0.452 mV. The dummies' load on VTAP moved
+       hyst_release_fast at ss_hot from 3.74 to 3.89 ns (limit 4 ns).

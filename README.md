@@ -37,72 +37,116 @@ slowly, so the tap that takes over holds VTAP while the old one lets go.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 4a9115d, which
-runs `signoff run signoff/core.toml` and `signoff run signoff/droop.toml`; the table is typed
-from that run's build/signoff/droop/spec/table.md and build/signoff/core/spec/table.md. Worst
-over the corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V
-105 C; ff_cold 1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C; fs_hot_hi fs 1.32 V 105 C) unless a row
-names its corner.
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 94de6e8, which runs
+`signoff run signoff/core.toml` and `signoff run signoff/droop.toml`; the tables are typed from
+that run's build/signoff/droop/spec/table.md and build/signoff/core/spec/table.md. Worst over the
+corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V 105 C; ff_cold
+1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C; fs_hot_hi fs 1.32 V 105 C, the last two with bcs
+passives) unless a row names its corner.
 
 Which figures are extracted: the benches on the detector (delay, offset, resolve, power, string,
-function, noise, modes, modes_speed, taps) simulate the drawn core (preamp and buffer) from its
-capacitance extraction, with string, mux, decode and bias as schematics, which is why signoff
-prints "on the schematic" beside them; headroom, stability and balance run on the schematics of
-bias, preamp and buffer because they probe device operating points or break a loop inside the
-preamp; core_step runs on the extracted core alone. The model bench's block runs use the
-extracted core for the stage runs and the schematics of string, mux, bias and buffer, and its
-transistor delay runs on the same netlists as the delay bench. The run's planted faults
-mirror_side, tap_bits_swapped and pair_ninth_model were caught, and pair_ninth_offset is the
-listed miss in signoff/pending (doc/design_review.rst, R12). The datasheet (docs/datasheet.md) gives
-every row's least, typical and greatest figure.
+function, noise, modes, modes_speed, taps, hyst_width, hyst_delay, chatter) simulate the drawn
+core (preamp and buffer) from its capacitance extraction, with string, mux, decode and bias as
+schematics, which is why signoff prints "on the schematic" beside them; headroom, stability and
+balance run on the schematics of bias, preamp and buffer because they probe device operating
+points or break a loop inside the preamp; core_step runs on the extracted core alone. The model
+bench's block runs use the extracted core for the stage runs and the schematics of string, mux,
+bias and buffer, and its transistor delay runs on the same netlists as the delay bench. The run's
+planted faults mirror_side, tap_bits_swapped, hyst_subtracts and pair_ninth_model were caught, and
+pair_ninth_offset is the listed miss in signoff/pending (doc/design_review.rst, R12). The
+datasheet (docs/datasheet.md) gives every row's least, typical and greatest figure.
 
 | row | limit | figure | where, bench | status |
 |---|---|---|---|---|
-| delay_fast | <= 4 ns | 3.34 ns (2.07 ns at the fastest corner) | ss_hot, delay | met |
-| delay_lp | <= 40 ns | 9.27 ns | ss_hot, delay | met |
-| offset | +-24 mV | -9.94 to +11.59 mV (mean and 3 sigma, 50 samples) | tt 1.08 V, low power, offset | met |
-| resolve | >= 0.96 | 1.00 (50 of 50) | ss_cold, fast, resolve | met |
+| delay_fast | <= 4 ns | 3.44 ns (2.10 ns at the fastest corner) | ss_hot, delay | met |
+| delay_lp | <= 40 ns | 9.45 ns | fs_hot_hi, delay | met |
+| offset | +-24 mV | -9.72 to +10.4 mV (mean and 3 sigma, 50 samples) | tt 1.08 V, low power, offset | met |
+| resolve | >= 0.96 | 1 (50 of 50 samples) | ss_cold, fast, resolve | met |
 | power_fast | <= 800 uW | 524 uW | tt, power | met |
 | power_lp | <= 100 uW | 82.6 uW | tt, power | met |
 | string_current | <= 20 uA | 14.8 uA | ff_cold, string | met |
 | headroom | >= 0 mV | 47.5 mV | ss_cold, fast, headroom (schematic) | met |
 | function_typical | >= 32 | 32 in both modes | tt, function | met |
 | function_corners | >= 32 | 32 at every corner | function | met |
-| model_delay | <= 15 % | 7.88 % (1.58 % at the best corner) | fs_hot_hi, fast, TAP 15, model | met |
-| logic_bench, logic_reset | 0 | 0, 0 (32 codes; 8 power-up codes on two netlists) | logic | met |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | 0, 0.394 ns, 0.164 ns (hold) | flow | met |
-| noise (stretch) | <= 1 mV | 1.94 mV (0.67 at the best corner) | ss_hot, noise | missed, gates nothing |
-| delay_fast_stretch (stretch) | <= 2 ns | 3.34 ns | ss_hot, delay | missed, gates nothing |
+| model_delay | <= 15 % | 7.64 % (0.503 % at the best corner) | ss_cold, fast, TAP 15, model | met |
+| logic_bench, logic_reset | 0 | 0, 0 (256 codes; 12 power-up codes on two netlists) | logic | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | 0, 0.374 ns, 0.160 ns (hold) | flow | met |
+| noise (stretch) | <= 1 mV | 1.97 mV (0.636 at the best corner) | ss_hot, noise | missed, gates nothing |
+| delay_fast_stretch (stretch) | <= 2 ns | 3.44 ns | ss_hot, delay | missed, gates nothing |
 
 The project's own rows (signoff/droop.toml; limits from the specification's where it has one):
 
 | row | limit | figure | where, bench | status |
 |---|---|---|---|---|
 | modes_noibias | FLAG >= 90 % of VDDA | 100 % (least level from 1 us after VDDA is up) | every corner, both modes, modes | met |
-| modes_startup_flag0, _flag1 | <= 10 %, >= 90 % | 0.001 %, 100 % | IBIAS starting 1 us after VDDA, modes | met |
-| modes_vsense_zero, _vsense_max | >= 90 %, <= 10 % | 100 %, 0.001 % | modes | met |
-| modes_droop_fast | <= 4 ns | 2.63 ns | ss_hot, droop from vsense_max, modes | met |
-| modes_droop_lp | <= 40 ns | 9.21 ns | fs_hot_hi, modes | met |
+| modes_startup_flag0, _flag1 | <= 10 %, >= 90 % | < 0.01 %, 100 % | IBIAS starting 1 us after VDDA, modes | met |
+| modes_vsense_zero, _vsense_max | >= 90 %, <= 10 % | 100 %, < 0.01 % | modes | met |
+| modes_droop_fast | <= 4 ns | 2.78 ns | ss_hot, droop from vsense_max, modes | met |
+| modes_droop_lp | <= 40 ns | 9.55 ns | fs_hot_hi, modes | met |
 | modes_speed_crossings | 0 | 0 | SPEED both ways, rail 50 mV either side, modes_speed | met |
-| modes_settle_fast | <= 4 ns | 3.57 ns | ss_hot, 20 ns after SPEED goes to 1, modes_speed | met |
-| modes_settle_lp | <= 40 ns | 6.62 ns | ff_hot_lo, 20 ns after SPEED goes to 0, modes_speed | met |
-| stability_gm | >= 10 dB | 3.43 dB | ff_hot_lo, low power, stability (schematic) | missed: pending |
-| stability_short | 0 points | 30 | ff_hot_lo, fast, stability (schematic) | missed: pending |
+| modes_settle_fast | <= 4 ns | 3.68 ns | ss_hot, 20 ns after SPEED goes to 1, modes_speed | met |
+| modes_settle_lp | <= 40 ns | 7.12 ns | ff_hot_lo, 20 ns after SPEED goes to 0, modes_speed | met |
+| stability_short | 0 points | 0 | every corner, both modes, stability (schematic) | met |
+| stability_gm | >= 10 dB | 15.4 dB (where the phase reaches -180 degrees, 1.26 GHz, rail 1.32 V; \|T\| under 0 dB everywhere, so no phase margin applies) | ff_hot_lo, fast, stability (schematic) | met |
 | stability_flag_crossings | 0 | 0 | worst rail point, stability (schematic) | met |
 | headroom_hot | >= 0 mV | 42.3 mV | ss_hot, fast, headroom (schematic) | met |
-| balance_offset | +-0.5 mV | -0.46 to +0.42 mV | ff_hot_lo fast, ff_cold low power, balance (schematic) | met |
-| taps_typical (stretch) | <= 4 ns | 4.14 ns (TAP 7; 2.27 ns at the fastest tap) | tt, fast, taps | missed, gates nothing |
+| balance_offset | +-0.5 mV | -0.461 to +0.421 mV | ff_hot_lo fast, ff_cold low power, balance (schematic) | met |
+| taps_typical (stretch) | <= 4 ns | 4.50 ns (TAP 7; 2.31 ns at the fastest tap) | tt, fast, taps | missed, gates nothing |
+| taps_corners (stretch) | <= 4 ns | 5.51 ns (TAP 7) | ss_hot, fast, taps | missed, gates nothing |
 | model_offset_pair | <= 1.0 mV | 0.454 mV | fs_hot_hi, model | met |
-| taps_corners (stretch) | <= 4 ns | 5.07 ns (TAP 7) | ss_hot, fast, taps | missed, gates nothing |
 | core_delay_fast (signoff/core.toml) | <= 4 ns | 2.95 ns | ss_hot, core alone, core_step | met |
+
+The hysteresis rows (signoff/droop.toml, TAP 15), in CI at tt and at each row's worst corner of
+`make hysteresis`; every corner and both modes are in docs/crossings.md:
+
+| row | limit | figure | where, bench | status |
+|---|---|---|---|---|
+| hyst_width_error | +-1 mV | +0.013 to +0.385 mV | ss_cold, low power, HYST 1; hyst_width | met |
+| hyst_trip_shift | +-0.5 mV | +0.017 mV | ss_cold, low power; hyst_width | met |
+| hyst_droop_fast | <= 4 ns | 2.69 ns | ss_hot, HYST 3; hyst_delay | met |
+| hyst_droop_lp | <= 40 ns | 9.45 ns | fs_hot_hi, HYST 3; hyst_delay | met |
+| hyst_release_fast | <= 4 ns | 3.88 ns | ss_hot, HYST 1; hyst_delay | met |
+| hyst_release_lp | <= 40 ns | 9.79 ns | ss_hot, HYST 1; hyst_delay | met |
+| hyst_release_fast_all (stretch) | <= 4 ns | 4.76 ns (HYST 3; 4.32 ns at HYST 2) | ss_hot; hyst_delay | missed, gates nothing |
+| hyst_release_edges | exactly 1 | 1 in every run | tt, ss_hot, HYST 1 to 3, both modes; hyst_delay | met |
+| chatter_extra_edges | 0 | 0 | tt, ss_hot, HYST 1, fast; chatter | met |
+| chatter_edges_hyst0 | printed | 2 | tt and ss_hot, HYST 0, fast; chatter | printed |
+
+The benches' lengths in that run (seconds: each run's time from start to end, eight at once,
+summed over the bench's runs; the droop sign-off's spec check took 1196 s):
+
+| bench | runs in CI | data rows per run (transient steps; sweep points of .dc, .ac and .noise; summed over a run's analyses) | run time summed (s) |
+|---|---|---|---|
+| balance | 12 | 501 | 35 |
+| chatter | 4 | 10,584 to 14,012 | 807 |
+| delay | 12 | 628 to 1,845 | 334 |
+| function | 7 | 3,042 to 4,542 | 897 |
+| headroom | 4 | 6 | 3 |
+| hyst_delay | 13 | 862 to 2,089 | 490 |
+| hyst_width | 12 | 2,457 to 2,550 | 751 |
+| modes | 12 | 3,449 to 4,784 | 1,373 |
+| modes_speed | 12 | 2,574 to 2,657 | 769 |
+| noise | 6 | 1,585 | 251 |
+| offset | 100 | 93 to 94 | 816 |
+| power | 2 | 464 to 2,061 | 45 |
+| resolve | 50 | 635 to 641 | 889 |
+| stability | 12 | 37,807 to 40,807 | 856 |
+| string | 6 | 1,015 | 36 |
+| taps | 31 | 629 to 660 | 617 |
+| model | 6 | (a command: block runs and the transistor delay at its corner) | 413 |
 
 The drawn core (signoff/core.toml, same run): DRC with the kit's deck clean, LVS matched,
 63.14 x 75.64 um (4776 um2); LU.b worst distance from a tie 11.28 um (limit 20 um) and no
 wide-line spacing violation (droop.layout_rules, `make layout-rules`). The planted faults:
 mirror_side (stage 1 inverted, in schematic and layout) fails function_typical, and
-core_without_ties fails the LU.b measurement (faults checks). Outside CI (docs/crossings.md, on the
-cells of f9fe68b, before the VBP2 leaker XMKP2): at the nine crossings delay_fast is at most 3.37 ns and delay_lp 9.55 ns; over 20 mismatch samples
-at ss_hot the fast delay's mean and 3 sigma is 3.79 ns.
+core_without_ties fails the LU.b measurement (faults checks). Outside CI (docs/crossings.md):
+`make hysteresis` on the cells of c0a7f6a meets every hysteresis row at all six corners in both
+modes, and the width at every tap (tt in both modes, ss_cold and ss_hot in fast mode). `make
+crossings` and `make mismatch` on the cells of 94de6e8: at the nine crossings delay_fast is at
+most 3.46 ns and delay_lp 9.55 ns (ss 1.08 V 105 C, bcs passives), power_fast 599 uW, power_lp
+94.4 uW, headroom at least 31.1 mV, function 32 of 32 everywhere, string current at most
+14.5 uA; balance_offset misses at sf 1.32 V 105 C, fast (-0.61 mV, listed in signoff/pending);
+over 20 mismatch samples at ss_hot the fast delay's mean and 3 sigma is 3.86 ns.
 
 ## Pins
 
@@ -178,9 +222,17 @@ Set up and run the main job (tables, generated netlists, the whole sign-off):
 
 CI (`.ci/run`) installs the Python packages (and Icarus and patch from Debian's packages where
 missing), builds the netlists and the drawn core, runs the tests, the layout measurement and both
-sign-offs, and prints signoff/pending. On a clean clone of commit 4a9115d it took 1240 s on 8
-cores, inside the 30 minutes it aims at; its last lines were SIGNOFF PASS for core and SIGNOFF
-OPEN for droop (what fails is on the pending list).
+sign-offs, and prints signoff/pending. On a clean clone of commit 94de6e8 with an empty HOME it
+took 1982 s (33 minutes) on 8 cores, over the 30 minutes it aims at (listed in signoff/pending
+as ci:wall_time): the droop sign-off's spec check took 1196 s with all eight cores busy to its
+end, its faults check 664 s, where signoff runs each fault's rows on two cores and the offset
+fault's 100 runs set the length. Its last lines were SIGNOFF PASS for core and SIGNOFF OPEN for
+droop (what fails is on the pending list). The transient benches step by
+truncation error at trtol 1, at most 0.5 ns through the edges and 5 ns where a run waits for a
+level, and ngspice's KLU solver runs every deck but those with .noise: with the 50 ps steps and
+Sparse of before (CI run of a61e464), the droop sign-off's spec check alone took 2682 s: the
+detector's transistors had gone from about 430 to 726 with the hysteresis decode and the mux's
+gate drivers and dummy switches.
 
 Run the tests (the README's test command, which CI calls):
 
@@ -191,6 +243,11 @@ Draw the core and measure LU.b and the wide-line spacing on it (CI runs both):
     make layout layout-rules
 
 One bench at one corner while designing: `make sim BENCH=delay CORNER=ss_cold`.
+
+Runs outside CI whose results are recorded in docs/crossings.md: `make hysteresis` (the
+hysteresis rows at every corner of the configuration in both modes, and the width at every tap),
+`make crossings` (nine more corners at the crossings of the specification's ranges) and `make
+mismatch` (the fast delay over 20 mismatch samples at ss_hot).
 
 The datasheet's runs and plots, outside CI (matplotlib is needed in the virtual environment):
 

@@ -17,13 +17,22 @@ sweeps/crossings.toml is signoff/droop.toml with nine more corners (vsense_max 1
 | sf_hot_hi | sf | 1.32 V | 105 C | typical |
 | fs_cold_hi | fs | 1.32 V | -40 C | typical |
 | fs_hot_lo | fs | 1.08 V | 105 C | typical |
-| fs_hot_hi | fs | 1.32 V | 105 C | typical |
-| ff_hot_lo | ff | 1.08 V | 105 C | typical |
+| fs_hot_hi | fs | 1.32 V | 105 C | bcs |
+| ff_hot_lo | ff | 1.08 V | 105 C | bcs |
 | ss_hot_bcs | ss | 1.08 V | 105 C | bcs |
 | ff_cold_wcs | ff | 1.32 V | -40 C | wcs |
 
 ff_hot_lo and fs_hot_hi are also corners of signoff/droop.toml itself, so every row without a
-corner list is judged there in CI as well.
+corner list is judged there in CI as well. Both now take bcs passives (signoff/droop.toml): at
+fs_hot_hi the delay bench (run with each passive set, on the cells before the mux's gate
+drivers) gave 2.80 and 9.40 ns (fast, low power) with bcs, 2.79 and 9.30 ns
+typical and 2.78 and 9.21 ns with wcs, so the slowest set was kept; ff_hot_lo takes the fast
+passives of ff_cold.
+
+The runs below are on the cells and benches of commit 94de6e8, with the hysteresis (taps T16 to
+T18, the decode's shift, the mux's gate drivers and dummy switches), the VBP2 leaker XMKP2 and the
+bcs passives of ff_hot_lo and fs_hot_hi. Before them the same runs were on the cells of f9fe68b;
+the changes since are noted under each table.
 
 `make crossings` runs, in this order (CROSSINGS is the list above):
 
@@ -32,91 +41,98 @@ corner list is judged there in CI as well.
     signoff sim sweeps/crossings.toml offset --samples 0 --corner $(CROSSINGS) --at fast=0,1 --out build/crossings/trip -j 4
     signoff sim sweeps/crossings.toml balance --corner $(CROSSINGS) --out build/crossings/balance -j 4
 
-The string, detector and offset figures below come from the first three commands, run one after
-another on the cells as committed in f9fe68b; the balance figures from the fourth, with -j 8 (which
-changes only how many runs go at once), on the cells with XMKP2.
+All four were run one after another with -j 8 (which changes only how many runs go at once) on
+the cells and benches of commit 94de6e8.
 
 ### Detector, fast mode (SPEED 1)
 
 | corner | delay, falling rail (FLAG rises) | delay, rising rail (FLAG falls) | headroom margin | power | function |
 |---|---|---|---|---|---|
-| sf_cold_lo | 2.05 ns | 2.62 ns | 112.1 mV | 454 uW | 32 of 32 |
-| sf_hot_lo | 2.30 ns | 3.04 ns | 33.5 mV | 471 uW | 32 of 32 |
-| sf_hot_hi | 2.15 ns | 2.83 ns | 29.2 mV | 597 uW | 32 of 32 |
-| fs_cold_hi | 1.93 ns | 2.23 ns | 128.5 mV | 585 uW | 32 of 32 |
-| fs_hot_lo | 2.39 ns | 2.95 ns | 66.0 mV | 465 uW | 32 of 32 |
-| fs_hot_hi | 2.28 ns | 2.78 ns | 64.4 mV | 594 uW | 32 of 32 |
-| ff_hot_lo | 2.14 ns | 2.69 ns | 61.8 mV | 481 uW | 32 of 32 |
-| ss_hot_bcs | 2.60 ns | 3.37 ns | 41.3 mV | 456 uW | 32 of 32 |
-| ff_cold_wcs | 1.67 ns | 2.07 ns | 132.0 mV | 601 uW | 32 of 32 |
+| sf_cold_lo | 2.20 ns | 2.72 ns | 112.2 mV | 453 uW | 32 of 32 |
+| sf_hot_lo | 2.43 ns | 3.10 ns | 34.9 mV | 470 uW | 32 of 32 |
+| sf_hot_hi | 2.25 ns | 2.84 ns | 31.1 mV | 595 uW | 32 of 32 |
+| fs_cold_hi | 2.01 ns | 2.24 ns | 130.0 mV | 583 uW | 32 of 32 |
+| fs_hot_lo | 2.49 ns | 3.00 ns | 66.0 mV | 465 uW | 32 of 32 |
+| fs_hot_hi | 2.39 ns | 2.80 ns | 66.2 mV | 594 uW | 32 of 32 |
+| ff_hot_lo | 2.26 ns | 2.73 ns | 63.3 mV | 482 uW | 32 of 32 |
+| ss_hot_bcs | 2.74 ns | 3.46 ns | 42.3 mV | 455 uW | 32 of 32 |
+| ff_cold_wcs | 1.75 ns | 2.08 ns | 133.8 mV | 599 uW | 32 of 32 |
 
 ### Detector, low-power mode (SPEED 0)
 
 | corner | delay, falling rail (FLAG rises) | delay, rising rail (FLAG falls) | headroom margin | power | function |
 |---|---|---|---|---|---|
-| sf_cold_lo | 6.43 ns | 7.89 ns | 182.6 mV | 74.7 uW | 32 of 32 |
-| sf_hot_lo | 7.33 ns | 8.69 ns | 141.1 mV | 78.9 uW | 32 of 32 |
-| sf_hot_hi | 7.26 ns | 8.78 ns | 137.2 mV | 94.3 uW | 32 of 32 |
-| fs_cold_hi | 7.15 ns | 7.62 ns | 181.8 mV | 87.6 uW | 32 of 32 |
-| fs_hot_lo | 8.59 ns | 8.28 ns | 153.5 mV | 78.5 uW | 32 of 32 |
-| fs_hot_hi | 8.58 ns | 8.42 ns | 151.4 mV | 93.5 uW | 32 of 32 |
-| ff_hot_lo | 7.26 ns | 7.56 ns | 163.7 mV | 80.7 uW | 32 of 32 |
-| ss_hot_bcs | 8.81 ns | 9.55 ns | 131.1 mV | 79.3 uW | 32 of 32 |
-| ff_cold_wcs | 5.93 ns | 6.97 ns | 197.4 mV | 89.2 uW | 32 of 32 |
+| sf_cold_lo | 7.31 ns | 7.92 ns | 185.4 mV | 73.5 uW | 32 of 32 |
+| sf_hot_lo | 7.95 ns | 8.64 ns | 144.4 mV | 78.5 uW | 32 of 32 |
+| sf_hot_hi | 7.97 ns | 8.64 ns | 141.5 mV | 93.6 uW | 32 of 32 |
+| fs_cold_hi | 8.15 ns | 7.54 ns | 184.0 mV | 85.5 uW | 32 of 32 |
+| fs_hot_lo | 9.19 ns | 8.21 ns | 155.5 mV | 78.0 uW | 32 of 32 |
+| fs_hot_hi | 9.45 ns | 8.37 ns | 154.3 mV | 94.4 uW | 32 of 32 |
+| ff_hot_lo | 7.95 ns | 7.56 ns | 166.6 mV | 82.5 uW | 32 of 32 |
+| ss_hot_bcs | 9.43 ns | 9.55 ns | 133.2 mV | 78.7 uW | 32 of 32 |
+| ff_cold_wcs | 6.80 ns | 6.88 ns | 200.5 mV | 87.2 uW | 32 of 32 |
 
 Delay: 50 mV overdrive at TAP 15 (delay bench). Headroom: the least saturation margin of pair and
 tail at the trip point and 100 mV either side (headroom bench). Power: the larger FLAG state
 (power bench). Function: the 16 taps each way (function bench).
 
-The rows judged by that run: delay_fast met (at most 3.37 ns, ss_hot_bcs, against 4 ns);
-delay_lp met (at most 9.55 ns, ss_hot_bcs, against 40 ns); power_fast met (601 uW, ff_cold_wcs,
-against 800 uW); power_lp met (94.3 uW, sf_hot_hi, against 100 uW); headroom and headroom_hot met
-(least 29.2 mV, sf_hot_hi, fast); function_typical and function_corners met (32 at every point);
-delay_fast_stretch missed (2 ns; a stretch row, as in CI). The least headroom, 29.2 mV at sf
-1.32 V 105 C, is above the row's 0 mV and just under the 30 mV that droop.size asks of the design
-at ss_cold and ss_hot; the sizing rule is not run at sf.
+The rows judged by that run: delay_fast met (at most 3.46 ns, ss_hot_bcs, against 4 ns);
+delay_lp met (at most 9.55 ns, ss_hot_bcs, against 40 ns); power_fast met (599 uW, ff_cold_wcs,
+against 800 uW); power_lp met (94.4 uW, fs_hot_hi, against 100 uW); headroom and headroom_hot met
+(least 31.1 mV, sf_hot_hi, fast); function_typical and function_corners met (32 at every point);
+delay_fast_stretch missed (2 ns; a stretch row, as in CI). The least headroom, 31.1 mV at sf
+1.32 V 105 C, is above the row's 0 mV and the 30 mV that droop.size asks of the design at ss_cold
+and ss_hot; the sizing rule is not run at sf. On the cells of f9fe68b the same run gave at most
+3.37 and 9.55 ns (ss_hot_bcs) and 29.2 mV of headroom; the falling-rail edge moved most (2.60 to
+2.74 ns at ss_hot_bcs, fast; 8.81 to 9.43 ns low power), with the hysteresis's mux and its load
+on VTAP in between (not run apart).
 
 ### String (schematic of string and mux)
 
 | corner | string current | worst tap ratio error | VTAP step error 1 ns after the rail step |
 |---|---|---|---|
-| sf_cold_lo | 13.34 uA | 94.9 ppm | -0.42 % |
-| sf_hot_lo | 13.07 uA | 94.9 ppm | -0.07 % |
-| sf_hot_hi | 13.07 uA | 94.9 ppm | +0.01 % |
-| fs_cold_hi | 13.34 uA | 94.9 ppm | +0.02 % |
-| fs_hot_lo | 13.07 uA | 94.9 ppm | +0.02 % |
-| fs_hot_hi | 13.07 uA | 94.9 ppm | +0.02 % |
-| ff_hot_lo | 13.07 uA | 94.9 ppm | +0.03 % |
-| ss_hot_bcs | 14.48 uA | 94.9 ppm | -1.16 % |
-| ff_cold_wcs | 12.16 uA | 94.9 ppm | +0.79 % |
+| sf_cold_lo | 13.34 uA | 117.5 ppm | -1.99 % |
+| sf_hot_lo | 13.07 uA | 117.5 ppm | -1.16 % |
+| sf_hot_hi | 13.07 uA | 117.5 ppm | -0.88 % |
+| fs_cold_hi | 13.34 uA | 117.5 ppm | -0.87 % |
+| fs_hot_lo | 13.07 uA | 117.5 ppm | -0.89 % |
+| fs_hot_hi | 14.48 uA | 117.5 ppm | -1.92 % |
+| ff_hot_lo | 14.48 uA | 117.5 ppm | -1.90 % |
+| ss_hot_bcs | 14.48 uA | 117.5 ppm | -2.62 % |
+| ff_cold_wcs | 12.16 uA | 117.5 ppm | +0.02 % |
 
-string_current met: at most 14.48 uA (ss_hot_bcs) against 20 uA.
+string_current met: at most 14.48 uA (ss_hot_bcs, and ff_hot_lo and fs_hot_hi with their bcs
+passives) against 20 uA. The worst ratio error, 117.5 ppm at every corner, is at T12: the string
+with T16 to T18 is a new set of whole units from tap_string.py (94.9 ppm on the string before
+them). The VTAP step error 1 ns after the rail step grew from -1.16 to -2.62 % at ss_hot_bcs; the
+mux's 18 unselected dummy switches put their gate capacitance on VTAP (not run apart).
 
 ### Trip without mismatch
 
 Offset bench with no mismatch (`--samples 0`): the rail's trip point less 1.10 V, TAP 15, at the
-corner's own supply (0.25 mV steps of the rail), on the cells of f9fe68b. Balance bench: the trip
-of bias, preamp and buffer alone, at the pair's input (the project's row balance_offset,
-+-0.5 mV), run again after the VBP2 leaker XMKP2 was added to bias (the fourth command above).
+corner's own supply (a 2 mV sweep finds it, a 0.25 mV one places it). Balance bench: the trip of
+bias, preamp and buffer alone, at the pair's input (the project's row balance_offset,
++-0.5 mV).
 
 | corner | trip at the rail, fast | trip at the rail, low power | balance, fast | balance, low power |
 |---|---|---|---|---|
-| sf_cold_lo | +0.62 mV | +2.13 mV | +0.00 mV | +0.30 mV |
-| sf_hot_lo | -0.63 mV | +0.87 mV | -0.37 mV | -0.15 mV |
-| sf_hot_hi | -1.13 mV | +1.39 mV | -0.61 mV | -0.05 mV |
-| fs_cold_hi | +0.13 mV | +3.13 mV | -0.17 mV | +0.49 mV |
-| fs_hot_lo | -0.13 mV | +0.87 mV | -0.19 mV | -0.13 mV |
-| fs_hot_hi | -0.87 mV | +1.62 mV | -0.45 mV | -0.05 mV |
-| ff_hot_lo | -0.88 mV | +0.63 mV | -0.46 mV | -0.23 mV |
-| ss_hot_bcs | +0.26 mV | +1.09 mV | -0.05 mV | -0.05 mV |
-| ff_cold_wcs | -0.38 mV | +2.88 mV | -0.35 mV | +0.42 mV |
+| sf_cold_lo | +0.12 mV | +1.12 mV | +0.00 mV | +0.30 mV |
+| sf_hot_lo | -1.12 mV | -0.37 mV | -0.37 mV | -0.15 mV |
+| sf_hot_hi | -1.87 mV | -0.07 mV | -0.61 mV | -0.05 mV |
+| fs_cold_hi | -0.38 mV | +1.62 mV | -0.17 mV | +0.49 mV |
+| fs_hot_lo | -0.38 mV | -0.37 mV | -0.19 mV | -0.13 mV |
+| fs_hot_hi | -1.37 mV | -0.06 mV | -0.45 mV | -0.05 mV |
+| ff_hot_lo | -1.37 mV | -0.62 mV | -0.46 mV | -0.23 mV |
+| ss_hot_bcs | -0.07 mV | +0.07 mV | -0.05 mV | -0.05 mV |
+| ff_cold_wcs | -1.09 mV | +1.38 mV | -0.35 mV | +0.42 mV |
 
 Before XMKP2 the balance bench gave 0.97 mV at fs_cold_hi and 0.89 mV at ff_cold_wcs in low-power
-mode (and 0.89 mV at ff_cold, a corner of the configuration, in CI); the offset columns, run
-before XMKP2, carry that shift (3.1 mV at the rail at most). Missed after it: balance_offset at
-sf 1.32 V 105 C, fast (-0.61 mV), after three attempts (docs/failures.md, trip shift from the VBP
-leaker); it stands in signoff/pending as crossings:balance_offset. The detector, string and offset
-crossings were not run again after XMKP2.
+mode (and 0.89 mV at ff_cold, a corner of the configuration, in CI). The trip at the rail now
+lies within -1.87 to +1.62 mV (before XMKP2 and the hysteresis: -1.13 to +3.13 mV). Missed:
+balance_offset at sf 1.32 V 105 C, fast (-0.61 mV), after three attempts (docs/failures.md, trip
+shift from the VBP leaker); it stands in signoff/pending as crossings:balance_offset. The balance
+figures are the same as in the run on the cells with XMKP2 before the hysteresis: the balance
+bench has no string, mux or decode.
 
 ## Mismatch of the fast delay
 
@@ -124,10 +140,120 @@ crossings were not run again after XMKP2.
 
     signoff sim sweeps/mismatch.toml delay --corner ss_hot --samples 20 --out build/mismatch -j 4
 
-On the cells of f9fe68b (before XMKP2): 20 mismatch samples of the extracted core's detector at ss_hot (ss, 1.08 V, 105 C, wcs passives),
-fast mode, TAP 15, 50 mV overdrive, with signoff's fixed seeds. Without mismatch: 3.36 ns on the
-rising-rail edge (FLAG falls), 2.56 ns on the falling-rail edge; low power 9.40 ns. Over the
-samples the slower edge (rising rail) lies between 3.14 and 3.66 ns, sigma 0.147 ns; the falling
-rail between 2.41 and 2.74 ns, sigma 0.088 ns. The row delay_fast_mismatch of sweeps/mismatch.toml
-(mean and 3 sigma, at most 4 ns) is met at 3.79 ns: the fast delay of a 3 sigma part at the
-slowest corner.
+Run with -j 8 (which changes only how many runs go at once) on the cells and benches of commit
+94de6e8: 20 mismatch samples of the extracted core's detector at ss_hot (ss, 1.08 V, 105 C, wcs
+passives), fast mode, TAP 15, 50 mV overdrive, with signoff's fixed seeds. Without mismatch:
+3.44 ns on the rising-rail edge (FLAG falls), 2.69 ns on the falling-rail edge; low power
+9.36 ns. Over the samples the slower edge (rising rail) lies between 3.28 and 3.72 ns, mean 3.45
+ns, sigma 0.136 ns; the falling rail between 2.56 and 2.78 ns, sigma 0.067 ns. The row
+delay_fast_mismatch of sweeps/mismatch.toml (mean and 3 sigma, at most 4 ns) is met at 3.86 ns:
+the fast delay of a 3 sigma part at the slowest corner.
+
+On the cells of f9fe68b (before the VBP2 leaker XMKP2 and the hysteresis), with the benches'
+50 ps steps, the same run gave 3.36 ns without mismatch, 3.14 to 3.66 ns over the samples
+(sigma 0.147 ns), and 3.79 ns for the row: the hysteresis's mux and its load on VTAP moved the
+nominal edge by 0.08 ns, the 3 sigma part by 0.07 ns.
+
+## Hysteresis
+
+`make hysteresis` (outside CI; CI judges the same rows at tt and at each row's worst corner
+below) runs, on the cells of commit c0a7f6a with the extracted core:
+
+    signoff sim signoff/droop.toml hyst_width hyst_delay chatter --corner $(CORNERS) --out build/hysteresis/rows -j 8
+    -signoff sim signoff/droop.toml chatter --corner $(CORNERS) --at hyst=0,1 --at fast=0 --out build/hysteresis/chatter_lp -j 8
+    signoff sim signoff/droop.toml hyst_width --corner tt --at tap=0,1,2,...,15 --at hyst=1,2,3 --at fast=0,1 --out build/hysteresis/taps -j 8
+    signoff sim signoff/droop.toml hyst_width --corner ss_cold,ss_hot --at tap=0,1,2,...,15 --at hyst=1,2,3 --at fast=1 --out build/hysteresis/taps_slow -j 8
+
+CORNERS is the six corners of signoff/droop.toml. The rows run at TAP 15, each at its own HYST
+codes and in both modes (chatter in fast mode). Width: the rail's rise from the droop-edge trip
+to the release less 20*HYST mV, from ramps at 5 mV/us (hyst_width). Trip shift: the droop-edge
+trip at HYST 3 less the one at HYST 0, same ramp. Width at HYST 0: both edges' lag behind that
+ramp. Droop delay: 50 mV below the trip at HYST 3. Release delay: a rail step from 100 mV below
+the trip to 50 mV above the release threshold, to FLAG's 50 % point (hyst_delay).
+
+### Fast mode (SPEED 1)
+
+| corner | width less 20*HYST, HYST 1 / 2 / 3 | trip shift, HYST 3 | width at HYST 0 | droop delay, HYST 3 | release delay, HYST 1 / 2 / 3 |
+|---|---|---|---|---|---|
+| tt | +0.106 / +0.013 / +0.041 mV | +0.001 mV | 0.112 mV | 2.11 ns | 3.00 / 3.40 / 3.80 ns |
+| ss_cold | +0.181 / +0.111 / +0.163 mV | +0.010 mV | 0.159 mV | 2.55 ns | 3.47 / 3.90 / 4.33 ns |
+| ss_hot | +0.113 / +0.022 / +0.054 mV | +0.005 mV | 0.112 mV | 2.69 ns | 3.89 / 4.34 / 4.78 ns |
+| ff_cold | +0.101 / +0.003 / +0.027 mV | +0.000 mV | 0.112 mV | 1.79 ns | 2.44 / 2.81 / 3.17 ns |
+| ff_hot_lo | +0.106 / +0.003 / +0.020 mV | +0.000 mV | 0.123 mV | 2.27 ns | 3.12 / 3.50 / 3.88 ns |
+| fs_hot_hi | +0.113 / +0.010 / +0.026 mV | +0.000 mV | 0.130 mV | 2.40 ns | 3.15 / 3.52 / 3.89 ns |
+
+### Low-power mode (SPEED 0)
+
+| corner | width less 20*HYST, HYST 1 / 2 / 3 | trip shift, HYST 3 | width at HYST 0 | droop delay, HYST 3 | release delay, HYST 1 / 2 / 3 |
+|---|---|---|---|---|---|
+| tt | +0.329 / +0.259 / +0.310 mV | +0.004 mV | 0.310 mV | 7.90 ns | 8.49 / 8.86 / 9.22 ns |
+| ss_cold | +0.385 / +0.315 / +0.366 mV | +0.017 mV | 0.361 mV | 8.75 ns | 8.81 / 9.20 / 9.58 ns |
+| ss_hot | +0.345 / +0.252 / +0.281 mV | +0.007 mV | 0.346 mV | 9.28 ns | 9.86 / 10.27 / 10.66 ns |
+| ff_cold | +0.305 / +0.251 / +0.319 mV | -0.002 mV | 0.271 mV | 6.91 ns | 7.44 / 7.78 / 8.12 ns |
+| ff_hot_lo | +0.311 / +0.219 / +0.249 mV | +0.000 mV | 0.315 mV | 7.97 ns | 8.03 / 8.40 / 8.75 ns |
+| fs_hot_hi | +0.345 / +0.264 / +0.304 mV | +0.000 mV | 0.339 mV | 9.49 ns | 8.84 / 9.21 / 9.57 ns |
+
+Rows judged by that run (all at TAP 15): hyst_width_error met (+0.003 to +0.385 mV, worst
+ss_cold, low power, HYST 1, against +-1 mV); hyst_trip_shift met (-0.002 to +0.017 mV, ss_cold,
+low power, against +-0.5 mV); hyst_droop_fast met (at most 2.69 ns, ss_hot); hyst_droop_lp met
+(at most 9.49 ns, fs_hot_hi); hyst_release_fast met (at most 3.89 ns, ss_hot, against 4 ns);
+hyst_release_lp met (at most 9.86 ns, ss_hot); hyst_release_fast_all (stretch) missed at HYST 2
+and 3 at ss_hot (4.34 and 4.78 ns) and at HYST 3 at ss_cold (4.33 ns), under 4 ns at the other
+four corners; hyst_release_edges 1 in all 36 runs. The release at HYST 2 and 3 reads the rail
+through T17 and T18, which the string's capacitors do not compensate (doc/design_review.rst,
+R21).
+
+Each hyst_width run took 5,000 to 5,200 transient steps and each hyst_delay run 4,500 (fast) to
+16,600 (low power) (ngspice's data rows).
+
+That run used the benches as they were then: hyst_width at a 2 ns largest step, hyst_delay (through
+step.inc) at 50 ps and trtol 7, both on ngspice's Sparse solver. The benches now step by truncation
+error at trtol 1 up to 5 ns (hyst_width) and 0.5 ns (hyst_delay), on KLU; the target was not run
+again with them. The CI run of 94de6e8 judges the same rows at tt and at each row's worst corner
+above with the new steps: the width errors and trip shifts come out the same to the microvolt at
+tt and ss_cold in both modes (2,460 to 2,550 steps a run); the fast delays differ by at most
+0.02 ns (droop 2.10 and 2.69 ns, release at HYST 1 to 3 2.99, 3.39 and 3.78 ns at tt and 3.88,
+4.32 and 4.76 ns at ss_hot) and the low-power ones by at most 0.07 ns (droop 7.88 ns at tt,
+9.45 ns at fs_hot_hi; release 8.44 ns at tt, 9.79 ns at ss_hot), each a little faster.
+
+### Chatter
+
+FLAG's crossings of vdd/2 beyond one rise and one fall on the noisy ramp (60 mV/us from 30 mV
+above the release threshold to 30 mV below the trip and back, 2 mV rms of seeded rail noise in
+1 ns steps, benches/chatter_noise.inc):
+
+| corner | fast, HYST 1 | fast, HYST 0 | low power, HYST 1 | low power, HYST 0 |
+|---|---|---|---|---|
+| tt | 0 | 2 | 0 | 0 |
+| ss_cold | 0 | 0 | 0 | 0 |
+| ss_hot | 0 | 2 | 0 | 0 |
+| ff_cold | 0 | 2 | 0 | 0 |
+| ff_hot_lo | 0 | 0 | 0 | 0 |
+| fs_hot_hi | 0 | 0 | 0 | 0 |
+
+chatter_extra_edges is met (0 at HYST 1 at every corner); chatter_edges_hyst0, printed, is 2 at
+tt, ss_hot and ff_cold in fast mode. In low-power mode no extra edge appears at either code;
+those runs are outside the rows, which are fast mode (the second command's verdict is not the
+target's). Each chatter run took 10,500 to
+14,000 steps.
+
+Before the dummy switches of the mux (cells of 8537881) the same runs gave 4 extra edges at HYST 0
+at tt and ss_hot and 2 at ff_cold, and 0 at HYST 1: the count at HYST 0 moved with the mux's change, and is a printed figure,
+not a limit.
+
+### Every tap
+
+hyst_width at every TAP code with HYST 1, 2 and 3 (the rows hold only TAP 15):
+
+| run | runs | FLAG crossings | width less 20*HYST | trip shift, HYST n less HYST 0 |
+|---|---|---|---|---|
+| tt, fast | 48 | 4 in every run | +0.002 to +0.225 mV | -0.004 to +0.001 mV |
+| tt, low power | 48 | 4 in every run | +0.223 to +0.452 mV | -0.006 to +0.004 mV |
+| ss_cold, fast | 48 | 4 in every run | +0.079 to +0.330 mV | -0.010 to +0.010 mV |
+| ss_hot, fast | 48 | 4 in every run | +0.011 to +0.249 mV | -0.005 to +0.005 mV |
+
+Every run is inside the limits of hyst_width_error and hyst_trip_shift. On the mux as it was
+before the dummy switches (cells of 8537881) the tt run gave six crossings in 10 of the 48
+fast-mode runs (HYST 1 at TAP 2, 4, 6, 8, 10 and 12; HYST 2 at TAP 1, 4, 5 and 8): the new
+switch's turn-on kicked FLAG back at the droop edge (docs/failures.md, droop hand-over kicking
+FLAG back at the other taps). The slow-corner runs were added to the target with the fix.

@@ -88,10 +88,16 @@ T16 to T18 serve TAP 15 at HYST 1 to 3 (and lower TAP codes use taps inside the 
 
 ![hysteresis loop](plots/hysteresis_loop.png)
 
-FLAG against a slow rail ramp (20 mV/us down and up) at tt, TAP 15, HYST 0 to 3 (hyst_loop bench,
-`make datasheet`). The figures below are from `make hysteresis` (docs/crossings.md) on the cells
-of commit c0a7f6a, over the six corners of signoff/droop.toml in both modes, TAP 15, on the
-extracted core (the last row over every TAP); CI judges each row at tt and at its worst corner.
+FLAG against a slow rail ramp (20 mV/us down and up) at tt, TAP 15, HYST 0 to 3 (hyst_loop bench
+of `make datasheet`, plotted by docs/plots.py). The plot is from that target's loop command alone
+(`signoff sim sweeps/loop.toml hyst_loop ...`, then docs/plots.py's plot_loop), run on the cells
+and benches of commit 94de6e8: the trip points are 1.0991 V (fast) and 1.1001 V (low power) at
+every HYST code, the release 20.4, 40.3 and 60.4 mV above them in fast mode and 21.1, 41.0 and
+61.1 mV in low power, at 20 mV/us (the lag behind the ramp is the width at HYST 0: 0.4 and
+1.1 mV). The figures below are from `make hysteresis` (docs/crossings.md) on the cells of commit
+c0a7f6a, over the six corners of signoff/droop.toml in both modes, TAP 15, on the extracted core
+(the last row over every TAP); CI judges each row at tt and at its worst corner, and its run of
+94de6e8 gives the same widths and delays within 0.07 ns (docs/crossings.md, Hysteresis).
 
 | figure | min | max | unit | row |
 |---|---|---|---|---|
@@ -126,25 +132,25 @@ wider window.
 
 ## Electrical characteristics
 
-Every figure below is from one sign-off run, `.ci/run` on a clean clone of commit 4a9115d, over
+Every figure below is from one sign-off run, `.ci/run` on a clean clone of commit 94de6e8, over
 the six corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V 105 C;
 ff_cold 1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C; fs_hot_hi fs 1.32 V 105 C) and the points each
 row names. The table was typed by docs/tables.py from that run's spec/values.csv and the model
-bench's logs, then rounded by hand to three significant digits. "Extracted core" means the preamplifier and buffer from their drawn layout with
-capacitance extraction, and the string, mux, decode and bias as schematics. Where a row holds at
-one corner only, min and max are taken over its points (modes, samples' bounds). The model's noise
-estimate reads lower than the noise bench (0.643 to 1.25 mV against 0.671 to 1.94 mV), because it
-leaves out the mux's pole (see the noise density below).
+bench's logs, to three significant digits. "Extracted core" means the preamplifier and buffer from
+their drawn layout with capacitance extraction, and the string, mux, decode and bias as schematics.
+Where a row holds at one corner only, min and max are taken over its points (modes, samples'
+bounds). The model's noise estimate against the noise bench is traced under the noise density
+below.
 
 | figure | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|
-| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.07 | 2.57 | 3.34 | ns | extracted core |
-| Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 6.95 | 7.98 | 9.27 | ns | extracted core |
-| Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -9.94 | -9.94 to 11.6 | 11.6 | mV | extracted core |
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.10 | 2.61 | 3.44 | ns | extracted core |
+| Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 7.04 | 8.06 | 9.45 | ns | extracted core |
+| Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -9.72 | -9.72 to 10.4 | 10.4 | mV | extracted core |
 | Samples resolving 40 mV steps within 10 ns, ss -40 C 1.08 V (48 of 50) (resolve) | 1 | - | 1 |  | extracted core |
 | Fast-mode supply power, worse flag state (power_fast) | 524 | 524 | 524 | uW | extracted core |
 | Low-power supply power, worse flag state (power_lp) | 82.6 | 82.6 | 82.6 | uW | extracted core |
-| Model against transistors, fast-mode delay at 50 mV (model_delay) | 1.58 | 4.23 | 7.88 | % | model against extracted core |
+| Model against transistors, fast-mode delay at 50 mV (model_delay) | 0.503 | 2.20 | 7.63 | % | model against extracted core |
 | Current from the sensed rail at its highest level (string_current) | 11.9 | 13.2 | 14.8 | uA | extracted core |
 | Saturation margin of the pair and tail, ss -40 C 1.08 V (headroom) | 47.5 | - | 166 | mV | schematic |
 | Right flag decisions at 16 taps, both modes, tt (of 32) (function_typical) | 32 | 32 | 32 |  | extracted core |
@@ -152,39 +158,51 @@ leaves out the mux's pole (see the noise density below).
 | Logic outputs that differ from its model (logic_bench) | 0 | 0 | 0 |  | RTL and mapped netlist |
 | Unknown logic outputs after power-up, Icarus (logic_reset) | 0 | 0 | 0 |  | RTL and mapped netlist |
 | Routing and antenna violations of the logic (flow_violations) | 0 | 0 | 0 |  | routed logic |
-| Worst slack of the logic, slow corner, 5% derate (flow_slack_slow) | 0.394 | 0.394 | 0.394 | ns | routed logic |
-| Worst slack of the logic, fast corner, 5% derate (flow_slack_fast) | 0.164 | 0.164 | 0.164 | ns | routed logic |
-| Fast-mode input noise, 1 kHz to 1 GHz, from .noise (noise) | 0.671 | 0.968 | 1.94 | mV | extracted core |
-| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.07 | 2.57 | 3.34 | ns | extracted core |
+| Worst slack of the logic, slow corner, 5% derate (flow_slack_slow) | 0.374 | 0.374 | 0.374 | ns | routed logic |
+| Worst slack of the logic, fast corner, 5% derate (flow_slack_fast) | 0.160 | 0.160 | 0.160 | ns | routed logic |
+| Fast-mode input noise, 1 kHz to 1 GHz, from .noise (noise) | 0.636 | 0.932 | 1.97 | mV | extracted core |
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.10 | 2.61 | 3.44 | ns | extracted core |
+| FLAG's crossings beyond one rise and one fall, 60 mV/us ramp with 2 mV rms seeded rail noise, HYST 1 (chatter_extra_edges) | 0 | 0 | 0 |  | extracted core |
+| The chatter run at HYST 0: FLAG's crossings beyond one rise and one fall (chatter_edges_hyst0) | 2 | 2 | 2 |  | extracted core |
+| Hysteresis width less 20*HYST mV at the rail, HYST 1 to 3, slow ramps down and up (hyst_width_error) | 0.0130 | 0.0130 to 0.329 | 0.385 | mV | extracted core |
+| Droop-edge trip at HYST 3 less the one at HYST 0, same ramp (hyst_trip_shift) | 0.00100 | 0.00100 to 0.00400 | 0.0170 | mV | extracted core |
+| Fast-mode droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_fast) | 2.10 | 2.10 | 2.69 | ns | extracted core |
+| Low-power droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_lp) | 7.88 | 7.88 | 9.45 | ns | extracted core |
+| Fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (hyst_release_fast) | 2.99 | 2.99 | 3.88 | ns | extracted core |
+| Low-power release delay, as hyst_release_fast, HYST 1 (hyst_release_lp) | 8.44 | 8.44 | 9.79 | ns | extracted core |
+| Fast-mode release delay, as hyst_release_fast, HYST 2 and 3 (hyst_release_fast_all) | 3.39 | 3.39 to 3.78 | 4.76 | ns | extracted core |
+| FLAG's crossings of vdd/2 from the release step on: exactly one (hyst_release_edges) | 1 | 1 | 1 |  | extracted core |
 | FLAG without IBIAS after power-up, least level, share of VDDA (modes_noibias) | 100 | 100 | 100 | % | extracted core |
 | FLAG 2 us after IBIAS starts, rail 50 mV above the trip, share of VDDA (modes_startup_flag0) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
 | FLAG 2 us after IBIAS starts, rail 50 mV below the trip, share of VDDA (modes_startup_flag1) | 100 | 100 | 100 | % | extracted core |
 | FLAG with VSENSE at 0 V, share of VDDA (modes_vsense_zero) | 100 | 100 | 100 | % | extracted core |
 | FLAG with VSENSE at vsense_max, share of VDDA (modes_vsense_max) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
-| Fast-mode delay, droop from vsense_max to 50 mV below the trip (modes_droop_fast) | 1.75 | 2.05 | 2.63 | ns | extracted core |
-| Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 6.89 | 7.80 | 9.21 | ns | extracted core |
+| Fast-mode delay, droop from vsense_max to 50 mV below the trip (modes_droop_fast) | 1.82 | 2.14 | 2.78 | ns | extracted core |
+| Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 6.99 | 7.91 | 9.55 | ns | extracted core |
 | FLAG crossings of vdd/2 while SPEED changes both ways, rail 50 mV either side of the trip (modes_speed_crossings) | 0 | 0 | 0 |  | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.83 | 2.12 to 2.63 | 3.57 | ns | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.62 | 4.04 to 5.78 | 6.62 | ns | extracted core |
-| Rail points of the clamp loop under 45 degrees of phase margin (gain crosses 0 dB) or 10 dB of gain margin (it does not) (stability_short) | 0 | 0 to 13 | 30 |  | schematic |
-| Clamp loop gain margin (-max \|T\|), worst rail point whose loop gain stays under 0 dB (stability_gm) | 3.43 | 6.43 to 11.3 | 20.2 | dB | schematic |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.88 | 2.19 to 2.69 | 3.68 | ns | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.64 | 4.07 to 5.85 | 7.12 | ns | extracted core |
+| Rail points of the clamp loop under 45 degrees of phase margin at a 0 dB crossing, or under 10 dB of gain margin where the phase reaches -180 degrees (of its bound at 10 GHz where it does not) (stability_short) | 0 | 0 | 0 |  | schematic |
+| Clamp loop gain margin, -\|T\| where the phase reaches -180 degrees (its bound at 10 GHz where it does not), worst rail point (stability_gm) | 15.4 | 16.1 to 20.2 | 22.2 | dB | schematic |
 | FLAG crossings of vdd/2 on 20 mV idle-side rail steps at the worst rail point (stability_flag_crossings) | 0 | 0 | 0 |  | schematic |
 | Saturation margin of the pair and tail, ss 105 C 1.08 V, at the trip point and 100 mV either side (headroom_hot) | 42.3 | - | 133 | mV | schematic |
 | Input-referred trip of bias, preamp and buffer, no mismatch (stage-2 ratio and buffer threshold) (balance_offset) | -0.461 | -0.228 to 0.190 | 0.421 | mV | schematic |
-| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.27 | 2.27 to 4.14 | 4.14 | ns | extracted core |
-| Fast-mode delay at 50 mV overdrive at the slowest taps, slower edge (taps_corners) | 3.47 | 4.10 to 4.14 | 5.07 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.31 | 2.31 to 4.50 | 4.50 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at the slowest taps, slower edge (taps_corners) | 3.77 | 4.45 to 4.50 | 5.51 | ns | extracted core |
 | Model's input sigma of the pair (offset budget's pair share) (model_offset_pair) | 0.452 | 0.453 | 0.454 | mV | model |
-| Model delay, fast, TAP 15, 50 mV | 2.04 | 2.46 | 3.20 | ns | model |
-| Transistor delay that the model bench runs, same point | 2.07 | 2.57 | 3.34 | ns | extracted core |
-| Model offset, mean and 3 sigma, fast, TAP 15 | 10.0 | 10.5 | 11.7 | mV | model |
-| Model input noise, fast, 1 kHz to 1 GHz, from .noise | 0.643 | 0.866 | 1.25 | mV | model |
+| Model delay, fast, TAP 15, 50 mV | 2.11 | 2.55 | 3.35 | ns | model |
+| Transistor delay that the model bench runs, same point | 2.10 | 2.61 | 3.44 | ns | extracted core |
+| Model offset, mean and 3 sigma, fast, TAP 15 | 9.96 | 10.4 | 11.7 | mV | model |
+| Model input noise, fast, 1 kHz to 1 GHz, from .noise | 0.619 | 0.890 | 1.81 | mV | model |
 
 ## Curves
 
 The long curves come from the model (droop/model.py), whose parameters are block runs of the string
 and mux, the bias, the extracted core and the buffer at each corner. At a few points the
-transistors were run as well (`make model-points`, benches/points.sp on the extracted core). All
-four plots were made by docs/plots.py from one `make datasheet` run on the tree of commit ffa8036;
+transistors were run as well (`make model-points`, benches/points.sp on the extracted core). The
+delay, trip, offset and noise plots were made by docs/plots.py from one `make datasheet` run on the
+tree of commit ffa8036, before the hysteresis, and not run again since (the hysteresis loop's
+provenance is under Hysteresis);
 the script and its output are committed together.
 
 ![delay against overdrive](plots/delay_overdrive.png)
@@ -225,30 +243,37 @@ with the pair's gate driven from an ideal source (the model's stage run). Above 
 stage's gain falls and the input-referred density rises, which dominates the 1 kHz to 1 GHz
 integral. ngspice's devices are silent in transient, so this is an estimate from .noise.
 
-We traced why the model reads lower than the noise bench, most at ss_hot, on the cells with the
-hysteresis taps (`signoff sim signoff/droop.toml noise` and `model` at ss_hot and tt). Both take
-.noise of the same extracted core at OUT2 from 1 kHz to 1 GHz at 20 points a decade, with the same
-bias and VREF network. The model drives the pair's gate from an ideal source and divides by the DC
-tap ratio, while the bench drives it from the string through the selected mux switch. That switch
-(1.02 kOhm at ss_hot, 446 Ohm at tt, from the model's string run) into the pair's gate capacitance
-(about 0.3 pF) is a pole near 0.5 GHz at ss_hot and 1.1 GHz at tt. At 1 GHz the rail therefore
-reaches the gate at 0.518 of the tap ratio at ss_hot and 0.806 at tt (.ac of the bench's deck), and
-the bench divides the top decade's noise by that smaller gain. Three runs of the bench's deck at
-TAP 15, fast mode, which differ only in what drives the pair's gate, show it (rail-referred, mV):
+Model against the noise bench. In the CI run of commit 94de6e8, fast mode, TAP 15, the model gives
+0.619 to 1.81 mV and the noise bench 0.636 to 1.97 mV over the six corners, the model 1 to 8 %
+under the bench at each corner (most at ss_hot, 1.81 against 1.97 mV; rows of the electrical
+table).
+Both take .noise of the same extracted core at OUT2 from 1 kHz to 1 GHz at 100 points a decade,
+with the same bias and VREF network. The bench drives the pair's gate from the string through the
+selected mux switch; the model drives it from an ideal source, divides by the DC tap ratio, and
+raises the input density by |1 + j 2 pi f R_on Cgg| for the pole that the switch's on-resistance
+makes with the pair's gate capacitance, then adds the tap's own noise in power.
+
+That pole was found by tracing the older model, which left it out and read 0.643 to 1.25 mV
+against the bench's 0.671 to 1.94 mV. The trace ran the bench's deck at TAP 15, fast mode, at 20
+points a decade, on the cells with the hysteresis taps before the mux's gate drivers, three ways
+that differ only in what drives the pair's gate (rail-referred, mV):
 
 | pair's gate driven by | ss_hot | tt |
 |---|---|---|
 | the rail times the tap ratio, ideal source (the model's stage term) | 1.20 | 0.825 |
 | the same behind a noiseless resistor equal to the switch's on-resistance | 2.02 | 0.949 |
 | string and mux (the noise bench) | 1.98 | 0.975 |
-| the model, stage term and tap noise in power | 1.25 | 0.865 |
+| the older model, stage term and tap noise in power | 1.25 | 0.865 |
 
-The tap's own noise, which the model adds, moves its figure by under 0.05 mV; the missing term is
-the mux's pole in the referral of the preamplifier's noise. At 200 points a decade the same decks
-give 1.71 mV (bench) and 1.08 mV (ideal source) at ss_hot, and 0.873 and 0.749 mV at tt: at 20
-points a decade ngspice's integrated total reads 10 to 16 % high, because the density rises
-steeply in the top decade, and the bench and the model share that error. We did not trace the
-string's and the mux's own noise apart, the other taps or low-power mode.
+The switch (1.02 kOhm at ss_hot, 446 Ohm at tt, from the model's string run) into the pair's
+gate (about 0.3 pF) is a pole near 0.5 GHz at ss_hot and 1.1 GHz at tt, so at 1 GHz the rail
+reaches the gate at 0.518 of the tap ratio at ss_hot and 0.806 at tt (.ac of the bench's deck),
+and the bench divides the top decade's noise by that smaller gain. The tap's own noise moved the
+model's figure by under 0.05 mV. At 200 points a decade the same decks gave 1.71 mV (bench) and
+1.08 mV (ideal source) at ss_hot, and 0.873 and 0.749 mV at tt: at 20 points a decade ngspice's
+integrated total read 10 to 16 % high, because the density rises steeply in the top decade, which
+is why both now take 100 points a decade. Not traced: the string's and the mux's own noise apart,
+the other taps and low-power mode.
 
 ## Model
 
@@ -292,10 +317,10 @@ both 1.08 V, fast mode (headroom bench, rows headroom and headroom_hot).
 
 ## Known limits
 
-- The idle clamp loop's gain margin is 3.43 dB at worst (ff 1.08 V 105 C, low power) against the
-  10 dB the project asks; its loop gain never reaches 0 dB and a 20 mV idle-side step gives FLAG no
-  crossing (stability bench, listed in signoff/pending).
-- Middle taps are slower than TAP 15: TAP 7 takes 4.14 ns at tt and 5.07 ns at ss_hot, fast
+- Middle taps are slower than TAP 15: TAP 7 takes 4.50 ns at tt and 5.51 ns at ss_hot, fast
   mode (taps bench, stretch rows taps_typical and taps_corners), over the 4 ns that holds at TAP 15.
-- The fast-mode noise and the 2 ns delay are stretch rows and are missed (1.94 mV and 3.34 ns at
+- With HYST 2 or 3 the release reads the rail through the uncompensated taps T17 and T18 and
+  takes up to 4.32 and 4.76 ns at ss_hot, fast mode (stretch row hyst_release_fast_all); HYST 1
+  releases within 3.88 ns.
+- The fast-mode noise and the 2 ns delay are stretch rows and are missed (1.97 mV and 3.44 ns at
   ss_hot).

@@ -301,3 +301,19 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   typical Liberty beside the 50 fF that the delay rows assume.
 - Fix: the mapper puts one sg13g2_buf_1 on FLAG (iopadmap in cells/tap_decode.py): 2.3 fF.
 
+
+## CI over its 30 minutes
+- Seen: with the hysteresis in, CI ran past 45 minutes on 8 cores: the droop sign-off's spec
+  check alone took 2682 s (CI run of a61e464), the faults check about 19 minutes more (CI run of
+  dacf58d).
+- Cause: the detector grew from about 430 to 726 transistors (the hysteresis decode, the mux's
+  gate drivers and dummy switches), and most transient benches stepped at the 50 ps largest step
+  through holds of 100 to 400 ns; offset's DC sweep ran on ngspice's Sparse solver; the model's
+  string run took 16 .noise analyses on all 16 copies at once; signoff runs a fault's rows on two
+  of the eight cores, so the offset fault's 100 runs set the faults check's length.
+- Attempts: a 0.2 ns largest step at trtol 7 read delays 15 to 33 ps low and left 8 of 50 resolve
+  samples at ss_cold without an operating point; a 0.5 ns step in the stability bench's step run
+  read its 33 uV overshoot as 56 uV (kept at 0.2 ns); offset's fine sweep from 2 mV below the
+  coarse crossing left one of 100 samples to ngspice's transient fallback (it starts 5 mV below).
+- Fix: steps by truncation error at trtol 1, at most 0.5 ns through edges and 5 ns on holds;
+  KLU for every deck without .noise; each tap's noise on its own copy; the longest runs first.
