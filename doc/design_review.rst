@@ -401,7 +401,8 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        and the offset fault's 100 runs set the length. On the way: the spec check alone 2682 s
        (CI run of a61e464, stopped in its faults check); with the steps by truncation error and
        KLU, 2984 s in all, the faults check 1149 s (dacf58d); with each tap's noise on its own
-       copy, 2045 s (ccf6e73). ``ci:wall_time`` stands in signoff/pending.
+       copy, 2045 s (ccf6e73). The same code with its records took 1839 s (CI run of fab949f,
+       spec check 1045 s, faults check 668 s). ``ci:wall_time`` stands in signoff/pending.
    * - R23
      - Crosstalk through a shared VREF. One decision kicks 22 to 27 fC into VREF; on one shared
        40 pF node that moves the other channel's trip by 1.0 to 1.2 mV at its rail, against a

@@ -227,7 +227,9 @@ took 1982 s (33 minutes) on 8 cores, over the 30 minutes it aims at (listed in s
 as ci:wall_time): the droop sign-off's spec check took 1196 s with all eight cores busy to its
 end, its faults check 664 s, where signoff runs each fault's rows on two cores and the offset
 fault's 100 runs set the length. Its last lines were SIGNOFF PASS for core and SIGNOFF OPEN for
-droop (what fails is on the pending list). The transient benches step by
+droop (what fails is on the pending list). The same code with these records (commit fab949f)
+took 1839 s in a second CI run, with the same figures and verdicts (spec check 1045 s, faults
+check 668 s). The transient benches step by
 truncation error at trtol 1, at most 0.5 ns through the edges and 5 ns where a run waits for a
 level, and ngspice's KLU solver runs every deck but those with .noise: with the 50 ps steps and
 Sparse of before (CI run of a61e464), the droop sign-off's spec check alone took 2682 s: the
