@@ -18,7 +18,8 @@
 .param tsettle=20n
 VSRC  RAIL 0 1.15
 VTS   TSET 0 {tsettle}
-* steps by truncation error at trtol 1, as in step.inc; the settling run at most 0.5 ns
+* steps by truncation error at trtol 1, as in step.inc: the settling run at most 0.5 ns,
+* the hold runs (levels and crossings over 2 us) at most 5 ns
 .option trtol=1
 
 .control
