@@ -3,7 +3,7 @@ PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo pyth
 BENCH  ?= delay
 CORNER ?= tt
 
-.PHONY: all tables netlists test signoff sim crossings mismatch hysteresis model-points datasheet layout layout-rules layout-png clean
+.PHONY: all tables netlists test signoff sim crossings mismatch hysteresis second-rail model-points datasheet layout layout-rules layout-png clean
 
 all: test
 
@@ -39,10 +39,10 @@ sim:
 # fast (listed in signoff/pending), so the target ends with that miss.
 CROSSINGS = sf_cold_lo,sf_hot_lo,sf_hot_hi,fs_cold_hi,fs_hot_lo,fs_hot_hi,ff_hot_lo,ss_hot_bcs,ff_cold_wcs
 crossings:
-	signoff sim sweeps/crossings.toml string --corner $(CROSSINGS) --out build/crossings/string -j 4
-	signoff sim sweeps/crossings.toml headroom delay power function --corner $(CROSSINGS) --out build/crossings/detector -j 4
-	signoff sim sweeps/crossings.toml offset --samples 0 --corner $(CROSSINGS) --at fast=0,1 --out build/crossings/trip -j 4
-	signoff sim sweeps/crossings.toml balance --corner $(CROSSINGS) --out build/crossings/balance -j 4
+	signoff sim sweeps/crossings.toml string --corner $(CROSSINGS) --out build/crossings/string -j 7
+	signoff sim sweeps/crossings.toml headroom delay power function b_delay en2_current --corner $(CROSSINGS) --out build/crossings/detector -j 7
+	signoff sim sweeps/crossings.toml offset --samples 0 --corner $(CROSSINGS) --at fast=0,1 --out build/crossings/trip -j 7
+	signoff sim sweeps/crossings.toml balance --corner $(CROSSINGS) --out build/crossings/balance -j 7
 
 mismatch:
 	signoff sim sweeps/mismatch.toml delay --corner ss_hot --samples 20 --out build/mismatch -j 4
@@ -58,6 +58,14 @@ hysteresis: layout
 	-signoff sim signoff/droop.toml chatter --corner $(CORNERS) --at hyst=0,1 --at fast=0 --out build/hysteresis/chatter_lp -j 8
 	signoff sim signoff/droop.toml hyst_width --corner tt --at tap=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at hyst=1,2,3 --at fast=0,1 --out build/hysteresis/taps -j 8
 	signoff sim signoff/droop.toml hyst_width --corner ss_cold,ss_hot --at tap=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at hyst=1,2,3 --at fast=1 --out build/hysteresis/taps_slow -j 8
+
+# outside CI: channel B's rows at every corner of the configuration, each in its own modes (CI
+# runs them at tt and at each row's worst corner), and its offset's 50 samples in both modes.
+# Recorded in docs/crossings.md.
+second-rail: layout
+	signoff sim signoff/droop.toml crosstalk en2 --corner $(CORNERS) --out build/second_rail/long -j 8
+	signoff sim signoff/droop.toml b_delay b_function power_two en2_current vref_noise --corner $(CORNERS) --out build/second_rail/rows -j 8
+	signoff sim signoff/droop.toml b_offset --corner tt --at fast=0,1 --at vdd=1.08 --out build/second_rail/offset -j 8
 
 # outside CI: transistor points beside the model's delay curves (three taps, three overdrives, both
 # modes, tt), then the datasheet's runs and plots: the model's parameters at every corner, the 50

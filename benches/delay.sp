@@ -4,4 +4,5 @@
 .param vrel={vtrip}
 .param od=0.05
 .include $ROOT/benches/step.inc
+.include $ROOT/benches/probes_a.inc
 .end

@@ -1,13 +1,11 @@
 * step.inc: the delay steps of overdrive {od} around trip point {vtrip} and release
-* threshold {vrel}, shared by delay and taps (od 50 mV, vrel at the trip point),
+* threshold {vrel}, shared by delay, b_delay and taps (od 50 mV, vrel at the trip point),
 * points (od from the run) and hyst_delay (vrel 20*HYST mV above the trip point)
 * The rail steps from 100 mV above the trip point to od below it (FLAG
 * must rise), then, after a slow move to 100 mV below, steps to od above
 * the release threshold (FLAG must fall). tpd_ns is the slower edge, from the rail step's
 * midpoint to FLAG crossing vdd/2; a FLAG left at the wrong level sets it to
-* 1000 ns. Also printed: the VREF kick at the moment FLAG crosses vdd/2
-* (vref_dip_mv) and its peak over the window (vref_peak_mv), and the VTAP
-* step 1 ns after the rail step against its settled value (vtap_step_error_pct).
+* 1000 ns.
 .param tw={100n + 300n*(1-fast)}
 .param t1=20n
 .param t2={t1 + tw}
@@ -25,20 +23,8 @@ VSRC  RAIL 0 PWL(0 {vtrip+0.1} {t1} {vtrip+0.1} {t1+0.1n} {vtrip-od}
 .meas tran f1     FIND v(flag) AT={t2-1n}
 .meas tran f2     FIND v(flag) AT={t2+tw-1n}
 .meas tran vdda   FIND v(vdda) AT=1n
-.meas tran vref0  FIND v(vref) AT={t1}
-.meas tran vrefmn MIN v(vref) FROM={t1} TO={t1+0.5*tw}
-.meas tran vref1  FIND v(vref) AT={t2}
-.meas tran vrefmx MAX v(vref) FROM={t2} TO={t2+0.5*tw}
-.meas tran vrefd1 FIND v(vref) WHEN v(flag)={vdd/2} RISE=1
-.meas tran vrefd2 FIND v(vref) WHEN v(flag)={vdd/2} FALL=1
-.meas tran vt0    FIND v(xdut.vtap) AT={t1}
-.meas tran vtq    FIND v(xdut.vtap) AT={t1+1n}
-.meas tran vtf    FIND v(xdut.vtap) AT={t1+0.5*tw-1n}
 
 .meas tran flag_ok PARAM='(f0 < 0.1*vdda) && (f1 > 0.9*vdda) && (f2 < 0.1*vdda) ? 1 : 0'
 .meas tran tfall_ns PARAM='1e9*tfall'
 .meas tran trise_ns PARAM='1e9*trise'
 .meas tran tpd_ns PARAM='flag_ok > 0.5 ? 1e9*max(tfall, trise) : 1000'
-.meas tran vref_dip_mv PARAM='1e3*max(vref0 - vrefd1, vrefd2 - vref1)'
-.meas tran vref_peak_mv PARAM='1e3*max(vref0 - vrefmn, vrefmx - vref1)'
-.meas tran vtap_step_error_pct PARAM='100*((vtq - vt0)/(vtf - vt0) - 1)'

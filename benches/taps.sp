@@ -2,4 +2,5 @@
 .include $ROOT/benches/tap_select.inc
 .param od=0.05
 .include $ROOT/benches/step.inc
+.include $ROOT/benches/probes_a.inc
 .end

@@ -18,8 +18,10 @@ DELAY_PS = 300  # ABC delay target: sizes the predecode nets, which fan out to 7
 # ABC timing: TAP/SPEED come from a _1 inverter, every output carries ~20 fF of switch gate
 CONSTR = "set_driving_cell sg13g2_inv_1\nset_load 0.02\n"
 
-PORTS = ([f"TAP{i}" for i in range(4)] + ["HYST0", "HYST1", "FLAG", "SPEED"] + [f"SEL{i}" for i in range(19)]
-         + [f"SELB{i}" for i in range(19)] + ["FAST", "FASTB", "VDDA", "VSS"])
+PORTS = ([f"TAP{i}" for i in range(4)] + ["HYST0", "HYST1", "FLAG", "SPEED"] + [f"TAP2_{i}" for i in range(4)]
+         + ["EN2", "FLAG2"] + [f"SEL{i}" for i in range(19)] + [f"SELB{i}" for i in range(19)]
+         + [f"SEL2_{i}" for i in range(19)] + [f"SELB2_{i}" for i in range(19)]
+         + ["FAST", "FASTB", "FAST2", "FAST2B", "ON2", "ON2B", "VDDA", "VSS"])
 
 YOSYS = """
 read_liberty -lib {lib}
@@ -27,7 +29,7 @@ read_slang {rtl}
 synth -flatten -top tap_decode
 abc -D {delay} -constr {constr} -liberty {lib}
 opt_clean -purge
-iopadmap -bits -inpad sg13g2_buf_1 X:A tap_decode/w:flag
+iopadmap -bits -inpad sg13g2_buf_1 X:A tap_decode/w:flag tap_decode/w:flag2
 opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 insbuf -buf sg13g2_buf_1 A X
@@ -36,9 +38,10 @@ check -assert
 select -assert-none t:$*
 write_json {json}
 """
-# insbuf after opt_clean: only a pin-to-pin wire (fast = speed) is left, and it gets a real buffer.
-# iopadmap puts one buffer on FLAG: the decode's seven flag inputs (19.7 fF in the kit's typical
-# Liberty) would otherwise load the detector's output beside its 50 fF, where the buffer takes 2.3 fF.
+# insbuf after opt_clean: only pin-to-pin wires (fast = speed, on2 = en2) are left, and each gets a
+# real buffer. iopadmap puts one buffer on FLAG and one on FLAG2: a channel's seven flag inputs
+# (19.7 fF in the kit's typical Liberty) would otherwise load its output beside its 50 fF, where
+# the buffer takes 2.3 fF.
 
 
 def die(msg):
@@ -86,7 +89,9 @@ def main():
     net = {}  # yosys bit -> SPICE net
     for name, p in mod["ports"].items():
         for i, b in enumerate(p["bits"]):
-            net[b] = name.upper() + (str(i) if len(p["bits"]) > 1 else "")
+            # a bus whose name ends in a digit (tap2, sel2) takes an underscore before the bit
+            sep = "_" if name[-1].isdigit() else ""
+            net[b] = name.upper() + (sep + str(i) if len(p["bits"]) > 1 else "")
 
     cells = []
     for c in mod["cells"].values():

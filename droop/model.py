@@ -366,7 +366,7 @@ STAGE = """* stage {fast}
 """ + SUPPLY + """IB VDDA IBIAS 5u
 VINT INT 0 dc {vin} ac 1
 VREFS REFS 0 {vref}
-RREF REFS INR 2k
+RREF REFS VREFP 2k
 {cref}
 XB VDDA 0 IBIAS FAST FASTB VBP VBP2 bias
 XC VDDA 0 INT INR VBP VBP2 FLAG core
@@ -523,12 +523,15 @@ def need(values, *names):
     return [values[n] for n in names]
 
 
-def vref_caps(top):
-    """The macro's VREF cmim plates, as droop_detector.sp places them."""
-    lines = [line for line in top.split("\n") if re.match(r"(?i)^XCREF\d*\s+VREF\s+VSS\s+cap_cmim", line)]
-    if not lines:
-        raise ModelError("droop_detector.sp has no VREF cmim")
-    return "\n".join(re.sub(r"(?i)VREF\s+VSS", "INR 0", line, count=1) for line in lines)
+def vref_network(top):
+    """Channel A's VREF filter as droop_detector.sp places it, between the VREF pin and the node
+    the core's INR takes, as a line of the stage deck (pin side VREFP, core side INR)."""
+    _, lines = subckt(top, "droop_detector")
+    filters = [f[2] for f in lines if len(f) == 5 and f[1] == "VREF" and f[3] == "VSS" and f[4] == "vref_filter"]
+    cores = [f[4] for f in lines if len(f) == 9 and f[-1] == "core" and f[3] == "VTAP"]
+    if len(filters) != 1 or cores != filters:
+        raise ModelError("droop_detector.sp: no single vref_filter from VREF to channel A's core")
+    return "XVF VREFP INR 0 vref_filter"
 
 
 def stage_runs(env, folder, fast, cref):
@@ -646,7 +649,7 @@ def characterise(env, folder):
     p = {"corner": env.get("corner", ""), "vdd": env["vdd"], "stage": {}, "op": {}}
     p["mismatch"] = kit_mismatch(kit / "sg13g2_moslv_mismatch.lib")
     p["areas"] = preamp_areas(netlist)
-    cref = vref_caps(top)
+    cref = vref_network(top)
     for fast in MODES:
         p["stage"][str(fast)], p["op"][str(fast)] = stage_runs(env, folder, fast, cref)
     p["string"] = string_run(env, folder, p["op"]["1"]["cgg_t"])

@@ -35,7 +35,7 @@ LP = 1 / 8  # low-power mode: every biased current is 1/8 of fast mode
 TOL_REL = 0.02
 TOL_UM = 0.05
 
-ANALOG_CELLS = ("bias", "preamp", "buffer", "tap_mux", "core")
+ANALOG_CELLS = ("bias", "bias2", "preamp", "buffer", "flag_gate", "tap_mux", "core")
 KIT_MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 KIT_OTHER_MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}  # no row can hold them: refused
 KIT_PASSIVE = {"cap_cmim", "rsil", "rppd", "rhigh"}
@@ -102,6 +102,24 @@ ROWS = (
     ruled("bias", ("XMKP2",), "leaker, VBP2 pull-up", "pmos", 0.15, 10.0, 1,
           "balance: takes from the VBP2 diode about the share XMKP takes from VBP's; "
           "minimum W, L 10 um"),
+    # BIAS2: channel B's mirror, bias's units and diodes with every base unit switched by EN2
+    biased("bias2", names("XMNU", 1, 8), "mirror units onto channel B's VBP, XMNU2..8 fast mode only",
+           "nmos", 7.0, 2.0, 5 * U, 0.5, 1),
+    ruled("bias2", names("XMSN", 1, 8), "drain switches, NMOS half, XMSN1 on EN2", "nmos", 1.0, 0.13, 1,
+          "on-resistance: as bias's drain switches"),
+    ruled("bias2", names("XMSP", 1, 8), "drain switches, PMOS half, XMSP1 on EN2", "pmos", 1.0, 0.13, 1,
+          "on-resistance: as bias's drain switches"),
+    biased("bias2", ("XMPD",), "PMOS diode giving channel B's VBP", "pmos", 18.5, 1.0, 40 * U, 98.0, 8),
+    ruled("bias2", ("XMKP",), "leaker, VBP pull-up", "pmos", 0.15, 5.0, 1,
+          "as bias's XMKP; it also holds the tail off while EN2 is 0"),
+    ruled("bias2", names("XMFA", 1, 8) + names("XMFB", 1, 8), "stage-2 feed units, two unit devices in series",
+          "nmos", 0.5, 2.0, 1, "as bias's feed units"),
+    ruled("bias2", names("XMGN", 1, 8), "stage-2 feed drain switches, NMOS half, XMGN1 on EN2", "nmos", 1.0,
+          0.13, 1, "on-resistance: as the VBP drain switches"),
+    ruled("bias2", names("XMGP", 1, 8), "stage-2 feed drain switches, PMOS half, XMGP1 on EN2", "pmos", 1.0,
+          0.13, 1, "on-resistance: as the VBP drain switches"),
+    biased("bias2", ("XMPD2",), "PMOS diode giving channel B's VBP2", "pmos", 8.0, 0.5, 20 * U, 3.62, 1),
+    ruled("bias2", ("XMKP2",), "leaker, VBP2 pull-up", "pmos", 0.15, 10.0, 1, "as bias's XMKP2"),
     # PREAMP
     # L 1 um keeps vdss near 0.11 V at ss_cold; 8 units give 320 uA fast, 40 uA low power
     biased("preamp", names("XMT", 1, 8), "tail units", "pmos", 18.5, 1.0, 40 * U, 98.0, 8),
@@ -129,6 +147,13 @@ ROWS = (
           "threshold: 4 times the NMOS, near OUT2's level at balance"),
     ruled("buffer", ("XMN2",), "second inverter, NMOS", "nmos", 1.5, 0.13, 1, "drive: 50 fF on FLAG"),
     ruled("buffer", ("XMP2",), "second inverter, PMOS", "pmos", 3.0, 0.13, 1, "drive: 50 fF on FLAG"),
+    # FLAG GATE
+    ruled("flag_gate", ("XMN1", "XMN2"), "NAND of channel B's flag and EN2, series NMOS", "nmos", 1.5, 0.13, 1,
+          "drive: the output inverter's gate, the pair as 0.75 um"),
+    ruled("flag_gate", ("XMP1", "XMP2"), "NAND of channel B's flag and EN2, PMOS", "pmos", 2.0, 0.13, 1,
+          "drive: the output inverter's gate"),
+    ruled("flag_gate", ("XMN3",), "output inverter, NMOS", "nmos", 1.5, 0.13, 1, "drive: 50 fF on FLAG2"),
+    ruled("flag_gate", ("XMP3",), "output inverter, PMOS", "pmos", 3.0, 0.13, 1, "drive: 50 fF on FLAG2"),
     # TAP MUX
     ruled("tap_mux", names("XMN", 0, 18), "transmission gates, NMOS half", "nmos", 4.0, 0.13, 2,
           "on-resistance: the half that conducts at 0.35 V at ss_cold"),

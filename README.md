@@ -1,16 +1,20 @@
 # reckon-droop
 
 A supply-droop detector hard macro for a processor die, on IHP SG13G2 (sg13_lv devices, 1.08 to
-1.32 V, -40 to 105 C). An rppd string divides the core rail VSENSE into 19 taps; a tap mux picks
-the tap set by TAP[3:0] (trip point 0.80 + 0.02*TAP V); a two-stage continuous-time preamplifier
-compares it with a 0.35 V reference; two inverters drive FLAG, which tells the clock generator to
-stretch cycles while the rail is below the trip point. A bias mirror fed by a 5 uA bench current
-sets every branch, eight times higher with SPEED at 1. The transistors are sized from gm/ID tables
-that the project builds from ngspice sweeps of the kit's devices (droop.gmid, droop.size).
+1.32 V, -40 to 105 C), with two sensing channels on one bias and one reference. In channel A an
+rppd string divides the core rail VSENSE into 19 taps; a tap mux picks the tap set by TAP[3:0]
+(trip point 0.80 + 0.02*TAP V); a two-stage continuous-time preamplifier compares it with a 0.35 V
+reference; two inverters drive FLAG, which tells the clock generator to stretch cycles while the
+rail is below the trip point. Channel B is the same for a second rail VSENSE2 with its own code
+TAP2[3:0] and its own FLAG2, and EN2 turns it on. A bias mirror fed by a 5 uA bench current sets
+every branch of both channels, each from its own PMOS diodes, eight times higher with SPEED at 1.
+The transistors are sized from gm/ID tables that the project builds from ngspice sweeps of the
+kit's devices (droop.gmid, droop.size).
 
-HYST[1:0] adds hysteresis by tap shift: while FLAG is 1 the mux selects T[TAP + HYST], so the
-droop edge keeps its trip point and the rail must rise 20*HYST mV above it before FLAG falls. The
-width is a resistor ratio, so it holds over corners. HYST 0 is the specification's detector.
+HYST[1:0] adds hysteresis by tap shift to both channels: while a channel's flag is 1 its mux
+selects T[TAP + HYST], so the droop edge keeps its trip point and the rail must rise 20*HYST mV
+above it before the flag falls. The width is a resistor ratio, so it holds over corners. HYST 0
+and EN2 0 give the specification's detector.
 
 Every block is built as transistors and holds at the specification's corners and at two hot
 crossings kept as corners; the preamplifier and buffer (the core) are drawn and the detector's rows
@@ -23,17 +27,26 @@ is docs/datasheet.md. What is not met is listed in signoff/pending, which CI pri
 
 ```
 VSENSE -> tap_string --T[18:0]--> tap_mux --VTAP--> preamp.INT (diode-side gate)
-          (rppd units, cmim           ^ SEL/SELB     preamp.INR (output-side gate) <-- VREF (+cmim)
+          (rppd units, cmim           ^ SEL/SELB     preamp.INR (output-side gate) <-- VREFA
            across 3 sections)         |              preamp --OUT2--> buffer (2 inverters) --+--> FLAG, 50 fF
-TAP[3:0], HYST[1:0], SPEED ----> tap_decode <------------------------------------------------+
-                                      | FAST/FASTB      ^ VBP (tail), VBP2 (stage-2 load)
-IBIAS ---------------> bias ----------+-----------------+
-                      [core = preamp + buffer: drawn by layout/core.py]
+TAP[3:0], HYST[1:0], SPEED ---> tap_decode <---------------------------------------------+
+TAP2[3:0], EN2 --------------->   |  |  ^ FLAG2
+                                  |  |  +------------------------------------------------+
+          SEL2/SELB2, ON2, FAST2  |  | FAST/FASTB     ^ VBP, VBP2 (tail, stage-2 load)   |
+IBIAS ---------------> bias ------|--+----------------+                                  |
+  (2 pF on its diode) --------> bias2 (channel B's units and PMOS diodes, off with EN2)   |
+                                  v                                                      |
+VSENSE2 -> channel B: tap_string, tap_mux, core --> flag_gate (FLAG2 held at 0 by EN2) --+--> FLAG2, 50 fF
+VREF --+--> vref_filter (5 kOhm rppd, 20 pF cmim) --> VREFA (channel A's INR)
+       +--> vref_filter --> channel B's INR
+          [core = preamp + buffer: drawn by layout/core.py]
 ```
 
 The decode selects T[TAP] while FLAG is 0 and T[TAP + HYST] while it is 1 (T16 to T18 lie below
-T15 at 0.35/1.12, 0.35/1.14 and 0.35/1.16 of VSENSE). Each switch of the mux turns on fast and off
-slowly, so the tap that takes over holds VTAP while the old one lets go.
+T15 at 0.35/1.12, 0.35/1.14 and 0.35/1.16 of VSENSE), and the same for channel B from TAP2 and
+FLAG2. Each switch of the mux turns on fast and off slowly, so the tap that takes over holds VTAP
+while the old one lets go. Each channel's 20 pF of VREF decoupling sits behind its own 5 kOhm
+from the pin, so one channel's decision kick reaches the other through two RC sections.
 
 ## Results
 
@@ -163,11 +176,14 @@ over 20 mismatch samples at ss_hot the fast delay's mean and 3 sigma is 3.86 ns.
 
 ## Files
 
-- `cells/`: one block a file. Hand-written: `bias.sp`, `preamp.sp`, `buffer.sp`, `core.sp`,
-  `tap_mux.sp`, `droop_detector.sp` (top level). Generated, with their generators beside them:
+- `cells/`: one block a file. Hand-written: `bias.sp` (the IBIAS diode and channel A's mirror),
+  `bias2.sp` (channel B's mirror), `preamp.sp`, `buffer.sp`, `core.sp`, `tap_mux.sp`,
+  `vref_filter.sp`, `flag_gate.sp`, `droop_detector.sp` (top level, with channel B's level
+  `channel_b`). Generated, with their generators beside them:
   `tap_decode.sp` (by `tap_decode.py`: Yosys maps `rtl/tap_decode.sv` to sg13g2 cells) and
   `tap_string.sp` (by `tap_string.py`).
-- `rtl/tap_decode.sv`: TAP, HYST and SPEED decode (synthesisable SystemVerilog).
+- `rtl/tap_decode.sv`: both channels' TAP and HYST decode, SPEED and EN2 (synthesisable
+  SystemVerilog).
 - `layout/core.py`: the drawn core (preamp and buffer), the kit's SG13_dev PCells placed one at a
   time and wired by explicit paths; `make layout` writes build/layout/core.gds (not committed) and
   `make layout-png` the picture docs/core_layout.png (generated by it, committed beside it).
@@ -180,14 +196,20 @@ over 20 mismatch samples at ss_hot the fast delay's mean and 3 sigma is 3.86 ns.
   balance (trip without mismatch). On the core alone: core_step (signoff/core.toml).
   The hysteresis benches (hyst_width, hyst_delay, chatter, and hyst_loop for the datasheet) share
   `hyst15.inc`; chatter's rail noise is `chatter_noise.inc`, generated by `chatter_noise.py`
-  (fixed seed) and committed beside it.
+  (fixed seed) and committed beside it. `detector.inc` places channel A on the bench's nodes with
+  channel B off; `detector_b.inc` places channel B on the same nodes with channel A on, so that
+  `step.inc`, `offset.inc` and `function.inc` serve both. Channel B's benches: b_delay, b_offset,
+  b_function, power_two (both channels on), crosstalk (channel B's trip while channel A toggles),
+  en2 (EN2 off, on and without IBIAS), en2_current (channel B on a supply of its own with EN2 at
+  0) and vref_noise (the VREF filter's kT/C in .noise).
 - `droop/`: `gmid.py` (sweeps and tables), `size.py` (the sizing table of every transistor, held
   against the netlists, and the headroom rule), `layout_rules.py` (LU.b and the wide-line spacing
   measured on the drawn core), `model.py` (offset, delay and noise from block runs; as the model
   bench, `python3 -m droop.model` under signoff, it makes its block runs and the transistor delay at
   50 mV at the corner and prints delay_error_pct).
 - `benches/logic.py` with `tap_decode_tb.sv` and `tap_decode_reset_tb.sv`: the logic's Icarus
-  bench of rtl/tap_decode.sv against a reference model (every TAP, HYST, FLAG and SPEED code) and the reset
+  bench of rtl/tap_decode.sv against a reference model (every code of its 14 inputs, both
+  channels) and the reset
   test on the Yosys mapping and on the committed netlist, with the kit's cell models.
 - `flow/`: `run.py` runs ORFS (in $FLOW_HOME) on tap_decode with `config.mk` and
   `tap_decode.sdc` (a virtual clock, input and output delays, slow and fast corners, 5 % derate)
@@ -198,13 +220,13 @@ over 20 mismatch samples at ss_hot the fast delay's mean and 3 sigma is 3.86 ns.
   committed beside it) and `docs/tables.py` (types the electrical table from a sign-off run).
 - `tests/`: pytest, with its inputs in `tests/cases/`; `tests/faults/` the planted faults that
   the sign-off applies to a copy (mirror_side, core_without_ties, pair_ninth, tap_bits_swapped,
-  hyst_subtracts).
+  hyst_subtracts, tap2_from_tap).
 - `signoff/`: `droop.limits.toml` (the specification's locked rows, an equal copy), `droop.toml`
   (cells, benches, faults, the project's own rows), `core.toml` (the drawn core: DRC, LVS,
   extraction, one row), `pending` (what is not met or not built yet).
 - `sweeps/`: configurations for runs outside CI, `crossings.toml` (`make crossings`) and
   `mismatch.toml` (`make mismatch`), whose results are in docs/crossings.md with those of `make
-  hysteresis`, and `loop.toml` (the datasheet's hysteresis loop).
+  hysteresis` and `make second-rail`, and `loop.toml` (the datasheet's hysteresis loop).
 - `docs/failures.md` (design failures, cause and fix), `docs/crossings.md` (crossings and
   mismatch runs), `doc/design_review.rst` (the design review's table).
 
@@ -248,8 +270,9 @@ One bench at one corner while designing: `make sim BENCH=delay CORNER=ss_cold`.
 
 Runs outside CI whose results are recorded in docs/crossings.md: `make hysteresis` (the
 hysteresis rows at every corner of the configuration in both modes, and the width at every tap),
-`make crossings` (nine more corners at the crossings of the specification's ranges) and `make
-mismatch` (the fast delay over 20 mismatch samples at ss_hot).
+`make second-rail` (channel B's rows at every corner in their modes, and its offset in both
+modes), `make crossings` (nine more corners at the crossings of the specification's ranges) and
+`make mismatch` (the fast delay over 20 mismatch samples at ss_hot).
 
 The datasheet's runs and plots, outside CI (matplotlib is needed in the virtual environment):
 

@@ -317,3 +317,29 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   coarse crossing left one of 100 samples to ngspice's transient fallback (it starts 5 mV below).
 - Fix: steps by truncation error at trtol 1, at most 0.5 ns through edges and 5 ns on holds;
   KLU for every deck without .noise; each tap's noise on its own copy; the longest runs first.
+
+## FLAG2 late without IBIAS
+- Seen: with channel B on (EN2 at 1) and IBIAS absent, FLAG2 came to 1 only 1.1 us after VDDA
+  was up at ff 1.08 V 105 C, fast mode, VSENSE2 at 1.32 V, against 0.7 us for FLAG with channel B
+  off (en2 bench, run 3; modes bench, run 3).
+- Cause: VDDA's rise couples onto the IBIAS diode's gate line, and with channel B on, its units
+  double that charge: the line rose to 70 mV and leaked away through the diode over about 1 us,
+  while every unit of both channels leaked into its PMOS diode and held VBP and VBP2 under VDDA.
+  Channel B's tap sat at 0.42 V (VSENSE2 at 1.32 V), which holds stage 1 toward FLAG2 at 0 longer
+  than channel A's 0.38 V.
+- Fix: 2 pF of cmim on the IBIAS line in bias: it stays at 5 mV and FLAG2 is at 1 from 0.7 us.
+
+## Channel B's off current read from an operating point
+- Seen: en2_current's operating point with EN2 at 0 failed at ss_cold in both modes ("timestep
+  too small", then NaN), and the figures of the first runs were empty.
+- Cause: with EN2 at 0 the drains of channel B's mirror units float between two off switches,
+  and at -40 C nothing but gmin holds them.
+- Fix: the bench ramps its supplies, IBIAS and rail from 0 in 100 ns and averages the currents
+  over the last 0.5 us of a 2 us transient.
+
+## Crosstalk bench too long for CI
+- Seen: the first crosstalk bench took 20 minutes a run at tt (6 mV/us ramps over +-6 mV and a
+  1 us hold, channel A toggling for 9 us: 180 decisions of channel A).
+- Cause: each of channel A's decisions needs a few hundred small steps of the whole macro.
+- Fix: ramps over +-4 mV at 16 mV/us (the mean of the falling and rising crossings cancels the
+  ramp's lag) and a 0.4 us hold, channel A toggling for 1.4 us: about 5 minutes a run at tt.
