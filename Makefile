@@ -64,7 +64,7 @@ hysteresis: layout
 # Recorded in docs/crossings.md.
 second-rail: layout
 	signoff sim signoff/droop.toml crosstalk en2 --corner $(CORNERS) --out build/second_rail/long -j 8
-	signoff sim signoff/droop.toml b_delay b_function power_two en2_current vref_noise --corner $(CORNERS) --out build/second_rail/rows -j 8
+	signoff sim signoff/droop.toml b_delay b_function b_hyst_delay power_two en2_current vref_noise --corner $(CORNERS) --out build/second_rail/rows -j 8
 	signoff sim signoff/droop.toml b_offset --corner tt --at fast=0,1 --at vdd=1.08 --out build/second_rail/offset -j 8
 
 # outside CI: transistor points beside the model's delay curves (three taps, three overdrives, both

@@ -9,6 +9,7 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "tap_decode.sv")
+CHANNEL_RTL = os.path.join(ROOT, "rtl", "tap_channel.sv")  # one per channel inside tap_decode
 BENCH = os.path.join(ROOT, "benches", "tap_decode_tb.sv")
 RESET_BENCH = os.path.join(ROOT, "benches", "tap_decode_reset_tb.sv")
 MAPPER = os.path.join(ROOT, "cells", "tap_decode.py")
@@ -188,7 +189,7 @@ def bench(work):
     for tool in TOOLS:
         if not shutil.which(tool):
             raise BenchError(f"{tool} not found on PATH")
-    for f in [RTL, BENCH, RESET_BENCH, MAPPER] + CELL_MODELS:
+    for f in [RTL, CHANNEL_RTL, BENCH, RESET_BENCH, MAPPER] + CELL_MODELS:
         if not os.path.isfile(f):
             raise BenchError(f"missing {f}")
     mapped = os.path.join(work, "tap_decode_mapped.v")
@@ -198,7 +199,7 @@ def bench(work):
     with open(os.path.join(work, "netlist_source.txt"), "w") as f:
         f.write(f"{source}\n")
     cells = [arg for m in CELL_MODELS for arg in ("-l", m)]  # only the cells used are elaborated
-    failures = check_failures(simulate("rtl", [BENCH, RTL], work), "rtl")
+    failures = check_failures(simulate("rtl", [BENCH, CHANNEL_RTL, RTL], work), "rtl")
     unknown = 0
     for name, netlist in (("mapped", mapped), ("netlist", signed)):
         failures += check_failures(simulate(name, [BENCH, netlist] + cells, work), name)

@@ -6,7 +6,8 @@ ngspice runs on the kit's devices for its figures (R1 to R12), and a second read
 C2. The first cut was then run with its benches at the hot corners and the crossings (findings 1
 to 8, R13 to R19), and building the model, the logic and the faults gave findings 9 to 13. Last,
 the landed design was run and the plan for hysteresis, a second rail and the whole macro was read
-(R20 to R25), and building the hysteresis gave findings 14 to 16.
+(R20 to R25), and building the hysteresis gave findings 14 to 16 and the second rail findings 17
+and 18.
 
 Severity:
 
@@ -408,9 +409,17 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        40 pF node that moves the other channel's trip by 1.0 to 1.2 mV at its rail, against a
        1 mV row.
      - medium
-     - Each channel's 20 pF behind its own rppd of about 5 kOhm from the pin.
-     - Not built yet (it belongs to the second rail).
-     - Not built yet.
+     - Each channel's 20 pF behind its own rppd of about 5 kOhm from the pin
+       (cells/vref_filter.sp: w 1 um, l 19 um).
+     - crosstalk bench (rows crosstalk_trip_shift, crosstalk_flag2_crossings); each channel's own
+       kick on its plate, ``vref_dip_mv`` of delay and b_delay; vref_noise (row
+       vref_filter_noise).
+     - Met: ``make second-rail`` (cells of 8dd436c), channel B's trip moves -0.062 to -0.142 mV
+       at the rail while channel A toggles at 20 MHz, six corners, both modes; no FLAG2 crossing
+       5 mV above the trip. Each channel's own kick on its plate at tt, fast: 1.23 mV (A) and
+       1.24 mV (B), against 1.20 mV on the shared 20 pF before. The rppd's noise shows in
+       .noise: 0.97 to 1.25 times sqrt(kT/C) at the plate. The plate now recovers from its own
+       kick in about 140 ns instead of 40 ns (finding 18).
    * - R24
      - Macro area. The strings' cmim is 27 pF each, and the decode's default ORFS die is
        140 x 140 um with its ring on TopMetal: 94,000 um2 before bias, mux, straps and spacing,
@@ -464,3 +473,27 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
      - Fixed: four crossings in all 192 every-tap runs of ``make hysteresis`` (cells of
        c0a7f6a); width error +0.002 to +0.452 mV. The dummies' load on VTAP moved
        hyst_release_fast at ss_hot from 3.74 to 3.89 ns (limit 4 ns).
+   * - 17
+     - FLAG2 late without IBIAS. With channel B on and IBIAS absent, VDDA's rise coupled onto the
+       IBIAS diode's gate line through twice as many units as before; the line rose to 70 mV and
+       leaked away over about 1 us, both channels' units leaked into their PMOS diodes, and FLAG2
+       came to 1 only 1.1 us after VDDA was up (ff 1.08 V 105 C, fast, VSENSE2 at 1.32 V, en2
+       bench).
+     - high
+     - 2 pF of cmim on the IBIAS line (cells/bias.sp, XCIB): it stays at 5 mV, FLAG2 is at 1
+       from 0.7 us.
+     - en2 bench (row b_noibias), modes bench (row modes_noibias) at every corner.
+     - Fixed: b_noibias 100 % at all six corners in both modes (``make second-rail``, cells of
+       8dd436c).
+   * - 18
+     - Each VREF plate remembers its own kick longer. Behind 5 kOhm and the bench's 2 kOhm the
+       plate recovers in about 140 ns instead of 40 ns, so a decision within that time of the
+       last one sees up to 1.2 mV at the input (3.9 mV at the rail) of the last kick, toward the
+       other state: the rising-rail edge of the delay bench, 100 ns after the falling one, came
+       2.61 to 2.56 ns at tt, fast.
+     - low
+     - None in the circuit: the hysteresis (6.4 mV at the input at HYST 1) exceeds the residue,
+       and the delay rows improve with it. The chatter, hysteresis and function rows show it.
+     - chatter, hyst_delay and function rows in CI; ``make second-rail`` for channel B.
+     - Open to the CI run's hysteresis rows (README results).
+

@@ -5,7 +5,8 @@ PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
 export DESIGN_NAME = tap_decode
 export PLATFORM    = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/tap_decode.sv
+# tap_decode and the tap_channel it instantiates for each channel
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/tap_channel.sv $(PROJECT_ROOT)/rtl/tap_decode.sv
 export SDC_FILE      = $(PROJECT_ROOT)/flow/tap_decode.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -28,11 +28,11 @@ def test_swapped_bits_read_32768():
     assert logic.check_failures(case("logic_check_swapped.txt")) == 8192 * 4
 
 
-def test_subtracted_shift_reads_23040():
-    # channel A only: FLAG 1 and HYST 1 to 3 are 96 of its codes, each with 64 of channel B's;
-    # 84 x 64 select TAP - HYST (four bits wrong), and 12 x 64 with TAP below HYST select nothing
-    # (the wanted sel and selb bits wrong)
-    assert logic.check_failures(case("logic_check_subtracts.txt")) == 84 * 64 * 4 + 12 * 64 * 2
+def test_subtracted_shift_reads_46080():
+    # both channels, each in its own tap_channel: its flag 1 and HYST 1 to 3 are 96 of its 256
+    # codes, each with 64 of the other channel's; 84 x 64 select TAP - HYST (four bits wrong), and
+    # 12 x 64 with TAP below HYST select nothing (the wanted sel and selb bits wrong)
+    assert logic.check_failures(case("logic_check_subtracts.txt")) == 2 * (84 * 64 * 4 + 12 * 64 * 2)
 
 
 def test_channel_b_from_tap_reads_61440():
@@ -43,10 +43,10 @@ def test_channel_b_from_tap_reads_61440():
     assert logic.check_failures(case("logic_check_tap2_from_tap.txt")) == 240 * 64 * 4
 
 
-def test_reset_reads_35_unknown():
-    # fastb undriven at each of the 25 codes; fast2 = NOR(fastb, on2b) and the fast2b after it
-    # unknown at the 5 codes with EN2 1 (12, 18, 19, 23, 24), where on2b is 0
-    assert logic.reset_unknown(case("logic_reset_fastb_unknown.txt")) == 25 + 5 * 2
+def test_reset_reads_25_unknown():
+    # the netlist without XFASTB: fastb undriven at each of the 25 codes; fast2 = AND(EN2, SPEED)
+    # and its inverter take nothing from fastb
+    assert logic.reset_unknown(case("logic_reset_fastb_unknown.txt")) == 25
 
 
 # REFUSALS
@@ -100,21 +100,21 @@ def fake_runs(monkeypatch, runs):
 
 
 def test_sum_of_runs(monkeypatch, tmp_path):
-    # failures: RTL 0, mapped 32768, netlist 0; unknown: mapped 35, netlist 0
+    # failures: RTL 0, mapped 32768, netlist 0; unknown: mapped 25, netlist 0
     fake_runs(monkeypatch, {"rtl": "logic_check_clean.txt", "mapped": "logic_check_swapped.txt",
                             "netlist": "logic_check_clean.txt", "mapped_reset": "logic_reset_fastb_unknown.txt",
                             "netlist_reset": "logic_reset_clean.txt"})
-    assert logic.bench(str(tmp_path)) == (32768, 35)
+    assert logic.bench(str(tmp_path)) == (32768, 25)
     # the other way round
     fake_runs(monkeypatch, {"rtl": "logic_check_clean.txt", "mapped": "logic_check_clean.txt",
                             "netlist": "logic_check_swapped.txt", "mapped_reset": "logic_reset_clean.txt",
                             "netlist_reset": "logic_reset_fastb_unknown.txt"})
-    assert logic.bench(str(tmp_path)) == (32768, 35)
+    assert logic.bench(str(tmp_path)) == (32768, 25)
     # RTL and both netlists at fault
     fake_runs(monkeypatch, {"rtl": "logic_check_swapped.txt", "mapped": "logic_check_swapped.txt",
                             "netlist": "logic_check_swapped.txt", "mapped_reset": "logic_reset_fastb_unknown.txt",
                             "netlist_reset": "logic_reset_fastb_unknown.txt"})
-    assert logic.bench(str(tmp_path)) == (3 * 32768, 2 * 35)
+    assert logic.bench(str(tmp_path)) == (3 * 32768, 2 * 25)
     # channel A's fault in the RTL and mapping, channel B's in the netlist
     fake_runs(monkeypatch, {"rtl": "logic_check_swapped.txt", "mapped": "logic_check_swapped.txt",
                             "netlist": "logic_check_tap2_from_tap.txt", "mapped_reset": "logic_reset_clean.txt",
@@ -131,6 +131,15 @@ def test_garbled_run_prints_no_figure(monkeypatch, tmp_path, capsys):
         logic.main()
     assert e.value.code not in (0, None)
     assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["RTL", "CHANNEL_RTL"])
+def test_missing_rtl_fails(monkeypatch, tmp_path, name):
+    # tap_decode and the tap_channel it instantiates: either one missing stops the bench
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: tool)
+    monkeypatch.setattr(logic, name, str(tmp_path / "missing.sv"))
+    with pytest.raises(logic.BenchError, match="missing .*missing.sv"):
+        logic.bench(str(tmp_path))
 
 
 def test_missing_tool_fails(tmp_path):

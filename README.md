@@ -167,12 +167,16 @@ over 20 mismatch samples at ss_hot the fast delay's mean and 3 sigma is 3.86 ns.
 |---|---|---|
 | VDDA, VSS | supply | analog supply 1.08 to 1.32 V |
 | VSENSE | analog in | the sensed core rail, 0 to 1.32 V; draws about 14 uA at 1.32 V (string bench) |
-| VREF | analog in | 0.35 V reference, decoupled on the macro by 20 pF of cmim |
+| VREF | analog in | 0.35 V reference; each channel decouples it by 20 pF of cmim behind 5 kOhm of rppd (vref_filter) |
 | IBIAS | analog in | 5 uA sunk into the macro |
 | TAP[3:0] | static digital in | trip point 0.80 + 0.02*TAP V (TAP 15: 1.10 V) |
 | HYST[1:0] | static digital in | release threshold 20*HYST mV above the trip point (0, 20, 40, 60 mV); 0 gives the detector without hysteresis |
 | SPEED | digital in | 1 fast mode, 0 low-power mode (every biased branch at 1/8). May change in use; each mode's delay limit holds for a 50 mV droop that starts 20 ns after a change, either way (modes_speed bench, rows modes_settle_fast and modes_settle_lp), and FLAG does not cross vdd/2 during a change with the rail held 50 mV either side of the trip (modes_speed_crossings) |
 | FLAG | digital out | 1 while VSENSE is below the trip point (with HYST, until it rises 20*HYST mV above it), and while IBIAS is absent (from under 1 us after VDDA is up: modes bench, row modes_noibias); drives 50 fF, beside the decode's one buffer input (2.3 fF) |
+| VSENSE2 | analog in | the second sensed rail, top of channel B's string, 0 to 1.32 V, independent of VDDA and VSENSE; its string draws 11.9 to 14.8 uA at 1.32 V, with EN2 at 0 as well (en2_current bench) |
+| TAP2[3:0] | static digital in | channel B's trip point 0.80 + 0.02*TAP2 V |
+| EN2 | static digital in | 1 turns channel B on; 0 switches its mirror off (at most 1.49 uA of VDDA current, at ff 1.08 V 105 C: row en2_off_current) and holds FLAG2 at 0. After EN2 rises, FLAG2 reads 1 until channel B is biased (up to 45 ns fast, 329 ns low power), and a droop 1 us later is flagged within the delay limits (row en2_settle_fast; en2 bench) |
+| FLAG2 | digital out | as FLAG, for VSENSE2, HYST shared; 0 while EN2 is 0, and 1 with EN2 at 1 while IBIAS is absent (row b_noibias); drives 50 fF, beside the decode's one buffer input |
 
 ## Files
 

@@ -257,3 +257,65 @@ before the dummy switches (cells of 8537881) the tt run gave six crossings in 10
 fast-mode runs (HYST 1 at TAP 2, 4, 6, 8, 10 and 12; HYST 2 at TAP 1, 4, 5 and 8): the new
 switch's turn-on kicked FLAG back at the droop edge (docs/failures.md, droop hand-over kicking
 FLAG back at the other taps). The slow-corner runs were added to the target with the fix.
+
+## Second rail
+
+`make second-rail` on the cells and benches of commit 8dd436c runs channel B's rows at the six
+corners of signoff/droop.toml, each row in its own modes, and channel B's offset (50 samples at
+tt, 1.08 V) in both modes. Channel B is judged on the extracted core, its string, mux, mirror,
+VREF filter and flag gate as schematics; channel A is on at TAP 15 with its rail 100 mV above its
+trip point unless a row says otherwise. CI runs each row at tt and at the corner named in its
+reason in signoff/droop.toml. Each figure is one run's; the run times are each run's time from
+start to end with eight runs at once.
+
+| corner | b_delay fast (ns) | b_delay low power (ns) | power_two fast (uW) | power_two low power (uW) | en2_off_current (uA) | b_function (of 32) |
+|---|---|---|---|---|---|---|
+| tt | 2.62 | 8.08 | 1043 | 159 | 0.014 | 32, 32 |
+| ss_cold | 3.07 | 8.93 | 851 | 135 | 0.0021 | 32, 32 |
+| ss_hot | 3.48 | 9.42 | 898 | 145 | 0.080 | 32, 32 |
+| ff_cold | 2.09 | 7.05 | 1198 | 175 | 0.018 | 32, 32 |
+| ff_hot_lo | 2.75 | 7.97 | 959 | 160 | 1.49 | 32, 32 |
+| fs_hot_hi | 2.80 | 9.47 | 1182 | 182 | 0.31 | 32, 32 |
+
+The power rows hold at tt (1.6 mW and 200 uW); the other corners are printed. en2_off_current is
+the same in both modes to 0.1 %; the figure leaves out channel B's cells in the decode, which stay
+on VDDA in the en2_current bench. The string draws 11.9 to 14.8 uA from VSENSE2 at 1.32 V while
+EN2 is 0 (en2_current, least at ss_cold and ss_hot, most at ff_cold).
+
+Crosstalk: channel B's trip against channel A toggling its rail +-150 mV about its trip at
+20 MHz (crosstalk bench, about 5.5 to 7 minutes a run):
+
+| corner | still, fast (mV) | shift, fast (mV) | still, low power (mV) | shift, low power (mV) | FLAG2 crossings |
+|---|---|---|---|---|---|
+| tt | -0.672 | -0.097 | +0.639 | -0.101 | 0, 0 |
+| ss_cold | +0.931 | -0.142 | +1.180 | -0.103 | 0, 0 |
+| ss_hot | -0.129 | -0.117 | -0.125 | -0.091 | 0, 0 |
+| ff_cold | -1.117 | -0.072 | +1.331 | -0.106 | 0, 0 |
+| ff_hot_lo | -1.464 | -0.068 | -0.721 | -0.062 | 0, 0 |
+| fs_hot_hi | -1.486 | -0.066 | -0.172 | -0.081 | 0, 0 |
+
+"Still" is channel B's trip at the rail with channel A still, from the mean of the falling and
+rising ramp crossings (16 mV/us), less 1.10 V; "shift" is crosstalk_trip_shift (+-1 mV). FLAG2
+made no crossing while held 5 mV above the trip with channel A toggling, and no extra edge on any
+ramp.
+
+EN2 and IBIAS (en2 bench, about 3 to 4 minutes a run):
+
+| corner | FLAG2 off, greatest (% of VDDA) | FLAG2 without IBIAS, least (%) | settle, fast (ns) | settle, low power (ns) | FLAG2 valid after EN2, fast (ns) | low power (ns) |
+|---|---|---|---|---|---|---|
+| tt | < 0.01 | 100 | 2.16 | 7.92 | 35.0 | 230 |
+| ss_cold | < 0.01 | 100 | 2.66 | 8.97 | 44.8 | 329 |
+| ss_hot | < 0.01 | 100 | 2.79 | 9.34 | 35.4 | 199 |
+| ff_cold | < 0.01 | 100 | 1.82 | 6.92 | 31.7 | 229 |
+| ff_hot_lo | < 0.01 | 100 | 2.32 | 7.98 | 22.3 | 98.0 |
+| fs_hot_hi | < 0.01 | 100 | 2.44 | 9.48 | 29.6 | 164 |
+
+"Settle" is channel B's delay on a 50 mV droop 1 us after EN2 rises (en2_settle_fast holds the
+fast column to 4 ns; the low-power column is printed). "Valid" is the time from EN2 rising to
+FLAG2's last entry below 10 % of VDDA with the rail 100 mV above the trip: FLAG2 reads 1 while
+channel B's mirror starts, because its core rests at 1 without bias. FLAG2 without IBIAS is from
+1 us after VDDA is up with EN2 at 1 (b_noibias).
+
+Channel B's offset, 50 samples at tt, 1.08 V, mean and 3 sigma: -8.87 to +9.29 mV in fast mode,
+-8.49 to +10.30 mV in low power (b_offset, +-24 mV; CI runs the fast mode). The VREF filter's
+noise over sqrt(kT/C) at its plate is 0.97 to 1.25 (vref_filter_noise).

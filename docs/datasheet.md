@@ -2,6 +2,7 @@
 
 reckon-droop watches a processor's core rail and raises FLAG while the rail is below a trip point
 chosen by a static 4-bit code, so that the clock generator can stretch cycles before timing fails.
+A second channel, turned on by EN2, watches a second rail with its own code and its own flag.
 A static 2-bit code adds hysteresis: FLAG then falls only once the rail has risen 20, 40 or 60 mV
 above the trip point. The rail is divided by a 19-tap rppd string, a transmission-gate mux picks
 the tap, and a two-stage
@@ -14,11 +15,16 @@ transistor is sized from gm/ID tables made from ngspice sweeps of the kit's devi
 
 ```
 VSENSE -> tap_string --T[18:0]--> tap_mux --VTAP--> preamp INT (diode side)
-          (rppd, cmim across          ^ SEL/SELB     preamp INR (output side) <-- VREF (20 pF cmim)
+          (rppd, cmim across          ^ SEL/SELB     preamp INR (output side) <-- VREFA
            three sections)            |              preamp --OUT2--> buffer --+--> FLAG (50 fF)
 TAP[3:0], HYST[1:0], SPEED ----> tap_decode <--------------------------------+
-                                      | FAST/FASTB      ^ VBP, VBP2
-IBIAS ---------------> bias ----------+-----------------+
+TAP2[3:0], EN2 --------------->    |  |   ^ FLAG2
+                                   |  |   +--------------------------------------------+
+                                   |  | FAST/FASTB      ^ VBP, VBP2                    |
+IBIAS (2 pF) --------> bias -------|--+-----------------+                              |
+                 +---> bias2 <-----+ ON2, FAST2 (channel B's VBP, VBP2)                |
+VSENSE2 -> channel B: tap_string, tap_mux, core --> flag_gate (EN2) -------------------+--> FLAG2 (50 fF)
+VREF --> vref_filter (5 kOhm, 20 pF) --> VREFA;  VREF --> vref_filter --> channel B's INR
 ```
 
 The preamplifier's first stage is a PMOS pair (ABBA) on an NMOS mirror (ABBA). VTAP drives the
@@ -36,12 +42,16 @@ kit's PCells and occupy 63.1 x 75.6 um.
 |---|---|---|
 | VDDA, VSS | supply | analog supply, also feeds the decode cells |
 | VSENSE | analog in | sensed core rail, top of the string; independent of VDDA |
-| VREF | analog in | 0.35 V reference; decoupled on the macro by 20 pF of cmim |
+| VREF | analog in | 0.35 V reference; each channel decouples it by 20 pF of cmim behind 5 kOhm of rppd |
 | IBIAS | analog in | 5 uA reference current sunk into the macro |
 | TAP[3:0] | static digital in | trip point 0.80 V + 20 mV * TAP |
 | HYST[1:0] | static digital in | release threshold 20 mV * HYST above the trip point; 0 for none |
 | SPEED | digital in | 1 fast mode, 0 low-power mode (every biased branch at 1/8); may change in use |
 | FLAG | digital out | 1 while VSENSE is below the trip point (with HYST, until it is 20 mV * HYST above it), and while IBIAS is absent; drives 50 fF |
+| VSENSE2 | analog in | second sensed rail, top of channel B's string; independent of VDDA and VSENSE; its string draws up to 14.8 uA at 1.32 V, with EN2 at 0 as well |
+| TAP2[3:0] | static digital in | channel B's trip point 0.80 V + 20 mV * TAP2 |
+| EN2 | static digital in | 1 turns channel B on; 0 turns its mirror off (under 1.5 uA from VDDA) and holds FLAG2 at 0 |
+| FLAG2 | digital out | as FLAG, for VSENSE2, with HYST shared; 0 while EN2 is 0; may read 1 for up to 0.33 us after EN2 rises; drives 50 fF |
 
 ## Operating conditions
 
@@ -129,6 +139,54 @@ converged to. Its small positive error is the two edges' lag behind the 5 mV/us 
 with the rail's rate of change (0.19, 0.56 and 1.45 mV at 3, 10 and 30 mV/us, tt, low power, HYST
 0, hyst_width runs with the rate changed and a 20 mV window). A part on a rail that moves faster sees a proportionally
 wider window.
+
+## Second rail
+
+Channel B watches VSENSE2 with its own code TAP2 and its own flag FLAG2, beside channel A on the
+same IBIAS, VREF pin, SPEED and HYST. Each channel has its own string, mux, drawn core and PMOS
+bias diodes: channel B's mirror units copy the IBIAS diode of channel A's bias, so channel A's tail
+kicks reach channel B's tail only through that diode's gate line. HYST acts on each channel through
+its own flag. EN2 at 1 turns channel B on. At 0 its mirror units are switched off in their drains,
+leakers hold its VBP and VBP2 at VDDA, and a NAND and an inverter hold FLAG2 at 0 (the gate's
+delay is part of channel B's delay). The string still loads VSENSE2 while EN2 is 0. With EN2 at 0
+every row of the specification is judged as before, and the power rows stand as they are.
+
+The VREF pin feeds each channel's 20 pF through its own 5 kOhm of rppd, so one channel's
+decision kick (about 1.2 mV on its own plate) reaches the other through two RC sections. With
+channel A's rail stepping +-150 mV about its trip point at 20 MHz, channel B's trip moves by
+-0.06 to -0.14 mV at the rail over the six corners in both modes, and FLAG2 makes no crossing with
+VSENSE2 held 5 mV above its trip. The series resistor makes each plate recover from its own kick
+in about 140 ns rather than 40 ns.
+
+When EN2 rises, channel B's mirror starts from VDDA, and FLAG2 reads 1 until it is biased: for
+22 to 45 ns in fast mode and 98 to 329 ns in low power with the rail 100 mV above the trip point.
+A droop 1 us after EN2 rises is flagged within 2.8 ns (fast) and 9.5 ns (low power). The figures
+below are from `make second-rail` on the cells of commit 8dd436c (docs/crossings.md), six corners,
+each row in its modes; CI judges each row at tt and at its worst corner.
+
+| figure | min | max | unit | row |
+|---|---|---|---|---|
+| Channel B's fast-mode delay at 50 mV, TAP2 15, channel A on | 2.09 | 3.48 | ns | b_delay_fast (4 ns) |
+| Channel B's low-power delay at 50 mV | 7.05 | 9.47 | ns | b_delay_lp (40 ns) |
+| Channel B's offset, mean and 3 sigma of 50 samples, tt 1.08 V, both modes | -8.87 | 10.3 | mV | b_offset (+-24 mV) |
+| Channel B's right decisions at 16 TAP2 codes, both modes (of 32) | 32 | 32 | | b_function (32) |
+| Trip shift of channel B while channel A toggles at 20 MHz | -0.142 | -0.062 | mV | crosstalk_trip_shift (+-1 mV) |
+| FLAG2 crossings, VSENSE2 5 mV above its trip, channel A toggling | 0 | 0 | | crosstalk_flag2_crossings (0) |
+| Supply power, both channels on, fast mode, tt | 1043 | 1043 | uW | power_fast_two (1.6 mW) |
+| Supply power, both channels on, low power, tt | 159 | 159 | uW | power_lp_two (200 uW) |
+| Supply power, both channels on, fast mode, other corners | 851 | 1198 | uW | printed |
+| Supply power, both channels on, low power, other corners | 135 | 182 | uW | printed |
+| Channel B's VDDA current with EN2 at 0, both modes | 0.0021 | 1.49 | uA | en2_off_current (2 uA) |
+| FLAG2 with EN2 at 0, VSENSE2 at 0 V, with and without IBIAS | < 0.01 | < 0.01 | % of VDDA | en2_off_flag2 (10 %) |
+| Channel B's fast delay, droop 1 us after EN2 rises | 1.82 | 2.79 | ns | en2_settle_fast (4 ns) |
+| FLAG2 with EN2 at 1 and IBIAS absent, from 1 us after VDDA | 100 | 100 | % of VDDA | b_noibias (90 %) |
+| VREF filter's noise at its plate over sqrt(kT/C), 1 kHz to 100 GHz | 0.969 | 1.25 | | vref_filter_noise (0.9 to 1.35) |
+
+Channel B's VDDA current with EN2 at 0 is most at ff 1.08 V 105 C, where its tail and stage-2
+load leak with their gates at VDDA; the figure leaves out channel B's decode cells. The kit's rppd
+gives more noise than kT/C at its plate, more so hot (1.10 at 25 C, 1.23 to 1.25 at 105 C), so
+each VREF plate's noise is 12.7 to 17.8 uV rms (vref_noise bench), 0.04 to 0.06 mV at the rail at
+TAP 15, under a tenth of the detector's noise figure.
 
 ## Electrical characteristics
 
