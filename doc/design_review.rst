@@ -7,7 +7,7 @@ C2. The first cut was then run with its benches at the hot corners and the cross
 to 8, R13 to R19), and building the model, the logic and the faults gave findings 9 to 13. Last,
 the landed design was run and the plan for hysteresis, a second rail and the whole macro was read
 (R20 to R25), and building the hysteresis gave findings 14 to 16 and the second rail findings 17
-and 18.
+to 19.
 
 Severity:
 
@@ -292,7 +292,7 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
    * - 13
      - logic_reset's row speaks of the routed netlist.
      - low
-     - benches/logic.py runs the reset test on the Yosys mapping of rtl/tap_decode.sv and on the
+     - benches/logic.py runs the reset test on the Yosys mapping of the RTL and on the
        committed cells/tap_decode.sp, with the kit's Verilog cell models.
      - Logic bench; the flow run's 6_final.v (flow bench, ``signoff sim`` at tt).
      - Listed: the routed netlist is not simulated, because benches share no results. 6_final.v
@@ -414,7 +414,7 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
      - crosstalk bench (rows crosstalk_trip_shift, crosstalk_flag2_crossings); each channel's own
        kick on its plate, ``vref_dip_mv`` of delay and b_delay; vref_noise (row
        vref_filter_noise).
-     - Met: ``make second-rail`` (cells of 8dd436c), channel B's trip moves -0.062 to -0.142 mV
+     - Met: ``make second-rail`` (cells of ad92d20), channel B's trip moves -0.062 to -0.142 mV
        at the rail while channel A toggles at 20 MHz, six corners, both modes; no FLAG2 crossing
        5 mV above the trip. Each channel's own kick on its plate at tt, fast: 1.23 mV (A) and
        1.24 mV (B), against 1.20 mV on the shared 20 pF before. The rppd's noise shows in
@@ -484,7 +484,7 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        from 0.7 us.
      - en2 bench (row b_noibias), modes bench (row modes_noibias) at every corner.
      - Fixed: b_noibias 100 % at all six corners in both modes (``make second-rail``, cells of
-       8dd436c).
+       ad92d20).
    * - 18
      - Each VREF plate remembers its own kick longer. Behind 5 kOhm and the bench's 2 kOhm the
        plate recovers in about 140 ns instead of 40 ns, so a decision within that time of the
@@ -496,4 +496,16 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        and the delay rows improve with it. The chatter, hysteresis and function rows show it.
      - chatter, hyst_delay and function rows in CI; ``make second-rail`` for channel B.
      - Open to the CI run's hysteresis rows (README results).
+   * - 19
+     - Two-channel decode mapped flat slows channel A's hand-over. ABC shared logic between the
+       channels and mapped channel A's select with other cells than the landed decode: on the
+       release at ss_hot, fast, HYST 1, SEL16 fell about 0.3 ns before SEL15 rose, VTAP swung
+       4.5 mV toward FLAG = 1 for 0.3 ns at the decision point, and FLAG made a runt pulse
+       (chatter: two extra edges).
+     - high
+     - rtl/tap_channel.sv is one channel's decode, placed twice by tap_decode; the mapper keeps
+       the hierarchy through ABC, so each channel's select cones equal the landed decode's.
+     - chatter and hyst_delay rows (channel A), b_hyst_delay rows (channel B), logic bench.
+     - Fixed: chatter_extra_edges 0 at tt and ss_hot, HYST 1, fast (chatter bench on the cells of
+       ad92d20); the CI run's rows in the README.
 

@@ -22,7 +22,7 @@ MODEL_FIGURES = (("model_tpd_ns", "Model delay, fast, TAP 15, 50 mV", "ns", "mod
 
 # where each bench's figures come from (signoff/droop.toml: the detector's benches run on the
 # extracted core with string, mux, decode and bias as schematics)
-SOURCES = {"headroom": "schematic", "stability": "schematic", "balance": "schematic",
+SOURCES = {"headroom": "schematic", "stability": "schematic", "balance": "schematic", "vref_noise": "schematic",
            "logic": "RTL and mapped netlist", "flow": "routed logic", "model": "model against extracted core"}
 EXTRACTED = "extracted core"
 

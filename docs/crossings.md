@@ -260,7 +260,7 @@ FLAG back at the other taps). The slow-corner runs were added to the target with
 
 ## Second rail
 
-`make second-rail` on the cells and benches of commit 8dd436c runs channel B's rows at the six
+`make second-rail` on the cells and benches of commit ad92d20 runs channel B's rows at the six
 corners of signoff/droop.toml, each row in its own modes, and channel B's offset (50 samples at
 tt, 1.08 V) in both modes. Channel B is judged on the extracted core, its string, mux, mirror,
 VREF filter and flag gate as schematics; channel A is on at TAP 15 with its rail 100 mV above its
@@ -268,14 +268,18 @@ trip point unless a row says otherwise. CI runs each row at tt and at the corner
 reason in signoff/droop.toml. Each figure is one run's; the run times are each run's time from
 start to end with eight runs at once.
 
-| corner | b_delay fast (ns) | b_delay low power (ns) | power_two fast (uW) | power_two low power (uW) | en2_off_current (uA) | b_function (of 32) |
-|---|---|---|---|---|---|---|
-| tt | 2.62 | 8.08 | 1043 | 159 | 0.014 | 32, 32 |
-| ss_cold | 3.07 | 8.93 | 851 | 135 | 0.0021 | 32, 32 |
-| ss_hot | 3.48 | 9.42 | 898 | 145 | 0.080 | 32, 32 |
-| ff_cold | 2.09 | 7.05 | 1198 | 175 | 0.018 | 32, 32 |
-| ff_hot_lo | 2.75 | 7.97 | 959 | 160 | 1.49 | 32, 32 |
-| fs_hot_hi | 2.80 | 9.47 | 1182 | 182 | 0.31 | 32, 32 |
+| corner | b_delay fast (ns) | b_delay low power (ns) | release at HYST 1, fast (ns) | power_two fast (uW) | power_two low power (uW) | en2_off_current (uA) | b_function (of 32) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.62 | 8.08 | 3.00 | 1043 | 159 | 0.014 | 32, 32 |
+| ss_cold | 3.07 | 8.93 | 3.49 | 851 | 135 | 0.0021 | 32, 32 |
+| ss_hot | 3.48 | 9.42 | 3.91 | 898 | 145 | 0.080 | 32, 32 |
+| ff_cold | 2.09 | 7.05 | 2.43 | 1198 | 175 | 0.018 | 32, 32 |
+| ff_hot_lo | 2.75 | 7.97 | 3.11 | 959 | 160 | 1.49 | 32, 32 |
+| fs_hot_hi | 2.80 | 9.47 | 3.14 | 1182 | 182 | 0.31 | 32, 32 |
+
+The release column is b_hyst_release_fast (4 ns): channel B at TAP2 15, HYST 1, from 100 mV below
+the trip point to 50 mV above the release threshold. FLAG2 crossed vdd/2 exactly once after every
+release step, HYST 1 to 3, both modes, at all six corners (b_hyst_release_edges, 36 runs).
 
 The power rows hold at tt (1.6 mW and 200 uW); the other corners are printed. en2_off_current is
 the same in both modes to 0.1 %; the figure leaves out channel B's cells in the decode, which stay
@@ -283,7 +287,7 @@ on VDDA in the en2_current bench. The string draws 11.9 to 14.8 uA from VSENSE2 
 EN2 is 0 (en2_current, least at ss_cold and ss_hot, most at ff_cold).
 
 Crosstalk: channel B's trip against channel A toggling its rail +-150 mV about its trip at
-20 MHz (crosstalk bench, about 5.5 to 7 minutes a run):
+20 MHz (crosstalk bench, about 5.3 to 6.8 minutes a run):
 
 | corner | still, fast (mV) | shift, fast (mV) | still, low power (mV) | shift, low power (mV) | FLAG2 crossings |
 |---|---|---|---|---|---|
@@ -299,7 +303,7 @@ rising ramp crossings (16 mV/us), less 1.10 V; "shift" is crosstalk_trip_shift (
 made no crossing while held 5 mV above the trip with channel A toggling, and no extra edge on any
 ramp.
 
-EN2 and IBIAS (en2 bench, about 3 to 4 minutes a run):
+EN2 and IBIAS (en2 bench, about 2.6 to 3.8 minutes a run):
 
 | corner | FLAG2 off, greatest (% of VDDA) | FLAG2 without IBIAS, least (%) | settle, fast (ns) | settle, low power (ns) | FLAG2 valid after EN2, fast (ns) | low power (ns) |
 |---|---|---|---|---|---|---|
@@ -316,6 +320,8 @@ FLAG2's last entry below 10 % of VDDA with the rail 100 mV above the trip: FLAG2
 channel B's mirror starts, because its core rests at 1 without bias. FLAG2 without IBIAS is from
 1 us after VDDA is up with EN2 at 1 (b_noibias).
 
-Channel B's offset, 50 samples at tt, 1.08 V, mean and 3 sigma: -8.87 to +9.29 mV in fast mode,
--8.49 to +10.30 mV in low power (b_offset, +-24 mV; CI runs the fast mode). The VREF filter's
+Channel B's offset, 50 samples at tt, 1.08 V, mean and 3 sigma: -8.95 to +8.10 mV in fast mode,
+-9.04 to +9.10 mV in low power (b_offset, +-24 mV; CI runs the fast mode). The samples' draws
+follow the netlist's device order, so they moved with the decode's mapping: on the cells of
+8dd436c (the decode mapped flat) the same run gave -8.87 to +9.29 and -8.49 to +10.30 mV. The VREF filter's
 noise over sqrt(kT/C) at its plate is 0.97 to 1.25 (vref_filter_noise).

@@ -161,15 +161,17 @@ in about 140 ns rather than 40 ns.
 When EN2 rises, channel B's mirror starts from VDDA, and FLAG2 reads 1 until it is biased: for
 22 to 45 ns in fast mode and 98 to 329 ns in low power with the rail 100 mV above the trip point.
 A droop 1 us after EN2 rises is flagged within 2.8 ns (fast) and 9.5 ns (low power). The figures
-below are from `make second-rail` on the cells of commit 8dd436c (docs/crossings.md), six corners,
+below are from `make second-rail` on the cells of commit ad92d20 (docs/crossings.md), six corners,
 each row in its modes; CI judges each row at tt and at its worst corner.
 
 | figure | min | max | unit | row |
 |---|---|---|---|---|
 | Channel B's fast-mode delay at 50 mV, TAP2 15, channel A on | 2.09 | 3.48 | ns | b_delay_fast (4 ns) |
 | Channel B's low-power delay at 50 mV | 7.05 | 9.47 | ns | b_delay_lp (40 ns) |
-| Channel B's offset, mean and 3 sigma of 50 samples, tt 1.08 V, both modes | -8.87 | 10.3 | mV | b_offset (+-24 mV) |
+| Channel B's offset, mean and 3 sigma of 50 samples, tt 1.08 V, both modes | -9.04 | 9.10 | mV | b_offset (+-24 mV) |
 | Channel B's right decisions at 16 TAP2 codes, both modes (of 32) | 32 | 32 | | b_function (32) |
+| Channel B's release delay at HYST 1, fast, 50 mV above the release threshold | 2.43 | 3.91 | ns | b_hyst_release_fast (4 ns) |
+| FLAG2's crossings after the release step, HYST 1 to 3, both modes | 1 | 1 | | b_hyst_release_edges (exactly 1) |
 | Trip shift of channel B while channel A toggles at 20 MHz | -0.142 | -0.062 | mV | crosstalk_trip_shift (+-1 mV) |
 | FLAG2 crossings, VSENSE2 5 mV above its trip, channel A toggling | 0 | 0 | | crosstalk_flag2_crossings (0) |
 | Supply power, both channels on, fast mode, tt | 1043 | 1043 | uW | power_fast_two (1.6 mW) |
@@ -380,5 +382,8 @@ both 1.08 V, fast mode (headroom bench, rows headroom and headroom_hot).
 - With HYST 2 or 3 the release reads the rail through the uncompensated taps T17 and T18 and
   takes up to 4.32 and 4.76 ns at ss_hot, fast mode (stretch row hyst_release_fast_all); HYST 1
   releases within 3.88 ns.
+- FLAG2 reads 1 while channel B's mirror starts after EN2 rises, for up to 45 ns in fast mode and
+  329 ns in low power (en2 bench); a clock generator that must not see it can ignore FLAG2 for
+  1 us after setting EN2, the settling time its delay rows are stated at.
 - The fast-mode noise and the 2 ns delay are stretch rows and are missed (1.97 mV and 3.44 ns at
   ss_hot).

@@ -343,3 +343,16 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Cause: each of channel A's decisions needs a few hundred small steps of the whole macro.
 - Fix: ramps over +-4 mV at 16 mV/us (the mean of the falling and rising crossings cancels the
   ramp's lag) and a 0.4 us hold, channel A toggling for 1.4 us: about 5 minutes a run at tt.
+
+## Channel A's hand-over slowed by the two-channel decode
+- Seen: with both channels' decode mapped as one flat module, chatter_extra_edges read 2 at
+  ss_hot, fast mode, HYST 1 (chatter bench): on the release, SEL16 fell about 0.3 ns before SEL15
+  rose, VTAP swung 4.5 mV toward FLAG = 1 for 0.3 ns while the preamplifier sat at its decision,
+  and FLAG made a 0.2 ns runt pulse 2.8 ns after it fell.
+- Cause: ABC shared logic between the two channels and mapped channel A's select differently
+  (an a21oi_1 where the landed decode had an a21oi_2 driving SEL15's cone), so the skew between
+  the falling and the rising select grew past what the mux's slow turn-off covers.
+- Fix: rtl/tap_channel.sv holds one channel's decode and tap_decode places it twice; the mapper
+  keeps the hierarchy through ABC and flattens after, so both channels get exactly the cells of
+  the landed one-channel decode (their select cones compare equal, output by output). Chatter at
+  ss_hot and tt, HYST 1: 0 extra edges again.
