@@ -7,7 +7,7 @@ C2. The first cut was then run with its benches at the hot corners and the cross
 to 8, R13 to R19), and building the model, the logic and the faults gave findings 9 to 13. Last,
 the landed design was run and the plan for hysteresis, a second rail and the whole macro was read
 (R20 to R25), and building the hysteresis gave findings 14 to 16 and the second rail findings 17
-to 19.
+to 20.
 
 Severity:
 
@@ -403,7 +403,10 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        (CI run of a61e464, stopped in its faults check); with the steps by truncation error and
        KLU, 2984 s in all, the faults check 1149 s (dacf58d); with each tap's noise on its own
        copy, 2045 s (ccf6e73). The same code with its records took 1839 s (CI run of fab949f,
-       spec check 1045 s, faults check 668 s). ``ci:wall_time`` stands in signoff/pending.
+       spec check 1045 s, faults check 668 s). With the second rail: 3044 s and 17,546 s of CPU
+       on a clean clone of 1f1e001 (spec check 1985 s, faults check 961 s), channel B's rows at
+       tt and their worst corner; the macro has about 1,300 transistors, 856 of them the
+       decode's kit cells. ``ci:wall_time`` and ``ci:cpu_time`` stand in signoff/pending.
    * - R23
      - Crosstalk through a shared VREF. One decision kicks 22 to 27 fC into VREF; on one shared
        40 pF node that moves the other channel's trip by 1.0 to 1.2 mV at its rail, against a
@@ -495,7 +498,9 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
      - None in the circuit: the hysteresis (6.4 mV at the input at HYST 1) exceeds the residue,
        and the delay rows improve with it. The chatter, hysteresis and function rows show it.
      - chatter, hyst_delay and function rows in CI; ``make second-rail`` for channel B.
-     - Open to the CI run's hysteresis rows (README results).
+     - Seen in the CI run of 1f1e001: chatter_extra_edges 0, hyst_release_edges 1 in every
+       run, width error +0.075 to +0.453 mV (0.385 mV at most on the one-channel cells),
+       delay_fast 3.38 ns at ss_hot (3.44 ns before).
    * - 19
      - Two-channel decode mapped flat slows channel A's hand-over. ABC shared logic between the
        channels and mapped channel A's select with other cells than the landed decode: on the
@@ -508,4 +513,18 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
      - chatter and hyst_delay rows (channel A), b_hyst_delay rows (channel B), logic bench.
      - Fixed: chatter_extra_edges 0 at tt and ss_hot, HYST 1, fast (chatter bench on the cells of
        ad92d20); the CI run's rows in the README.
+   * - 20
+     - The IBIAS line's 2 pF slows the bias after a SPEED change. The diode's line now settles
+       with about 2 pF over the diode's gm (some 60 ns at 5 uA) instead of 0.5 pF of gates, so
+       20 ns after SPEED goes to 1 the tail has not settled: modes_settle_fast 3.9957 ns at
+       ss_hot against 3.68 ns on the one-channel cells (CI run of 1f1e001), 4 ps inside 4 ns.
+       One modes_speed run at ss_hot, fast, with 37.5 fF on the line instead gave 3.77 ns; with
+       the VREF filter's rppd halved it gave 4.01 ns, so the filter is not the cause.
+     - medium
+     - None yet: the row is met. The levers are a smaller capacitor with a pull-down of the line
+       that acts only without IBIAS, or stronger VBP leakers (finding 17 needs FLAG2 at 1 within
+       1 us of VDDA without IBIAS), each to be run against modes_settle_fast and b_noibias at
+       every corner.
+     - modes_speed (row modes_settle_fast) at every corner, en2 (row b_noibias).
+     - Met with 4 ps to spare (CI run of 1f1e001).
 

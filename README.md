@@ -50,30 +50,36 @@ from the pin, so one channel's decision kick reaches the other through two RC se
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 94de6e8, which runs
-`signoff run signoff/core.toml` and `signoff run signoff/droop.toml`; the tables are typed from
-that run's build/signoff/droop/spec/table.md and build/signoff/core/spec/table.md. Worst over the
-corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V 105 C; ff_cold
-1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C; fs_hot_hi fs 1.32 V 105 C, the last two with bcs
-passives) unless a row names its corner.
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 1f1e001 with an
+empty HOME, which runs `signoff run signoff/core.toml` and `signoff run signoff/droop.toml`; the
+tables are typed from that run's build/signoff/droop/spec/table.md and
+build/signoff/core/spec/table.md. Worst over the corners of signoff/droop.toml (tt 1.2 V 25 C;
+ss_cold 1.08 V -40 C; ss_hot 1.08 V 105 C; ff_cold 1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C;
+fs_hot_hi fs 1.32 V 105 C, the last two with bcs passives) unless a row names its corner. Its last
+lines were SIGNOFF PASS for core and SIGNOFF OPEN for droop, where only the listed miss
+pair_ninth_offset fails (signoff/pending).
 
 Which figures are extracted: the benches on the detector (delay, offset, resolve, power, string,
-function, noise, modes, modes_speed, taps, hyst_width, hyst_delay, chatter) simulate the drawn
-core (preamp and buffer) from its capacitance extraction, with string, mux, decode and bias as
-schematics, which is why signoff prints "on the schematic" beside them; headroom, stability and
-balance run on the schematics of bias, preamp and buffer because they probe device operating
-points or break a loop inside the preamp; core_step runs on the extracted core alone. The model
-bench's block runs use the extracted core for the stage runs and the schematics of string, mux,
-bias and buffer, and its transistor delay runs on the same netlists as the delay bench. The run's
-planted faults mirror_side, tap_bits_swapped, hyst_subtracts and pair_ninth_model were caught, and
-pair_ninth_offset is the listed miss in signoff/pending (doc/design_review.rst, R12). The
-datasheet (docs/datasheet.md) gives every row's least, typical and greatest figure.
+function, noise, modes, modes_speed, taps, hyst_width, hyst_delay, chatter and channel B's
+benches) simulate the drawn core (preamp and buffer) of each channel from its capacitance
+extraction, with string, mux, decode, bias, bias2, VREF filter and flag gate as schematics, which
+is why signoff prints "on the schematic" beside them; headroom, stability and balance run on the
+schematics of bias, preamp and buffer because they probe device operating points or break a loop
+inside the preamp; vref_noise runs the VREF filter alone; core_step runs on the extracted core
+alone. The model bench's block runs use the extracted core for the stage runs and the schematics
+of string, mux, bias, VREF filter and buffer, and its transistor delay runs on the same netlists as
+the delay bench. The run's planted faults mirror_side (function_typical 0 of 32),
+tap_bits_swapped (logic_bench 98,304), hyst_subtracts (92,160), tap2_from_tap (b_function 17 of
+32, logic_bench 184,320) and pair_ninth_model (model_offset_pair 1.35 mV) were caught, and
+pair_ninth_offset (offset -16.35 to +16.48 mV) is the listed miss in signoff/pending
+(doc/design_review.rst, R12). The datasheet (docs/datasheet.md) gives every row's least, typical
+and greatest figure. Channel B is off (EN2 at 0) in every bench of channel A.
 
 | row | limit | figure | where, bench | status |
 |---|---|---|---|---|
-| delay_fast | <= 4 ns | 3.44 ns (2.10 ns at the fastest corner) | ss_hot, delay | met |
-| delay_lp | <= 40 ns | 9.45 ns | fs_hot_hi, delay | met |
-| offset | +-24 mV | -9.72 to +10.4 mV (mean and 3 sigma, 50 samples) | tt 1.08 V, low power, offset | met |
+| delay_fast | <= 4 ns | 3.38 ns (2.06 ns at the fastest corner) | ss_hot, delay | met |
+| delay_lp | <= 40 ns | 9.46 ns | fs_hot_hi, delay | met |
+| offset | +-24 mV | -10.5 to +12.0 mV (mean and 3 sigma, 50 samples) | tt 1.08 V, low power, offset | met |
 | resolve | >= 0.96 | 1 (50 of 50 samples) | ss_cold, fast, resolve | met |
 | power_fast | <= 800 uW | 524 uW | tt, power | met |
 | power_lp | <= 100 uW | 82.6 uW | tt, power | met |
@@ -81,11 +87,15 @@ datasheet (docs/datasheet.md) gives every row's least, typical and greatest figu
 | headroom | >= 0 mV | 47.5 mV | ss_cold, fast, headroom (schematic) | met |
 | function_typical | >= 32 | 32 in both modes | tt, function | met |
 | function_corners | >= 32 | 32 at every corner | function | met |
-| model_delay | <= 15 % | 7.64 % (0.503 % at the best corner) | ss_cold, fast, TAP 15, model | met |
-| logic_bench, logic_reset | 0 | 0, 0 (256 codes; 12 power-up codes on two netlists) | logic | met |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | 0, 0.374 ns, 0.160 ns (hold) | flow | met |
+| model_delay | <= 15 % | 9.70 % (0.396 % at the best corner) | ss_cold, fast, TAP 15, model | met |
+| logic_bench, logic_reset | 0 | 0, 0 (16,384 codes; 25 power-up codes on two netlists) | logic | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | 0, 0.227 ns, 0.134 ns (hold) | flow | met |
 | noise (stretch) | <= 1 mV | 1.97 mV (0.636 at the best corner) | ss_hot, noise | missed, gates nothing |
-| delay_fast_stretch (stretch) | <= 2 ns | 3.44 ns | ss_hot, delay | missed, gates nothing |
+| delay_fast_stretch (stretch) | <= 2 ns | 3.38 ns | ss_hot, delay | missed, gates nothing |
+
+The offset samples' draws follow the netlist's device order, so the offset moved with the second
+channel's devices (-9.72 to +10.4 mV on the one-channel cells of 94de6e8). model_delay grew at
+ss_cold from 7.64 % because the model's stage run now takes each channel's VREF filter.
 
 The project's own rows (signoff/droop.toml; limits from the specification's where it has one):
 
@@ -95,71 +105,112 @@ The project's own rows (signoff/droop.toml; limits from the specification's wher
 | modes_startup_flag0, _flag1 | <= 10 %, >= 90 % | < 0.01 %, 100 % | IBIAS starting 1 us after VDDA, modes | met |
 | modes_vsense_zero, _vsense_max | >= 90 %, <= 10 % | 100 %, < 0.01 % | modes | met |
 | modes_droop_fast | <= 4 ns | 2.78 ns | ss_hot, droop from vsense_max, modes | met |
-| modes_droop_lp | <= 40 ns | 9.55 ns | fs_hot_hi, modes | met |
+| modes_droop_lp | <= 40 ns | 9.56 ns | fs_hot_hi, modes | met |
 | modes_speed_crossings | 0 | 0 | SPEED both ways, rail 50 mV either side, modes_speed | met |
-| modes_settle_fast | <= 4 ns | 3.68 ns | ss_hot, 20 ns after SPEED goes to 1, modes_speed | met |
-| modes_settle_lp | <= 40 ns | 7.12 ns | ff_hot_lo, 20 ns after SPEED goes to 0, modes_speed | met |
+| modes_settle_fast | <= 4 ns | 4.00 ns (3.9957 ns; 3.68 ns on 94de6e8) | ss_hot, 20 ns after SPEED goes to 1, modes_speed | met |
+| modes_settle_lp | <= 40 ns | 6.83 ns | ff_hot_lo, 20 ns after SPEED goes to 0, modes_speed | met |
 | stability_short | 0 points | 0 | every corner, both modes, stability (schematic) | met |
-| stability_gm | >= 10 dB | 15.4 dB (where the phase reaches -180 degrees, 1.26 GHz, rail 1.32 V; \|T\| under 0 dB everywhere, so no phase margin applies) | ff_hot_lo, fast, stability (schematic) | met |
+| stability_gm | >= 10 dB | 15.4 dB (where the phase reaches -180 degrees, rail 1.32 V) | ff_hot_lo, fast, stability (schematic) | met |
 | stability_flag_crossings | 0 | 0 | worst rail point, stability (schematic) | met |
 | headroom_hot | >= 0 mV | 42.3 mV | ss_hot, fast, headroom (schematic) | met |
 | balance_offset | +-0.5 mV | -0.461 to +0.421 mV | ff_hot_lo fast, ff_cold low power, balance (schematic) | met |
-| taps_typical (stretch) | <= 4 ns | 4.50 ns (TAP 7; 2.31 ns at the fastest tap) | tt, fast, taps | missed, gates nothing |
-| taps_corners (stretch) | <= 4 ns | 5.51 ns (TAP 7) | ss_hot, fast, taps | missed, gates nothing |
+| taps_typical (stretch) | <= 4 ns | 4.43 ns (TAP 7; 2.28 ns at the fastest tap) | tt, fast, taps | missed, gates nothing |
+| taps_corners (stretch) | <= 4 ns | 5.43 ns (TAP 7) | ss_hot, fast, taps | missed, gates nothing |
 | model_offset_pair | <= 1.0 mV | 0.454 mV | fs_hot_hi, model | met |
 | core_delay_fast (signoff/core.toml) | <= 4 ns | 2.95 ns | ss_hot, core alone, core_step | met |
 
+modes_settle_fast holds with 4 ps to spare: the 2 pF on the IBIAS line (design review, finding
+17) settles more slowly after a SPEED change (3.77 ns at ss_hot with 37.5 fF there instead, one
+modes_speed run; finding 20).
+
 The hysteresis rows (signoff/droop.toml, TAP 15), in CI at tt and at each row's worst corner of
-`make hysteresis`; every corner and both modes are in docs/crossings.md:
+`make hysteresis` (whose own runs in docs/crossings.md are of the one-channel cells of c0a7f6a):
 
 | row | limit | figure | where, bench | status |
 |---|---|---|---|---|
-| hyst_width_error | +-1 mV | +0.013 to +0.385 mV | ss_cold, low power, HYST 1; hyst_width | met |
-| hyst_trip_shift | +-0.5 mV | +0.017 mV | ss_cold, low power; hyst_width | met |
+| hyst_width_error | +-1 mV | +0.075 to +0.453 mV | ss_cold, low power, HYST 1; hyst_width | met |
+| hyst_trip_shift | +-0.5 mV | +0.014 mV | ss_cold, low power; hyst_width | met |
 | hyst_droop_fast | <= 4 ns | 2.69 ns | ss_hot, HYST 3; hyst_delay | met |
-| hyst_droop_lp | <= 40 ns | 9.45 ns | fs_hot_hi, HYST 3; hyst_delay | met |
-| hyst_release_fast | <= 4 ns | 3.88 ns | ss_hot, HYST 1; hyst_delay | met |
-| hyst_release_lp | <= 40 ns | 9.79 ns | ss_hot, HYST 1; hyst_delay | met |
-| hyst_release_fast_all (stretch) | <= 4 ns | 4.76 ns (HYST 3; 4.32 ns at HYST 2) | ss_hot; hyst_delay | missed, gates nothing |
+| hyst_droop_lp | <= 40 ns | 9.46 ns | fs_hot_hi, HYST 3; hyst_delay | met |
+| hyst_release_fast | <= 4 ns | 3.81 ns | ss_hot, HYST 1; hyst_delay | met |
+| hyst_release_lp | <= 40 ns | 9.75 ns | ss_hot, HYST 1; hyst_delay | met |
+| hyst_release_fast_all (stretch) | <= 4 ns | 4.68 ns (HYST 3; 4.25 ns at HYST 2) | ss_hot; hyst_delay | missed, gates nothing |
 | hyst_release_edges | exactly 1 | 1 in every run | tt, ss_hot, HYST 1 to 3, both modes; hyst_delay | met |
 | chatter_extra_edges | 0 | 0 | tt, ss_hot, HYST 1, fast; chatter | met |
 | chatter_edges_hyst0 | printed | 2 | tt and ss_hot, HYST 0, fast; chatter | printed |
 
+The second rail's rows (signoff/droop.toml, TAP2 15, channel A on at TAP 15), in CI at tt and at
+each row's worst corner of `make second-rail`, whose runs at every corner in both modes are in
+docs/crossings.md:
+
+| row | limit | figure | where, bench | status |
+|---|---|---|---|---|
+| b_delay_fast | <= 4 ns | 3.48 ns | ss_hot, b_delay | met |
+| b_delay_lp | <= 40 ns | 9.47 ns | fs_hot_hi, b_delay | met |
+| b_offset | +-24 mV | -8.95 to +8.10 mV (mean and 3 sigma, 50 samples) | tt 1.08 V, fast, b_offset | met |
+| b_function | >= 32 | 32 in both modes | tt, ss_cold, b_function | met |
+| b_hyst_release_fast | <= 4 ns | 3.91 ns | ss_hot, HYST 1, b_hyst_delay | met |
+| b_hyst_release_edges | exactly 1 | 1 in every run | tt, HYST 1 to 3, both modes, b_hyst_delay | met |
+| crosstalk_trip_shift | +-1 mV | -0.142 mV (-0.097 at tt) | ss_cold, fast, crosstalk | met |
+| crosstalk_flag2_crossings | 0 | 0 | tt, ss_cold, both modes, crosstalk | met |
+| power_fast_two | <= 1600 uW | 1043 uW | tt, both channels on, power_two | met |
+| power_lp_two | <= 200 uW | 159 uW | tt, power_two | met |
+| en2_off_current | <= 2 uA | 1.49 uA | ff_hot_lo, both modes, en2_current | met |
+| en2_off_flag2 | <= 10 % | < 0.01 % | ff_hot_lo, en2 | met |
+| en2_settle_fast | <= 4 ns | 2.79 ns | ss_hot, droop 1 us after EN2 rises, en2 | met |
+| b_noibias | >= 90 % | 100 % | tt, ff_hot_lo, both modes, en2 | met |
+| vref_filter_noise | 0.9 to 1.35 | 0.969 to 1.25 | every corner, vref_noise (schematic) | met |
+
+Each channel's own decision kick on its VREF plate, fast mode, tt: 1.23 mV (channel A, delay
+bench) and 1.24 mV (channel B, b_delay), against 1.20 mV on the shared 20 pF of the one-channel
+macro. With EN2 at 0 the specification's power rows read as before (524 and 82.6 uW at tt).
+
 The benches' lengths in that run (seconds: each run's time from start to end, eight at once,
-summed over the bench's runs; the droop sign-off's spec check took 1196 s):
+summed over the bench's runs; 15,785 s in all; the droop sign-off's spec check took 1985 s):
 
 | bench | runs in CI | data rows per run (transient steps; sweep points of .dc, .ac and .noise; summed over a run's analyses) | run time summed (s) |
 |---|---|---|---|
-| balance | 12 | 501 | 35 |
-| chatter | 4 | 10,584 to 14,012 | 807 |
-| delay | 12 | 628 to 1,845 | 334 |
-| function | 7 | 3,042 to 4,542 | 897 |
-| headroom | 4 | 6 | 3 |
-| hyst_delay | 13 | 862 to 2,089 | 490 |
-| hyst_width | 12 | 2,457 to 2,550 | 751 |
-| modes | 12 | 3,449 to 4,784 | 1,373 |
-| modes_speed | 12 | 2,574 to 2,657 | 769 |
-| noise | 6 | 1,585 | 251 |
-| offset | 100 | 93 to 94 | 816 |
-| power | 2 | 464 to 2,061 | 45 |
-| resolve | 50 | 635 to 641 | 889 |
-| stability | 12 | 37,807 to 40,807 | 856 |
-| string | 6 | 1,015 | 36 |
-| taps | 31 | 629 to 660 | 617 |
-| model | 6 | (a command: block runs and the transistor delay at its corner) | 413 |
+| b_delay | 4 | 664 to 1,867 | 134 |
+| b_function | 4 | 3,503 to 4,854 | 710 |
+| b_hyst_delay | 7 | 910 to 2,131 | 300 |
+| b_offset | 50 | 94 | 622 |
+| balance | 12 | 501 | 15 |
+| chatter | 4 | 10,580 to 14,017 | 1,044 |
+| crosstalk | 4 | 9,208 to 9,604 | 1,361 |
+| delay | 12 | 629 to 1,845 | 537 |
+| en2 | 5 | 5,849 to 6,579 | 839 |
+| en2_current | 12 | 988 to 1,485 | 443 |
+| function | 7 | 3,034 to 4,547 | 1,062 |
+| headroom | 4 | 6 | 2 |
+| hyst_delay | 13 | 862 to 2,089 | 601 |
+| hyst_width | 12 | 2,458 to 2,547 | 927 |
+| modes | 12 | 3,471 to 4,845 | 1,607 |
+| modes_speed | 12 | 2,575 to 2,653 | 876 |
+| noise | 6 | 1,585 | 531 |
+| offset | 100 | 93 to 94 | 1,074 |
+| power | 2 | 464 to 2,061 | 58 |
+| power_two | 2 | 477 to 2,077 | 63 |
+| resolve | 50 | 636 to 641 | 1,069 |
+| stability | 12 | 37,807 to 40,807 | 837 |
+| string | 6 | 1,015 | 14 |
+| taps | 31 | 629 to 659 | 641 |
+| vref_noise | 6 | 163 | 1 |
+| model | 6 | (a command: block runs and the transistor delay at its corner) | 322 |
+| logic, flow | 1 each | (commands: Icarus; ORFS) | 6, 88 |
 
 The drawn core (signoff/core.toml, same run): DRC with the kit's deck clean, LVS matched,
 63.14 x 75.64 um (4776 um2); LU.b worst distance from a tie 11.28 um (limit 20 um) and no
 wide-line spacing violation (droop.layout_rules, `make layout-rules`). The planted faults:
 mirror_side (stage 1 inverted, in schematic and layout) fails function_typical, and
 core_without_ties fails the LU.b measurement (faults checks). Outside CI (docs/crossings.md):
-`make hysteresis` on the cells of c0a7f6a meets every hysteresis row at all six corners in both
-modes, and the width at every tap (tt in both modes, ss_cold and ss_hot in fast mode). `make
-crossings` and `make mismatch` on the cells of 94de6e8: at the nine crossings delay_fast is at
-most 3.46 ns and delay_lp 9.55 ns (ss 1.08 V 105 C, bcs passives), power_fast 599 uW, power_lp
-94.4 uW, headroom at least 31.1 mV, function 32 of 32 everywhere, string current at most
-14.5 uA; balance_offset misses at sf 1.32 V 105 C, fast (-0.61 mV, listed in signoff/pending);
-over 20 mismatch samples at ss_hot the fast delay's mean and 3 sigma is 3.86 ns.
+`make second-rail` on the cells of ad92d20 meets every row of the second rail at all six corners
+in both modes; `make crossings` on the cells of ad92d20: at the nine crossings delay_fast is at
+most 3.40 ns and delay_lp 9.53 ns (ss 1.08 V 105 C, bcs passives), channel B's delay 3.50 and
+9.63 ns there, power_fast 599 uW, power_lp 94.9 uW, headroom at least 31.1 mV, function 32 of 32
+everywhere, string current at most 14.5 uA, channel B's off current at most 1.49 uA;
+balance_offset misses at sf 1.32 V 105 C, fast (-0.61 mV, listed in signoff/pending). `make
+hysteresis` (cells of c0a7f6a) and `make mismatch` (cells of 94de6e8: 3.86 ns mean and 3 sigma
+over 20 samples at ss_hot) have not been run on the two-channel cells.
 
 ## Pins
 
@@ -248,19 +299,19 @@ Set up and run the main job (tables, generated netlists, the whole sign-off):
 
 CI (`.ci/run`) installs the Python packages (and Icarus and patch from Debian's packages where
 missing), builds the netlists and the drawn core, runs the tests, the layout measurement and both
-sign-offs, and prints signoff/pending. On a clean clone of commit 94de6e8 with an empty HOME it
-took 1982 s (33 minutes) on 8 cores, over the 30 minutes it aims at (listed in signoff/pending
-as ci:wall_time): the droop sign-off's spec check took 1196 s with all eight cores busy to its
-end, its faults check 664 s, where signoff runs each fault's rows on two cores and the offset
-fault's 100 runs set the length. Its last lines were SIGNOFF PASS for core and SIGNOFF OPEN for
-droop (what fails is on the pending list). The same code with these records (commit fab949f)
-took 1839 s in a second CI run, with the same figures and verdicts (spec check 1045 s, faults
-check 668 s). The transient benches step by
+sign-offs, and prints signoff/pending. On a clean clone of commit 1f1e001 with an empty HOME it
+took 3044 s (51 minutes) on 8 cores and 17,546 s of CPU (user time), over the 30 minutes and the
+12,000 s it aims at (listed in signoff/pending as ci:wall_time and ci:cpu_time). The time by
+configuration: signoff/core.toml under a minute; signoff/droop.toml's spec check 1985 s with all
+eight cores busy to its end, its faults check 961 s, where signoff runs each fault's rows on two
+cores and the offset fault's 100 runs set the length (956 s); the build, tests and layout
+measurement the rest. The one-channel macro took 1982 s (commit 94de6e8) and 7,405 s of CPU
+(fb54aba): every detector bench now simulates both channels, about 1,300 transistors against
+640, two thirds of them the decode's kit cells. Its last lines were SIGNOFF PASS for core and
+SIGNOFF OPEN for droop (what fails is on the pending list). The transient benches step by
 truncation error at trtol 1, at most 0.5 ns through the edges and 5 ns where a run waits for a
 level, and ngspice's KLU solver runs every deck but those with .noise: with the 50 ps steps and
-Sparse of before (CI run of a61e464), the droop sign-off's spec check alone took 2682 s: the
-detector's transistors had gone from about 430 to 726 with the hysteresis decode and the mux's
-gate drivers and dummy switches.
+Sparse of before (CI run of a61e464), the one-channel spec check alone took 2682 s.
 
 Run the tests (the README's test command, which CI calls):
 

@@ -29,63 +29,65 @@ drivers) gave 2.80 and 9.40 ns (fast, low power) with bcs, 2.79 and 9.30 ns
 typical and 2.78 and 9.21 ns with wcs, so the slowest set was kept; ff_hot_lo takes the fast
 passives of ff_cold.
 
-The runs below are on the cells and benches of commit 94de6e8, with the hysteresis (taps T16 to
-T18, the decode's shift, the mux's gate drivers and dummy switches), the VBP2 leaker XMKP2 and the
-bcs passives of ff_hot_lo and fs_hot_hi. Before them the same runs were on the cells of f9fe68b;
-the changes since are noted under each table.
+The runs below are on the cells and benches of commit ad92d20: two channels, each channel's VREF
+filter, 2 pF on the IBIAS line and the decode mapped a channel at a time, with channel B off
+(EN2 at 0) in the detector benches and on in b_delay and en2_current. The runs before them were
+on the cells of 94de6e8 (one channel) and f9fe68b; the changes since are noted under each table.
 
 `make crossings` runs, in this order (CROSSINGS is the list above):
 
-    signoff sim sweeps/crossings.toml string --corner $(CROSSINGS) --out build/crossings/string -j 4
-    signoff sim sweeps/crossings.toml headroom delay power function --corner $(CROSSINGS) --out build/crossings/detector -j 4
-    signoff sim sweeps/crossings.toml offset --samples 0 --corner $(CROSSINGS) --at fast=0,1 --out build/crossings/trip -j 4
-    signoff sim sweeps/crossings.toml balance --corner $(CROSSINGS) --out build/crossings/balance -j 4
-
-All four were run one after another with -j 8 (which changes only how many runs go at once) on
-the cells and benches of commit 94de6e8.
+    signoff sim sweeps/crossings.toml string --corner $(CROSSINGS) --out build/crossings/string -j 7
+    signoff sim sweeps/crossings.toml headroom delay power function b_delay en2_current --corner $(CROSSINGS) --out build/crossings/detector -j 7
+    signoff sim sweeps/crossings.toml offset --samples 0 --corner $(CROSSINGS) --at fast=0,1 --out build/crossings/trip -j 7
+    signoff sim sweeps/crossings.toml balance --corner $(CROSSINGS) --out build/crossings/balance -j 7
 
 ### Detector, fast mode (SPEED 1)
 
-| corner | delay, falling rail (FLAG rises) | delay, rising rail (FLAG falls) | headroom margin | power | function |
-|---|---|---|---|---|---|
-| sf_cold_lo | 2.20 ns | 2.72 ns | 112.2 mV | 453 uW | 32 of 32 |
-| sf_hot_lo | 2.43 ns | 3.10 ns | 34.9 mV | 470 uW | 32 of 32 |
-| sf_hot_hi | 2.25 ns | 2.84 ns | 31.1 mV | 595 uW | 32 of 32 |
-| fs_cold_hi | 2.01 ns | 2.24 ns | 130.0 mV | 583 uW | 32 of 32 |
-| fs_hot_lo | 2.49 ns | 3.00 ns | 66.0 mV | 465 uW | 32 of 32 |
-| fs_hot_hi | 2.39 ns | 2.80 ns | 66.2 mV | 594 uW | 32 of 32 |
-| ff_hot_lo | 2.26 ns | 2.73 ns | 63.3 mV | 482 uW | 32 of 32 |
-| ss_hot_bcs | 2.74 ns | 3.46 ns | 42.3 mV | 455 uW | 32 of 32 |
-| ff_cold_wcs | 1.75 ns | 2.08 ns | 133.8 mV | 599 uW | 32 of 32 |
+| corner | delay, falling rail (FLAG rises) | delay, rising rail (FLAG falls) | headroom margin | power | function | channel B's delay |
+|---|---|---|---|---|---|---|
+| sf_cold_lo | 2.20 ns | 2.67 ns | 112.2 mV | 453 uW | 32 of 32 | 2.75 ns |
+| sf_hot_lo | 2.43 ns | 3.05 ns | 34.9 mV | 471 uW | 32 of 32 | 3.12 ns |
+| sf_hot_hi | 2.25 ns | 2.79 ns | 31.1 mV | 596 uW | 32 of 32 | 2.84 ns |
+| fs_cold_hi | 2.01 ns | 2.20 ns | 130.0 mV | 583 uW | 32 of 32 | 2.25 ns |
+| fs_hot_lo | 2.49 ns | 2.95 ns | 66.0 mV | 465 uW | 32 of 32 | 3.02 ns |
+| fs_hot_hi | 2.40 ns | 2.75 ns | 66.2 mV | 595 uW | 32 of 32 | 2.80 ns |
+| ff_hot_lo | 2.26 ns | 2.69 ns | 63.3 mV | 484 uW | 32 of 32 | 2.75 ns |
+| ss_hot_bcs | 2.74 ns | 3.40 ns | 42.3 mV | 455 uW | 32 of 32 | 3.50 ns |
+| ff_cold_wcs | 1.75 ns | 2.04 ns | 133.8 mV | 599 uW | 32 of 32 | 2.08 ns |
 
 ### Detector, low-power mode (SPEED 0)
 
-| corner | delay, falling rail (FLAG rises) | delay, rising rail (FLAG falls) | headroom margin | power | function |
-|---|---|---|---|---|---|
-| sf_cold_lo | 7.31 ns | 7.92 ns | 185.4 mV | 73.5 uW | 32 of 32 |
-| sf_hot_lo | 7.95 ns | 8.64 ns | 144.4 mV | 78.5 uW | 32 of 32 |
-| sf_hot_hi | 7.97 ns | 8.64 ns | 141.5 mV | 93.6 uW | 32 of 32 |
-| fs_cold_hi | 8.15 ns | 7.54 ns | 184.0 mV | 85.5 uW | 32 of 32 |
-| fs_hot_lo | 9.19 ns | 8.21 ns | 155.5 mV | 78.0 uW | 32 of 32 |
-| fs_hot_hi | 9.45 ns | 8.37 ns | 154.3 mV | 94.4 uW | 32 of 32 |
-| ff_hot_lo | 7.95 ns | 7.56 ns | 166.6 mV | 82.5 uW | 32 of 32 |
-| ss_hot_bcs | 9.43 ns | 9.55 ns | 133.2 mV | 78.7 uW | 32 of 32 |
-| ff_cold_wcs | 6.80 ns | 6.88 ns | 200.5 mV | 87.2 uW | 32 of 32 |
+| corner | delay, falling rail (FLAG rises) | delay, rising rail (FLAG falls) | headroom margin | power | function | channel B's delay |
+|---|---|---|---|---|---|---|
+| sf_cold_lo | 7.31 ns | 7.90 ns | 185.4 mV | 73.5 uW | 32 of 32 | 7.98 ns |
+| sf_hot_lo | 7.96 ns | 8.62 ns | 144.4 mV | 79.2 uW | 32 of 32 | 8.67 ns |
+| sf_hot_hi | 7.97 ns | 8.62 ns | 141.5 mV | 94.5 uW | 32 of 32 | 8.65 ns |
+| fs_cold_hi | 8.16 ns | 7.51 ns | 184.0 mV | 85.5 uW | 32 of 32 | 8.17 ns |
+| fs_hot_lo | 9.19 ns | 8.18 ns | 155.5 mV | 78.3 uW | 32 of 32 | 9.23 ns |
+| fs_hot_hi | 9.46 ns | 8.36 ns | 154.3 mV | 94.9 uW | 32 of 32 | 9.47 ns |
+| ff_hot_lo | 7.95 ns | 7.55 ns | 166.6 mV | 84.5 uW | 32 of 32 | 7.97 ns |
+| ss_hot_bcs | 9.43 ns | 9.53 ns | 133.2 mV | 78.8 uW | 32 of 32 | 9.63 ns |
+| ff_cold_wcs | 6.80 ns | 6.85 ns | 200.5 mV | 87.2 uW | 32 of 32 | 6.88 ns |
 
 Delay: 50 mV overdrive at TAP 15 (delay bench). Headroom: the least saturation margin of pair and
 tail at the trip point and 100 mV either side (headroom bench). Power: the larger FLAG state
 (power bench). Function: the 16 taps each way (function bench).
 
-The rows judged by that run: delay_fast met (at most 3.46 ns, ss_hot_bcs, against 4 ns);
-delay_lp met (at most 9.55 ns, ss_hot_bcs, against 40 ns); power_fast met (599 uW, ff_cold_wcs,
-against 800 uW); power_lp met (94.4 uW, fs_hot_hi, against 100 uW); headroom and headroom_hot met
+The rows judged by that run: delay_fast met (at most 3.40 ns, ss_hot_bcs, against 4 ns);
+delay_lp met (at most 9.53 ns, ss_hot_bcs, against 40 ns); power_fast met (599 uW, ff_cold_wcs,
+against 800 uW); power_lp met (94.9 uW, fs_hot_hi, against 100 uW); headroom and headroom_hot met
 (least 31.1 mV, sf_hot_hi, fast); function_typical and function_corners met (32 at every point);
-delay_fast_stretch missed (2 ns; a stretch row, as in CI). The least headroom, 31.1 mV at sf
-1.32 V 105 C, is above the row's 0 mV and the 30 mV that droop.size asks of the design at ss_cold
-and ss_hot; the sizing rule is not run at sf. On the cells of f9fe68b the same run gave at most
-3.37 and 9.55 ns (ss_hot_bcs) and 29.2 mV of headroom; the falling-rail edge moved most (2.60 to
-2.74 ns at ss_hot_bcs, fast; 8.81 to 9.43 ns low power), with the hysteresis's mux and its load
-on VTAP in between (not run apart).
+delay_fast_stretch missed (2 ns; a stretch row, as in CI). Channel B: b_delay_fast met (at most
+3.50 ns, ss_hot_bcs), b_delay_lp met (at most 9.63 ns, ss_hot_bcs); en2_off_current met (at most
+1.49 uA at ff_hot_lo, 0.59 uA at sf_hot_hi, 0.53 uA at sf_hot_lo, under 0.09 uA at the other
+crossings, the same in both modes), and channel B's string drew 12.2 to 14.5 uA from VSENSE2 at
+1.32 V with EN2 at 0. The least headroom, 31.1 mV at sf 1.32 V 105 C, is above the row's 0 mV and
+the 30 mV that droop.size asks of the design at ss_cold and ss_hot; the sizing rule is not run at
+sf. Against the one-channel cells of 94de6e8 the rising-rail edge came 0.02 to 0.06 ns faster
+(3.46 to 3.40 ns at ss_hot_bcs, fast): the VREF plate now behind 5 kOhm still holds part of the
+falling edge's kick 100 ns later (design review, finding 18); the low-power power rose by up to
+2 uW (82.5 to 84.5 uW at ff_hot_lo), channel B's off current. On the cells of f9fe68b the same run
+gave at most 3.37 and 9.55 ns (ss_hot_bcs) and 29.2 mV of headroom.
 
 ### String (schematic of string and mux)
 
@@ -131,8 +133,9 @@ mode (and 0.89 mV at ff_cold, a corner of the configuration, in CI). The trip at
 lies within -1.87 to +1.62 mV (before XMKP2 and the hysteresis: -1.13 to +3.13 mV). Missed:
 balance_offset at sf 1.32 V 105 C, fast (-0.61 mV), after three attempts (docs/failures.md, trip
 shift from the VBP leaker); it stands in signoff/pending as crossings:balance_offset. The balance
-figures are the same as in the run on the cells with XMKP2 before the hysteresis: the balance
-bench has no string, mux or decode.
+figures are the same as in the runs on the cells with XMKP2 before the hysteresis and on the
+one-channel cells of 94de6e8: the balance bench has no string, mux or decode, and the IBIAS line's
+2 pF does not move a DC trip. The trip at the rail is the same as on 94de6e8 to the 0.01 mV.
 
 ## Mismatch of the fast delay
 
@@ -170,6 +173,12 @@ to the release less 20*HYST mV, from ramps at 5 mV/us (hyst_width). Trip shift: 
 trip at HYST 3 less the one at HYST 0, same ramp. Width at HYST 0: both edges' lag behind that
 ramp. Droop delay: 50 mV below the trip at HYST 3. Release delay: a rail step from 100 mV below
 the trip to 50 mV above the release threshold, to FLAG's 50 % point (hyst_delay).
+
+It has not been run again on the two-channel cells of ad92d20, whose channel A has each channel's
+VREF filter and the IBIAS line's 2 pF but the same decode cells (design review, findings 18 and
+19): the figures below are of c0a7f6a. On ad92d20 the chatter bench gave 0 extra edges at tt and
+ss_hot (HYST 1, fast), and channel B's release runs are under Second rail; the CI run judges the
+hysteresis rows at tt and their worst corner (README).
 
 ### Fast mode (SPEED 1)
 

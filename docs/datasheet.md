@@ -107,7 +107,11 @@ every HYST code, the release 20.4, 40.3 and 60.4 mV above them in fast mode and 
 1.1 mV). The figures below are from `make hysteresis` (docs/crossings.md) on the cells of commit
 c0a7f6a, over the six corners of signoff/droop.toml in both modes, TAP 15, on the extracted core
 (the last row over every TAP); CI judges each row at tt and at its worst corner, and its run of
-94de6e8 gives the same widths and delays within 0.07 ns (docs/crossings.md, Hysteresis).
+94de6e8 gives the same widths and delays within 0.07 ns (docs/crossings.md, Hysteresis). On the two-channel cells
+of 1f1e001, not yet run through `make hysteresis`, the CI run gives at tt and those corners a
+width error of +0.075 to +0.453 mV (ss_cold, low power, HYST 1), a trip shift of at most
+0.014 mV, droop delays of 2.69 and 9.46 ns, releases of 3.81 and 9.75 ns at HYST 1 and 4.25 and
+4.68 ns at HYST 2 and 3 (ss_hot), one crossing after every release and no chatter at HYST 1.
 
 | figure | min | max | unit | row |
 |---|---|---|---|---|
@@ -192,25 +196,28 @@ TAP 15, under a tenth of the detector's noise figure.
 
 ## Electrical characteristics
 
-Every figure below is from one sign-off run, `.ci/run` on a clean clone of commit 94de6e8, over
+Every figure below is from one sign-off run, `.ci/run` on a clean clone of commit 1f1e001, over
 the six corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V 105 C;
 ff_cold 1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C; fs_hot_hi fs 1.32 V 105 C) and the points each
 row names. The table was typed by docs/tables.py from that run's spec/values.csv and the model
 bench's logs, to three significant digits. "Extracted core" means the preamplifier and buffer from
-their drawn layout with capacitance extraction, and the string, mux, decode and bias as schematics.
+their drawn layout with capacitance extraction, and the string, mux, decode, bias, bias2, VREF filter
+and flag gate as schematics.
 Where a row holds at one corner only, min and max are taken over its points (modes, samples'
 bounds). The model's noise estimate against the noise bench is traced under the noise density
-below.
+below. Channel B's rows there run at tt and their worst corner; the section Second rail gives them
+at every corner. The offset samples' draws follow the netlist's device order, so the offset moved
+with the second channel's devices (-9.72 to +10.4 mV on the one-channel cells of 94de6e8).
 
 | figure | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|
-| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.10 | 2.61 | 3.44 | ns | extracted core |
-| Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 7.04 | 8.06 | 9.45 | ns | extracted core |
-| Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -9.72 | -9.72 to 10.4 | 10.4 | mV | extracted core |
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.06 | 2.56 | 3.38 | ns | extracted core |
+| Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 7.02 | 8.03 | 9.46 | ns | extracted core |
+| Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -10.5 | -10.5 to 12.0 | 12.0 | mV | extracted core |
 | Samples resolving 40 mV steps within 10 ns, ss -40 C 1.08 V (48 of 50) (resolve) | 1 | - | 1 |  | extracted core |
 | Fast-mode supply power, worse flag state (power_fast) | 524 | 524 | 524 | uW | extracted core |
 | Low-power supply power, worse flag state (power_lp) | 82.6 | 82.6 | 82.6 | uW | extracted core |
-| Model against transistors, fast-mode delay at 50 mV (model_delay) | 0.503 | 2.20 | 7.63 | % | model against extracted core |
+| Model against transistors, fast-mode delay at 50 mV (model_delay) | 0.396 | 0.396 | 9.70 | % | model against extracted core |
 | Current from the sensed rail at its highest level (string_current) | 11.9 | 13.2 | 14.8 | uA | extracted core |
 | Saturation margin of the pair and tail, ss -40 C 1.08 V (headroom) | 47.5 | - | 166 | mV | schematic |
 | Right flag decisions at 16 taps, both modes, tt (of 32) (function_typical) | 32 | 32 | 32 |  | extracted core |
@@ -218,40 +225,55 @@ below.
 | Logic outputs that differ from its model (logic_bench) | 0 | 0 | 0 |  | RTL and mapped netlist |
 | Unknown logic outputs after power-up, Icarus (logic_reset) | 0 | 0 | 0 |  | RTL and mapped netlist |
 | Routing and antenna violations of the logic (flow_violations) | 0 | 0 | 0 |  | routed logic |
-| Worst slack of the logic, slow corner, 5% derate (flow_slack_slow) | 0.374 | 0.374 | 0.374 | ns | routed logic |
-| Worst slack of the logic, fast corner, 5% derate (flow_slack_fast) | 0.160 | 0.160 | 0.160 | ns | routed logic |
+| Worst slack of the logic, slow corner, 5% derate (flow_slack_slow) | 0.227 | 0.227 | 0.227 | ns | routed logic |
+| Worst slack of the logic, fast corner, 5% derate (flow_slack_fast) | 0.134 | 0.134 | 0.134 | ns | routed logic |
 | Fast-mode input noise, 1 kHz to 1 GHz, from .noise (noise) | 0.636 | 0.932 | 1.97 | mV | extracted core |
-| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.10 | 2.61 | 3.44 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.06 | 2.56 | 3.38 | ns | extracted core |
 | FLAG's crossings beyond one rise and one fall, 60 mV/us ramp with 2 mV rms seeded rail noise, HYST 1 (chatter_extra_edges) | 0 | 0 | 0 |  | extracted core |
 | The chatter run at HYST 0: FLAG's crossings beyond one rise and one fall (chatter_edges_hyst0) | 2 | 2 | 2 |  | extracted core |
-| Hysteresis width less 20*HYST mV at the rail, HYST 1 to 3, slow ramps down and up (hyst_width_error) | 0.0130 | 0.0130 to 0.329 | 0.385 | mV | extracted core |
-| Droop-edge trip at HYST 3 less the one at HYST 0, same ramp (hyst_trip_shift) | 0.00100 | 0.00100 to 0.00400 | 0.0170 | mV | extracted core |
+| Hysteresis width less 20*HYST mV at the rail, HYST 1 to 3, slow ramps down and up (hyst_width_error) | 0.0750 | 0.0750 to 0.376 | 0.453 | mV | extracted core |
+| Droop-edge trip at HYST 3 less the one at HYST 0, same ramp (hyst_trip_shift) | 0 | 0 to 0.00300 | 0.0140 | mV | extracted core |
 | Fast-mode droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_fast) | 2.10 | 2.10 | 2.69 | ns | extracted core |
-| Low-power droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_lp) | 7.88 | 7.88 | 9.45 | ns | extracted core |
-| Fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (hyst_release_fast) | 2.99 | 2.99 | 3.88 | ns | extracted core |
-| Low-power release delay, as hyst_release_fast, HYST 1 (hyst_release_lp) | 8.44 | 8.44 | 9.79 | ns | extracted core |
-| Fast-mode release delay, as hyst_release_fast, HYST 2 and 3 (hyst_release_fast_all) | 3.39 | 3.39 to 3.78 | 4.76 | ns | extracted core |
+| Low-power droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_lp) | 7.88 | 7.88 | 9.46 | ns | extracted core |
+| Fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (hyst_release_fast) | 2.94 | 2.94 | 3.81 | ns | extracted core |
+| Low-power release delay, as hyst_release_fast, HYST 1 (hyst_release_lp) | 8.42 | 8.42 | 9.75 | ns | extracted core |
+| Fast-mode release delay, as hyst_release_fast, HYST 2 and 3 (hyst_release_fast_all) | 3.33 | 3.33 to 3.72 | 4.68 | ns | extracted core |
 | FLAG's crossings of vdd/2 from the release step on: exactly one (hyst_release_edges) | 1 | 1 | 1 |  | extracted core |
+| Channel B's trip while channel A's rail steps +-150 mV about its trip at 20 MHz, less the one with A still, at the rail (crosstalk_trip_shift) | -0.142 | -0.101 to -0.0970 | -0.0970 | mV | extracted core |
+| FLAG2's crossings of vdd/2 with VSENSE2 held 5 mV above its trip while FLAG toggles at 20 MHz (crosstalk_flag2_crossings) | 0 | 0 | 0 |  | extracted core |
+| Channel B's fast-mode delay at 50 mV overdrive, TAP2 15, slower edge, channel A on and idle (b_delay_fast) | 2.62 | 2.62 | 3.48 | ns | extracted core |
+| Channel B's low-power delay at 50 mV overdrive, TAP2 15, slower edge, channel A on and idle (b_delay_lp) | 8.08 | 8.08 | 9.47 | ns | extracted core |
+| Channel B's offset with its string, mean and 3 sigma of 50 samples, tt 1.08 V (b_offset) | -8.95 | -8.95 to 8.10 | 8.10 | mV | extracted core |
+| Channel B's right flag decisions at 16 TAP2 codes, 10 mV either side of each trip point (b_function) | 32 | 32 | 32 |  | extracted core |
+| Channel B's fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (b_hyst_release_fast) | 3.00 | 3.00 | 3.91 | ns | extracted core |
+| FLAG2's crossings of vdd/2 from the release step on: exactly one (b_hyst_release_edges) | 1 | 1 | 1 |  | extracted core |
+| Fast-mode supply power with both channels on, worse flag state (power_fast_two) | 1040 | 1040 | 1040 | uW | extracted core |
+| Low-power supply power with both channels on, worse flag state (power_lp_two) | 159 | 159 | 159 | uW | extracted core |
+| Integrated .noise at a channel's VREF plate over sqrt(kT/C), 1 Hz to 100 GHz (vref_filter_noise) | 0.969 | 1.10 | 1.25 |  | schematic |
+| Channel B's share of VDDA current with EN2 at 0 (its decode cells left out) (en2_off_current) | 0.00209 | 0.0142 | 1.49 | uA | extracted core |
+| FLAG2 with EN2 at 0, VSENSE2 at 0 V, with and without IBIAS, greatest level, share of VDDA (en2_off_flag2) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
+| Channel B's fast-mode delay at 50 mV for a droop 1 us after EN2 rises (en2_settle_fast) | 2.16 | 2.16 | 2.79 | ns | extracted core |
+| FLAG2 with EN2 at 1 and IBIAS absent, from 1 us after VDDA, least level, share of VDDA (b_noibias) | 100 | 100 | 100 | % | extracted core |
 | FLAG without IBIAS after power-up, least level, share of VDDA (modes_noibias) | 100 | 100 | 100 | % | extracted core |
 | FLAG 2 us after IBIAS starts, rail 50 mV above the trip, share of VDDA (modes_startup_flag0) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
 | FLAG 2 us after IBIAS starts, rail 50 mV below the trip, share of VDDA (modes_startup_flag1) | 100 | 100 | 100 | % | extracted core |
 | FLAG with VSENSE at 0 V, share of VDDA (modes_vsense_zero) | 100 | 100 | 100 | % | extracted core |
 | FLAG with VSENSE at vsense_max, share of VDDA (modes_vsense_max) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
 | Fast-mode delay, droop from vsense_max to 50 mV below the trip (modes_droop_fast) | 1.82 | 2.14 | 2.78 | ns | extracted core |
-| Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 6.99 | 7.91 | 9.55 | ns | extracted core |
+| Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 6.99 | 7.92 | 9.56 | ns | extracted core |
 | FLAG crossings of vdd/2 while SPEED changes both ways, rail 50 mV either side of the trip (modes_speed_crossings) | 0 | 0 | 0 |  | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.88 | 2.19 to 2.69 | 3.68 | ns | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.64 | 4.07 to 5.85 | 7.12 | ns | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.87 | 2.22 to 2.90 | 4.00 | ns | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.56 | 4.00 to 5.66 | 6.83 | ns | extracted core |
 | Rail points of the clamp loop under 45 degrees of phase margin at a 0 dB crossing, or under 10 dB of gain margin where the phase reaches -180 degrees (of its bound at 10 GHz where it does not) (stability_short) | 0 | 0 | 0 |  | schematic |
 | Clamp loop gain margin, -\|T\| where the phase reaches -180 degrees (its bound at 10 GHz where it does not), worst rail point (stability_gm) | 15.4 | 16.1 to 20.2 | 22.2 | dB | schematic |
 | FLAG crossings of vdd/2 on 20 mV idle-side rail steps at the worst rail point (stability_flag_crossings) | 0 | 0 | 0 |  | schematic |
 | Saturation margin of the pair and tail, ss 105 C 1.08 V, at the trip point and 100 mV either side (headroom_hot) | 42.3 | - | 133 | mV | schematic |
 | Input-referred trip of bias, preamp and buffer, no mismatch (stage-2 ratio and buffer threshold) (balance_offset) | -0.461 | -0.228 to 0.190 | 0.421 | mV | schematic |
-| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.31 | 2.31 to 4.50 | 4.50 | ns | extracted core |
-| Fast-mode delay at 50 mV overdrive at the slowest taps, slower edge (taps_corners) | 3.77 | 4.45 to 4.50 | 5.51 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.28 | 2.28 to 4.43 | 4.43 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at the slowest taps, slower edge (taps_corners) | 3.71 | 4.39 to 4.43 | 5.43 | ns | extracted core |
 | Model's input sigma of the pair (offset budget's pair share) (model_offset_pair) | 0.452 | 0.453 | 0.454 | mV | model |
 | Model delay, fast, TAP 15, 50 mV | 2.11 | 2.55 | 3.35 | ns | model |
-| Transistor delay that the model bench runs, same point | 2.10 | 2.61 | 3.44 | ns | extracted core |
+| Transistor delay that the model bench runs, same point | 2.06 | 2.56 | 3.38 | ns | extracted core |
 | Model offset, mean and 3 sigma, fast, TAP 15 | 9.96 | 10.4 | 11.7 | mV | model |
 | Model input noise, fast, 1 kHz to 1 GHz, from .noise | 0.619 | 0.890 | 1.81 | mV | model |
 
@@ -377,13 +399,18 @@ both 1.08 V, fast mode (headroom bench, rows headroom and headroom_hot).
 
 ## Known limits
 
-- Middle taps are slower than TAP 15: TAP 7 takes 4.50 ns at tt and 5.51 ns at ss_hot, fast
-  mode (taps bench, stretch rows taps_typical and taps_corners), over the 4 ns that holds at TAP 15.
+- Middle taps are slower than TAP 15: TAP 7 takes 4.43 ns at tt and 5.43 ns at ss_hot, fast
+  mode (taps bench, stretch rows taps_typical and taps_corners, CI run of 1f1e001), over the 4 ns
+  that holds at TAP 15. Channel B's string and mux are the same.
 - With HYST 2 or 3 the release reads the rail through the uncompensated taps T17 and T18 and
-  takes up to 4.32 and 4.76 ns at ss_hot, fast mode (stretch row hyst_release_fast_all); HYST 1
-  releases within 3.88 ns.
+  takes up to 4.25 and 4.68 ns at ss_hot, fast mode (stretch row hyst_release_fast_all); HYST 1
+  releases within 3.81 ns (channel B 3.91 ns).
+- The delay 20 ns after SPEED changes to fast is 4.00 ns at ss_hot (row modes_settle_fast, 4 ns):
+  the IBIAS line's 2 pF, which holds FLAG2 at 1 without IBIAS, settles more slowly after the
+  units switch (3.77 ns with 37.5 fF instead, modes_speed at ss_hot). A droop that starts later
+  after a SPEED change has the full margin of delay_fast.
 - FLAG2 reads 1 while channel B's mirror starts after EN2 rises, for up to 45 ns in fast mode and
   329 ns in low power (en2 bench); a clock generator that must not see it can ignore FLAG2 for
   1 us after setting EN2, the settling time its delay rows are stated at.
-- The fast-mode noise and the 2 ns delay are stretch rows and are missed (1.97 mV and 3.44 ns at
+- The fast-mode noise and the 2 ns delay are stretch rows and are missed (1.97 mV and 3.38 ns at
   ss_hot).

@@ -356,3 +356,15 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   keeps the hierarchy through ABC and flattens after, so both channels get exactly the cells of
   the landed one-channel decode (their select cones compare equal, output by output). Chatter at
   ss_hot and tt, HYST 1: 0 extra edges again.
+
+## CI over its 30 minutes and its CPU aim with two channels
+- Seen: with the second channel CI took 3044 s on 8 cores and 17,546 s of CPU on a clean clone
+  of 1f1e001 (spec check 1985 s, faults check 961 s), against 1982 s and 7,405 s with one
+  channel and the 30 minutes and 12,000 s it aims at.
+- Cause: every detector bench simulates the whole macro, about 1,300 transistors against 640, and
+  856 of them are the decode's kit cells; channel B's rows add about 4,500 s of runs (crosstalk
+  and en2 the longest).
+- Fix: none yet. Channel B's rows run at tt and their worst corner, every corner in make
+  second-rail; the crosstalk bench was cut from 20 to about 6 minutes a run. Still open:
+  ci:wall_time and ci:cpu_time in signoff/pending.
+
