@@ -76,7 +76,8 @@ The trip point is set by TAP and is static in use:
 | 3 | 0.86 | 7 | 0.94 | 11 | 1.02 | 15 | 1.10 |
 
 - Fast mode (SPEED = 1) meets 4 ns at 50 mV of overdrive and draws about 0.5 mW; low-power mode
-  (SPEED = 0) meets 40 ns and draws under 100 uW.
+  (SPEED = 0) meets 40 ns and draws under 100 uW. With channel B on, the macro draws about 1.0 mW
+  and 160 uW at tt (power_two bench).
 - SPEED may change while the macro runs. Each mode's delay limit holds for a 50 mV droop that
   starts 20 ns after a change either way, and FLAG does not toggle during a change with the rail
   held 50 mV on either side of the trip point (modes_speed bench, rows modes_settle_fast,
