@@ -19,7 +19,6 @@ VSRC   RAIL  0 {vsense_max}
 .control
 set nfail = 0
 define most(a, b) (a + b + abs(a - b))/2
-define least(a, b) (a + b - abs(a - b))/2
 op
 let vddv = v(vdda)
 let vmax = v(rail)

@@ -101,6 +101,7 @@ XMKP2 VBP2 VSS VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1
 
 * VBP2 decoupling, 0.5 pF
 XCBP2 VBP2 VDDA cap_cmim w=18.2u l=18.2u
+
 * IBIAS DECOUPLING, 2 pF
 * Without IBIAS, VDDA's rise couples onto the diode's gate line, and with
 * channel B on its units double that charge: the line rose to 70 mV and took
