@@ -3,7 +3,7 @@ PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo pyth
 BENCH  ?= delay
 CORNER ?= tt
 
-.PHONY: all tables netlists test signoff sim crossings mismatch hysteresis second-rail model-points datasheet layout layout-rules layout-png clean
+.PHONY: all tables netlists test signoff sim crossings mismatch hysteresis taps second-rail model-points datasheet layout layout-rules layout-png clean
 
 all: test
 
@@ -58,6 +58,12 @@ hysteresis: layout
 	-signoff sim signoff/droop.toml chatter --corner $(CORNERS) --at hyst=0,1 --at fast=0 --out build/hysteresis/chatter_lp -j 8
 	signoff sim signoff/droop.toml hyst_width --corner tt --at tap=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at hyst=1,2,3 --at fast=0,1 --out build/hysteresis/taps -j 8
 	signoff sim signoff/droop.toml hyst_width --corner ss_cold,ss_hot --at tap=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at hyst=1,2,3 --at fast=1 --out build/hysteresis/taps_slow -j 8
+
+# outside CI: every tap at every corner of the configuration in both modes (CI runs every tap at
+# tt and ss_hot in fast mode, low power at tt and ss_hot, and the three slowest taps at the other
+# corners). Recorded in docs/crossings.md.
+taps: layout
+	signoff sim signoff/droop.toml taps --corner $(CORNERS) --at tap=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at fast=0,1 --out build/taps -j 8
 
 # outside CI: channel B's rows at every corner of the configuration, each in its own modes (CI
 # runs them at tt and at each row's worst corner), and its offset's 50 samples in both modes.

@@ -102,12 +102,19 @@ XMKP2 VBP2 VSS VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1
 * VBP2 decoupling, 0.5 pF
 XCBP2 VBP2 VDDA cap_cmim w=18.2u l=18.2u
 
-* IBIAS DECOUPLING, 2 pF
+* IBIAS DECOUPLING, 2 pF behind 20 kOhm
 * Without IBIAS, VDDA's rise couples onto the diode's gate line, and with
 * channel B on its units double that charge: the line rose to 70 mV and took
 * 1 us to leak away, while every unit of both channels leaked into its PMOS
 * diode, so FLAG2 came to 1 only 1.1 us after VDDA was up (ff 1.08 V 105 C,
 * fast, VSENSE2 at 1.32 V; en2 bench). With 2 pF the line stays at 5 mV and
 * FLAG2 is at 1 from 0.7 us. With IBIAS, the 5 uA charges it in about 0.2 us.
-XCIB IBIAS VSS cap_cmim w=36.5u l=36.5u
+* The rhigh (20 kOhm, 40 ns with the plate) keeps the plate off the line for the
+* tens of ns in which the mirror settles after SPEED changes: modes_settle_fast
+* 4.26 ns with the plate on the line, 4.17 ns behind 20 kOhm, 4.02 ns without
+* the plate (ss_hot, modes_speed bench, before the speed-up plate of
+* droop_detector), while en2's b_noibias stays 100 %
+* (ff_hot_lo and tt, en2 bench).
+XCIB IBC VSS cap_cmim w=36.5u l=36.5u
+XRIB IBIAS IBC VSS rhigh w=0.5u l=7u b=0
 .ends bias

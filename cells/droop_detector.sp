@@ -17,6 +17,15 @@ XVF VREF VREFA VSS vref_filter
 * preamp and buffer: VTAP on the diode-side gate, VREF on the OUT1 side
 XCORE VDDA VSS VTAP VREFA VBP VBP2 FLAG core
 
+* SPEED-UP PLATE, 79 fF from the rail to VTAP: VTAP reaches its tap through the
+* selected switch (0.3 ns with the pair's gate at ss_hot), and this plate hands
+* it part of its step at once: 11 % of the rail step against the tap's 30 to 44 %,
+* under half of what would overshoot (185 fF at T15), so VTAP never passes its
+* tap's level. TAP 15 at ss_hot 3.46 ns without it, 3.38 with 41 fF, 3.28 ns with
+* this one; modes_settle_fast 4.26, 4.07 and 3.96 ns (taps and modes_speed benches).
+* MINUS (bottom plate) on the rail.
+XCPE VTAP VSENSE cap_cmim w=7.2u l=7.2u
+
 * DECODE
 * one-hot select of each channel's TAP, or of TAP + HYST while its flag is 1, and
 * the mirror switches; SG13G2 standard cells. FLAG and FLAG2 feed back into it.
@@ -35,6 +44,8 @@ XMUX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 SEL2_0 SE
 XBIAS VDDA VSS IBIAS ON2 ON2B FAST2 FAST2B VBP VBP2 bias2
 XVF VREF VREFC VSS vref_filter
 XCORE VDDA VSS VTAP VREFC VBP VBP2 FLAGC core
+* speed-up plate, as channel A's
+XCPE VTAP VSENSE2 cap_cmim w=7.2u l=7.2u
 
 * FLAG2 held at 0 while EN2 is 0, when the core rests at 1 without bias
 XGATE VDDA VSS FLAGC ON2 FLAG2 flag_gate

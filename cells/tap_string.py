@@ -10,9 +10,11 @@ one series-parallel group of up to GROUP_MAX units. A dynamic programme over
 the taps, from VSS up, keeps every tap within TOL of its ratio and finds the
 fewest units; the string total, in units, is scanned over SCAN.
 
-The three sections top (VSENSE-T0), middle (T0-T15) and bottom (T15-VSS, T16 to T18 inside it)
-get cap_cmim plates sized for equal R*C with the node capacitances counted,
-so a rail step divides at once as at DC.
+Seven taps (NODES) are compensated nodes: each has an anchor, cap_cmim from the node to
+VSENSE and to VSS at its ratio, and neighbouring nodes share a section plate, so a rail
+step moves every node at once by its ratio and a selected tap between two nodes reaches
+VTAP through at most 0.69 kOhm. The anchors are sized so that each node sees 20 times
+the largest selected load to AC ground at bcs, by nodal analysis of the plates.
 
 Standard library only; the output depends on nothing but the constants here.
 """
@@ -23,7 +25,6 @@ import sys
 from fractions import Fraction as F
 
 NTAP = 19
-T_COMP = 15               # the lowest trip tap, the compensated end of the middle section
 RATIO = [F(35, 100) / (F(80, 100) + F(2, 100) * k) for k in range(NTAP)]
 TOL = 1e-4                 # ratio window per tap while solving
 GROUP_MAX = 9              # units in the one series-parallel group of a section
@@ -44,8 +45,22 @@ L_HEAD_UM = 0.86
 C_LOAD = 395e-15
 C_LOAD_MAX = 411e-15
 C_TAP = 3e-15
-C_T15_OVER_LOAD = 20.5     # capacitance at T15, besides the load, over C_LOAD_MAX,
-                           # with cap_cmim at its bcs value
+NODES = (0, 3, 6, 9, 12, 15, 17)  # compensated nodes: R_th at most 0.69 kOhm for the trip
+                           # taps (T1), 0.52 kOhm for the release taps (T18)
+C_SECTION = 7e-12          # cap_cmim between neighbouring nodes, typical. A section plate costs
+                           # the rail little charge (neighbours move nearly alike), so it stiffens
+                           # the nodes for less VSENSE load than anchors alone: with anchors only
+                           # (24 pF from VSENSE) the 10 Ohm source slowed the pin to 0.2 ns and
+                           # TAP 15 to 3.65 ns at ss_hot; 4.5 pF sections 3.67, 7 pF 3.46 ns
+                           # (taps bench, the other constants as here)
+LOAD_IN_BALANCE = 0.0      # share of the selected load counted in each node's balance. Counted
+                           # in full, the six unselected nodes step 4 % long, and that charge
+                           # leaves the string through its 56 and 30 kOhm ends in about a
+                           # microsecond, so the selected tap drifts 1.4 mV by the next edge:
+                           # TAP 15 at ss_hot 3.67 ns with all of it, 3.51 with 0.15, 3.48 with
+                           # none (taps bench, slower edge, 4.5 pF sections)
+C_NODE_OVER_LOAD = 20.0    # capacitance at a node to AC ground, load left out, cap_cmim at bcs,
+                           # over C_LOAD_MAX
 
 # CAP_CMIM, typical: 1.5 fF/um2 plus 0.04 fF/um of edge; square plates
 CMIM_AREA = 1.5e-15
@@ -123,6 +138,22 @@ def solve(total):
     return best
 
 
+def invert(mat):
+    """Inverse of a small square matrix by Gauss-Jordan elimination with partial pivoting."""
+    size = len(mat)
+    aug = [list(row) + [1.0 if i == j else 0.0 for j in range(size)] for i, row in enumerate(mat)]
+    for col in range(size):
+        piv = max(range(col, size), key=lambda r: abs(aug[r][col]))
+        aug[col], aug[piv] = aug[piv], aug[col]
+        lead = aug[col][col]
+        aug[col] = [v / lead for v in aug[col]]
+        for r in range(size):
+            if r != col and aug[r][col] != 0.0:
+                f = aug[r][col]
+                aug[r] = [v - f * w for v, w in zip(aug[r], aug[col])]
+    return [row[size:] for row in aug]
+
+
 def value(t):
     if t == 'u':
         return F(1)
@@ -190,43 +221,64 @@ def main():
         listing.append('* %s to %s: %d units, %s, %s units' % (a, b, len(body) - start, how, j + (g or 0)))
         listing.extend(body[start:])
 
-    # Balance, to first order in frequency. An inner node of a section, a
-    # fraction x of the way up, with C to VSS acts as x*C on the upper end,
-    # (1-x)*C on the lower end and -x(1-x)*C across the section.
+    # COMPENSATION: each node of NODES has an anchor, C_up to VSENSE and C_dn to VSS, and a
+    # section plate C_s to each neighbouring node. With every node moving by its ratio r at a
+    # rail step dV, node k's charge balance C_up (r_k - 1) + (C_dn + C_rest) r_k
+    # + sum_j C_s (r_k - r_j) = 0 gives C_up = r_k (C_up + C_dn + C_rest) + sum_j C_s (r_k - r_j).
+    # C_rest counts the node's own rppd ends, its off mux gate, LOAD_IN_BALANCE of the selected
+    # load and the share of the neighbouring sections' inner capacitance that flows through it:
+    # an inner node i between nodes A above and B below, a fraction x of the way up, takes its
+    # charge C_i r_i dV from A and B in the ratio x : 1 - x (as resistors divide it); to A this
+    # is x C_i r_i / r_A of capacitance, to B (1 - x) C_i r_i / r_B. VSENSE and VSS are driven
+    # and take their shares freely.
     for k in range(NTAP):
-        if k == T_COMP:
-            continue
-        cap['T%d' % k] += C_TAP
-    cap['T15'] += C_LOAD
-    span = {'top': ('VSENSE', 'T0'), 'mid': ('T0', 'T15'), 'bot': ('T15', 'VSS')}
-    end = {'T0': cap['T0'], 'T15': cap['T15']}
-    across = {s: 0.0 for s in span}
+        if k not in NODES:
+            cap['T%d' % k] = cap.get('T%d' % k, 0.0) + C_TAP
+    ratio = {n: float(pos[n] / total) for n in pos}
+    anchors = ['VSENSE'] + ['T%d' % k for k in sorted(NODES)] + ['VSS']
+    share = {a: 0.0 for a in anchors}
     for n, c in sorted(cap.items()):
-        if n in ('VSENSE', 'VSS', 'T0', 'T15'):
+        if n in anchors:
             continue
-        s = 'top' if pos[n] > pos['T0'] else ('mid' if pos[n] > pos['T15'] else 'bot')
-        hi, lo = span[s]
+        hi = min((a for a in anchors if pos[a] > pos[n]), key=lambda a: pos[a])
+        lo = max((a for a in anchors if pos[a] < pos[n]), key=lambda a: pos[a])
         x = float((pos[n] - pos[lo]) / (pos[hi] - pos[lo]))
-        end[hi] = end.get(hi, 0.0) + x * c
-        end[lo] = end.get(lo, 0.0) + (1 - x) * c
-        across[s] -= x * (1 - x) * c
-    r_top, r_mid, r_bot = (float(total - pos['T0']), float(pos['T0'] - pos['T15']), float(pos['T15']))
+        for a, part in ((hi, x), (lo, 1 - x)):
+            if a not in ('VSENSE', 'VSS'):
+                share[a] += part * c * ratio[n] / ratio[a]
+    names_n = ['T%d' % k for k in sorted(NODES)]
+    rest = {n: cap[n] + share[n] for n in names_n}          # besides the plates and the load
+    pairs = list(zip(names_n, names_n[1:]))                 # section plates, node to node
+    anchor = {n: C_NODE_OVER_LOAD * C_LOAD_MAX for n in names_n}
 
-    def balance(c_mid):
-        """Section cap_cmim values for equal R*C, typical."""
-        c_bot = c_mid * r_mid / r_bot - end['T15']
-        c_top = c_mid * r_mid / r_top + end['T0'] * (r_mid + r_bot) / r_top
-        return {'top': c_top - across['top'], 'mid': c_mid - across['mid'], 'bot': c_bot - across['bot']}
+    def stiffness(scale):
+        """Each node's capacitance to AC ground, load left out, cap_cmim scaled: the inverse of
+        the diagonal of the inverted nodal capacitance matrix (VSENSE and VSS grounded)."""
+        idx = {n: i for i, n in enumerate(names_n)}
+        mat = [[0.0] * len(names_n) for _ in names_n]
+        for n in names_n:
+            mat[idx[n]][idx[n]] += scale * anchor[n] + rest[n]
+        for a, b in pairs:
+            c = scale * C_SECTION
+            mat[idx[a]][idx[a]] += c
+            mat[idx[b]][idx[b]] += c
+            mat[idx[a]][idx[b]] -= c
+            mat[idx[b]][idx[a]] -= c
+        inv = invert(mat)
+        return {n: 1.0 / inv[idx[n]][idx[n]] for n in names_n}
 
-    def t15(cmim, scale):
-        """Capacitance from T15 to AC ground besides the load, cap_cmim scaled."""
-        c = {s: scale * cmim[s] + across[s] for s in span}
-        return c['bot'] + end['T15'] - C_LOAD + 1 / (1 / c['mid'] + 1 / (c['top'] + end['T0']))
-
-    c_mid = 1e-12
-    while t15(balance(c_mid), CMIM_BCS) < C_T15_OVER_LOAD * C_LOAD_MAX:
-        c_mid *= 1.001
-    cmim = balance(c_mid)
+    for _ in range(200):                                    # anchors up to 20 times the load at bcs
+        got = stiffness(CMIM_BCS)
+        for n in names_n:
+            anchor[n] += (C_NODE_OVER_LOAD * C_LOAD_MAX - got[n]) / CMIM_BCS
+    got = stiffness(CMIM_BCS)
+    divider = {}
+    for n in names_n:
+        section = sum(C_SECTION * (ratio[n] - ratio[m]) for a, b in pairs if n in (a, b) for m in (a, b) if m != n)
+        up = ratio[n] * (anchor[n] + rest[n] + LOAD_IN_BALANCE * C_LOAD) + section
+        if not 0 < up < anchor[n]:
+            raise SystemExit('tap_string: node %s has no positive anchor plates' % n)
+        divider[n] = {'up': up, 'dn': anchor[n] - up, 'rest': rest[n], 'ac_bcs': got[n]}
 
     out = [
         '* tap_string: rail divider, T[k] at 0.35/(0.80+0.02k) of VSENSE, k = 0..18',
@@ -251,25 +303,45 @@ def main():
     out += listing
     out += [
         '',
-        '* COMPENSATION: cap_cmim across each section, equal R*C, with in the balance',
-        '* %.2f fF of rppd body per unit end, %.0f fF of off mux gate on T0..T14, T16..T18 and' % (c_end * 1e15, C_TAP * 1e15),
-        '* %.0f fF on T15 (TAP 15 on: pair cgg, mux, core wire, tt fast mode).' % (C_LOAD * 1e15),
-        '* Besides that load T15 sees %.2f pF to AC ground, %.2f pF with cap_cmim at' % (t15(cmim, 1) * 1e12, t15(cmim, CMIM_BCS) * 1e12),
-        '* bcs: %.1f times the largest load measured (%.0f fF, ff_cold fast).' % (t15(cmim, CMIM_BCS) / C_LOAD_MAX, C_LOAD_MAX * 1e15),
-        '* MINUS (bottom plate) on VSENSE, T0 and VSS, so the plate-to-substrate',
-        '* capacitance, absent from the kit model, stays off T15.',
+        '* COMPENSATION: %s are compensated nodes. Each has an anchor, cap_cmim from' % ', '.join('T%d' % k for k in sorted(NODES)),
+        '* the node to VSENSE (C_up) and to VSS (C_dn), and neighbouring nodes share a %.1f pF' % (C_SECTION * 1e12),
+        '* section plate. Node k balances when C_up = r_k (C_up + C_dn + C_rest) + sum C_s (r_k - r_j)',
+        '* over its neighbours j, so that a rail step moves every node at once by its ratio.',
+        '* C_rest: %.2f fF of rppd body per unit end, %.0f fF of off mux gate on each other tap,' % (c_end * 1e15, C_TAP * 1e15),
+        '* the inner capacitance of the neighbouring sections that flows through the node, and',
+        '* %.0f %% of the selected load (%.0f fF: pair cgg, mux, core wire, tt fast mode).' % (LOAD_IN_BALANCE * 100, C_LOAD * 1e15),
+        '* The anchors are sized so that each node sees %.0f times the largest load (%.0f fF,' % (C_NODE_OVER_LOAD, C_LOAD_MAX * 1e15),
+        '* ff_cold fast) to AC ground with cap_cmim at bcs, the load left out, by nodal analysis',
+        '* of the plates. Each plate is at most %.0f um square; an anchor\'s MINUS (bottom plate) is' % CMIM_SIDE_MAX,
+        '* on VSENSE or VSS, a section plate\'s on the upper node (the plate-to-substrate',
+        '* capacitance is absent from the kit model).',
+        '*   node  r         C_rest fF  C_up pF  C_dn pF  to AC ground at bcs, pF (over the load)',
     ]
-    for s, (hi, lo) in span.items():
-        need = cmim[s]
-        n = 1
-        while CMIM_AREA * CMIM_SIDE_MAX ** 2 + 4 * CMIM_EDGE * CMIM_SIDE_MAX < need / n:
-            n += 1
-        side = round((-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * need / n)) / (2 * CMIM_AREA), 2)
-        got = n * (CMIM_AREA * side * side + 4 * CMIM_EDGE * side)
-        plus, minus = (hi, lo) if s == 'bot' else (lo, hi)
-        out.append('* %s, %s to %s: %.3f pF needed, %d plate%s of %.2f um square, %.3f pF'
-                   % (s, hi, lo, need * 1e12, n, 's' if n > 1 else '', side, got * 1e12))
-        out += ['XC%s%d %s %s cap_cmim w=%.2fu l=%.2fu' % (s.upper(), i + 1, plus, minus, side, side) for i in range(n)]
+    for n, d in divider.items():
+        out.append('*   %-4s  %.6f  %7.1f    %6.3f   %6.3f   %6.3f (%.1f)' % (n, ratio[n], d['rest'] * 1e15, d['up'] * 1e12, d['dn'] * 1e12, d['ac_bcs'] * 1e12, d['ac_bcs'] / C_LOAD_MAX))
+    area = 0.0
+    for n, d in divider.items():
+        for side_name, rail, need in (('U', 'VSENSE', d['up']), ('D', 'VSS', d['dn'])):
+            count = 1
+            while CMIM_AREA * CMIM_SIDE_MAX ** 2 + 4 * CMIM_EDGE * CMIM_SIDE_MAX < need / count:
+                count += 1
+            side = round((-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * need / count)) / (2 * CMIM_AREA), 2)
+            got = count * (CMIM_AREA * side * side + 4 * CMIM_EDGE * side)
+            area += count * side * side
+            out.append('* %s to %s: %.3f pF needed, %d plate%s of %.2f um square, %.3f pF'
+                       % (n, rail, need * 1e12, count, 's' if count > 1 else '', side, got * 1e12))
+            out += ['XC%s%s%d %s %s cap_cmim w=%.2fu l=%.2fu' % (n, side_name, i + 1, n, rail, side, side) for i in range(count)]
+    for a_, b_ in pairs:
+        count = 1
+        while CMIM_AREA * CMIM_SIDE_MAX ** 2 + 4 * CMIM_EDGE * CMIM_SIDE_MAX < C_SECTION / count:
+            count += 1
+        side = round((-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * C_SECTION / count)) / (2 * CMIM_AREA), 2)
+        got_c = count * (CMIM_AREA * side * side + 4 * CMIM_EDGE * side)
+        area += count * side * side
+        out.append('* %s to %s (section): %.3f pF, %d plate%s of %.2f um square, %.3f pF'
+                   % (b_, a_, C_SECTION * 1e12, count, 's' if count > 1 else '', side, got_c * 1e12))
+        out += ['XC%sS%d %s %s cap_cmim w=%.2fu l=%.2fu' % (b_, i + 1, b_, a_, side, side) for i in range(count)]
+    out.append('* cap_cmim of the string: %.0f um2 of plates in %d devices' % (area, sum(l.startswith('XC') for l in out)))
     out.append('.ends tap_string')
     path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), 'tap_string.sp')
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)

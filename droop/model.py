@@ -534,6 +534,16 @@ def vref_network(top):
     return "XVF VREFP INR 0 vref_filter"
 
 
+def speedup_plate(top):
+    """Channel A's speed-up plate from VSENSE to VTAP as droop_detector.sp places it: the device
+    and its parameters ('cap_cmim w=... l=...'), or '' where there is none."""
+    _, lines = subckt(top, "droop_detector")
+    plates = [f for f in lines if len(f) >= 4 and f[0].upper().startswith("X") and f[1] == "VTAP" and f[2] == "VSENSE"]
+    if len(plates) > 1:
+        raise ModelError("droop_detector.sp: more than one plate from VTAP to VSENSE")
+    return " ".join(plates[0][3:]) if plates else ""
+
+
 def stage_runs(env, folder, fast, cref):
     vdd = env["vdd"]
     common = dict(header=env["header"], netlist=env["netlist"], fast=fast, vref=VREF, cref=cref)
@@ -578,7 +588,7 @@ def stage_runs(env, folder, fast, cref):
     return st, op
 
 
-def string_run(env, folder, cin):
+def string_run(env, folder, cin, plate=""):
     vdd = env["vdd"]
     copy = {}
     for k in TAPS:
@@ -589,7 +599,7 @@ def string_run(env, folder, cin):
         copy[k] = [f"VS{k} S{k} 0 dc {vt + 0.1} ac 1 PWL(0 {vt + 0.1} 1n {vt + 0.1} 1.1n {vt - 0.05})",
                    f"XS{k} S{k} 0 {t} tap_string",
                    f"XM{k} {t} {sel} {selb} VTAP{k} VDDA 0 tap_mux",
-                   f"CIN{k} VTAP{k} 0 {cin}"]
+                   f"CIN{k} VTAP{k} 0 {cin}"] + ([f"XPE{k} VTAP{k} S{k} {plate}"] if plate else [])
     body = [line for k in TAPS for line in copy[k]]
     lets, names = [], []
     for k in TAPS:
@@ -652,7 +662,7 @@ def characterise(env, folder):
     cref = vref_network(top)
     for fast in MODES:
         p["stage"][str(fast)], p["op"][str(fast)] = stage_runs(env, folder, fast, cref)
-    p["string"] = string_run(env, folder, p["op"]["1"]["cgg_t"])
+    p["string"] = string_run(env, folder, p["op"]["1"]["cgg_t"], speedup_plate(top))
     unit = rppd_unit_sigma(kit / "resistors_mod_mismatch.lib", netlist)
     p["string"]["unit_sigma"] = unit
     p["string"]["ratio_sigma"], _ = string_sigma(netlist, unit)
