@@ -52,13 +52,13 @@ C_SECTION = 7e-12          # cap_cmim between neighbouring nodes, typical. A sec
                            # the nodes for less VSENSE load than anchors alone: with anchors only
                            # (24 pF from VSENSE) the 10 Ohm source slowed the pin to 0.2 ns and
                            # TAP 15 to 3.65 ns at ss_hot; 4.5 pF sections 3.67, 7 pF 3.46 ns
-                           # (taps bench, the other constants as here)
+                           # (taps bench, before the speed-up plate of droop_detector.sp)
 LOAD_IN_BALANCE = 0.0      # share of the selected load counted in each node's balance. Counted
                            # in full, the six unselected nodes step 4 % long, and that charge
                            # leaves the string through its 56 and 30 kOhm ends in about a
                            # microsecond, so the selected tap drifts 1.4 mV by the next edge:
                            # TAP 15 at ss_hot 3.67 ns with all of it, 3.51 with 0.15, 3.48 with
-                           # none (taps bench, slower edge, 4.5 pF sections)
+                           # none (taps bench, slower edge, 4.5 pF sections, no speed-up plate)
 C_NODE_OVER_LOAD = 20.0    # capacitance at a node to AC ground, load left out, cap_cmim at bcs,
                            # over C_LOAD_MAX
 
