@@ -47,12 +47,15 @@ C_LOAD_MAX = 411e-15
 C_TAP = 3e-15
 NODES = (0, 3, 6, 9, 12, 15, 17)  # compensated nodes: R_th at most 0.69 kOhm for the trip
                            # taps (T1), 0.52 kOhm for the release taps (T18)
-C_SECTION = 7e-12          # cap_cmim between neighbouring nodes, typical. A section plate costs
+C_SECTION = 4.5e-12        # cap_cmim between neighbouring nodes, typical. A section plate costs
                            # the rail little charge (neighbours move nearly alike), so it stiffens
-                           # the nodes for less VSENSE load than anchors alone: with anchors only
-                           # (24 pF from VSENSE) the 10 Ohm source slowed the pin to 0.2 ns and
-                           # TAP 15 to 3.65 ns at ss_hot; 4.5 pF sections 3.67, 7 pF 3.46 ns
-                           # (taps bench, before the speed-up plate of droop_detector.sp)
+                           # the nodes for less VSENSE load than anchors alone. Anchors only put
+                           # 23 pF of C_up on VSENSE: behind the benches' 10 Ohm the pin settled
+                           # in 0.2 ns and TAP 15 took 3.65 ns at ss_hot (all of the load in the
+                           # balance, no speed-up plate). With the speed-up plate of
+                           # droop_detector.sp, at ss_hot: 3 pF 3.18 ns, 4.5 pF 3.17, 7 pF 3.16 ns
+                           # at TAP 15, modes_settle_fast 3.89, 3.86 and 3.82 ns, for 37,400, 39,000
+                           # and 44,500 um2 of plates (taps and modes_speed benches)
 LOAD_IN_BALANCE = 0.0      # share of the selected load counted in each node's balance. Counted
                            # in full, the six unselected nodes step 4 % long, and that charge
                            # leaves the string through its 56 and 30 kOhm ends in about a
