@@ -368,3 +368,38 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   second-rail; the crosstalk bench was cut from 20 to about 6 minutes a run. Still open:
   ci:wall_time and ci:cpu_time in signoff/pending.
 
+
+## Compensated nodes that loaded the rail pin
+- Seen: with seven compensated nodes each its own divider (plates from the node to VSENSE and to
+  VSS only, 20 times the largest load at bcs), TAP 15 took 3.65 ns at ss_hot against 3.44 ns on
+  the old chain, and modes_settle_fast 4.50 ns against 4 ns (taps and modes_speed benches): the
+  VSENSE pin, behind the benches' 10 Ohm, settled with about 0.2 ns instead of 0.04 ns.
+- Cause: an own divider takes its whole charge from the rail; seven of them put 23 pF of C_up on
+  VSENSE, against about 4 pF for the old chain.
+- Fix: neighbouring nodes share a section plate, which costs the rail little charge because the
+  two nodes move nearly alike; the anchors shrink to what the 20-times rule still needs by nodal
+  analysis (cells/tap_string.py). With 4.5 pF sections C_up is 11.7 pF.
+
+## The selected load counted in every node's balance
+- Seen: with the VTAP load (395 fF) counted in each node's balance, the rising edge came 0.19 ns
+  later than with none (TAP 15 at ss_hot 3.67 against 3.48 ns, taps bench); the string alone
+  (a 150 mV step through 10 Ohm, 395 fF on T15, ss_hot) left the unselected nodes 4 % long and
+  T15 2.9 % long 300 ns after the step, decaying over microseconds.
+- Cause: only one tap is selected, so the other six nodes step long by the load over their
+  capacitance; that charge can leave the string only through its 56 kOhm top and 30 kOhm bottom
+  sections, with the nodes' 63 pF to AC ground (anchors only): a time constant near 1 us, so the next edge of a
+  bench starts from a tap that has drifted toward the previous step.
+- Fix: the balance counts none of the load (LOAD_IN_BALANCE 0 in cells/tap_string.py); the
+  selected node's short step is shared at once by its section plates and settles in a few ns.
+
+## Fast-mode delay after a SPEED change over 4 ns with the new string
+- Seen: modes_settle_fast 4.26 ns at ss_hot (modes_speed, SPEED fast to low power and back,
+  rail step 20 ns later), against 3.9957 ns before; 4.17 ns with the IBIAS plate behind 20 kOhm,
+  4.02 ns with no IBIAS plate at all.
+- Cause: the old chain overshot T15 by about 2 mV for a few ns at each step, which sped the
+  rising edge; the new nodes do not, and VTAP still reaches its tap through the selected switch
+  and the pair's gate (about 0.3 ns at ss_hot), while the mirror has not settled 20 ns after
+  SPEED.
+- Fix: a 123 fF speed-up plate from each rail to its VTAP (cells/droop_detector.sp), below the
+  175 fF at which VTAP would pass its tap's level, and the IBIAS plate behind 20 kOhm of rhigh
+  (cells/bias.sp): modes_settle_fast 3.86 ns, TAP 15 3.17 ns at ss_hot.
