@@ -50,14 +50,21 @@ mismatch:
 # outside CI: the hysteresis rows at every corner of the configuration, each at its own HYST
 # codes and modes (CI runs them at tt and at each row's worst corner); the chatter bench in low
 # power as well, where its rows (fast mode) do not apply, so that run records counts and its
-# verdict is not the target's; and the width at every tap at tt in both modes, and at ss_cold and
-# ss_hot in fast mode, where the mux's hand-over kick turned FLAG back. Recorded in docs/crossings.md.
+# verdict is not the target's; the width at every tap at tt in both modes, and at ss_cold and
+# ss_hot in fast mode, where the mux's hand-over kick turned FLAG back; and last the chatter rows
+# widened to every noise seed of chatter_noise.inc, 20 and 60 mV/us and 2 and 3 mV rms, at HYST 0
+# (counts for reference; that verdict is not the target's) and at HYST 1, where
+# chatter_extra_edges must hold at every point. At HYST 1 it misses at ss_hot (listed in
+# docs/crossings.md), so the target ends with that miss. Recorded in docs/crossings.md.
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot_lo,fs_hot_hi
+CHATTER = --at seed=7,11,13 --at ramp=20,60 --at rms=2,3 --at fast=1
 hysteresis: layout
-	signoff sim signoff/droop.toml hyst_width hyst_delay chatter --corner $(CORNERS) --out build/hysteresis/rows -j 8
+	signoff sim signoff/droop.toml hyst_width hyst_delay --corner $(CORNERS) --out build/hysteresis/rows -j 8
 	-signoff sim signoff/droop.toml chatter --corner $(CORNERS) --at hyst=0,1 --at fast=0 --out build/hysteresis/chatter_lp -j 8
 	signoff sim signoff/droop.toml hyst_width --corner tt --at tap=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at hyst=1,2,3 --at fast=0,1 --out build/hysteresis/taps -j 8
 	signoff sim signoff/droop.toml hyst_width --corner ss_cold,ss_hot --at tap=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at hyst=1,2,3 --at fast=1 --out build/hysteresis/taps_slow -j 8
+	-signoff sim signoff/droop.toml chatter --corner $(CORNERS) $(CHATTER) --at hyst=0 --out build/hysteresis/chatter_hyst0 -j 8
+	signoff sim signoff/droop.toml chatter --corner $(CORNERS) $(CHATTER) --at hyst=1 --out build/hysteresis/chatter -j 8
 
 # outside CI: channel B's rows at every corner of the configuration, each in its own modes (CI
 # runs them at tt and at each row's worst corner), and its offset's 50 samples in both modes.

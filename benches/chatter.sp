@@ -1,18 +1,45 @@
 * chatter: FLAG's edges on a slow noisy ramp through the trip point, TAP 15, HYST from hyst
-* The rail ramps at 60 mV/us from 30 mV above the release threshold (20*HYST
-* mV above the trip point) down to 30 mV below the trip point and back up,
-* with the seeded 2 mV rms noise of chatter_noise.inc added in series.
+* The rail falls through the trip point and rises through the release
+* threshold (20*HYST mV above it) at ramp mV/us, with rms mV of the seeded
+* rail noise of chatter_noise.inc (seed seed) added in series. Defaults:
+* 60 mV/us, 2 mV rms, seed 7.
+* WINDOW: the ramp runs at its rate only through two decision windows of
+* +-5 rms: trip +-win on the way down (FLAG 0, the trip point live) and
+* release +-win on the way up (FLAG 1, the release threshold live). Between
+* them the rail moves at 1 mV/ns (jump), from release + win (held 50 ns) to
+* trip + win and from trip - win to release - win, so that outside the
+* windows it stays at least win from the threshold that FLAG could cross.
+* Why 5 rms: the noise's corners (1 ns apart) are drawn at 1.22 rms, so a
+* corner reaches 5 rms toward a threshold with probability 2e-5, while
+* every decision and both hand-overs fall inside the windows and see the
+* stated rate. Edges anywhere, moves and hysteresis band too, count.
+* Length at HYST 1: 0.81, 1.14, 2.14 and 3.14 us at 60 mV/us 2 mV rms,
+* 60/3, 20/2 and 20/3 (2.77 us at 60 mV/us from 30 mV beyond both
+* thresholds, the former span).
 * flag_edges counts FLAG's crossings of vdd/2; extra_edges is that count less
-* one rise and one fall (negative if FLAG never rose and fell).
+* one rise and one fall (negative if FLAG never rose and fell), or 1000 if
+* the seed has no waveform or the run outlasts the noise.
 .include $ROOT/benches/hyst15.inc
 .include $ROOT/benches/chatter_noise.inc
 
-.param top={vrel + 0.03}
-.param bottom={vtrip - 0.03}
-.param tdown={(top - bottom)/60e3}
+.param seed=7
+.param ramp=60
+.param rms=2
+* win: +-5 rms about each threshold, swept at slope (V/s); jump: the moves
+.param win={5e-3*rms}
+.param slope={1e3*ramp}
+.param jump=1e6
 .param t0=50n
-.param tend={t0 + 2*tdown + 50n}
-VRAMP RAMP 0 PWL(0 {top} {t0} {top} {t0+tdown} {bottom} {t0+2*tdown} {top})
+.param ta={t0 + 1n + (vrel - vtrip)/jump}
+.param tb={ta + 2*win/slope}
+.param tc={tb + 1n + (vrel - vtrip)/jump}
+.param td={tc + 2*win/slope}
+.param tend={td + 50n}
+VRAMP RAMP 0 PWL(0 {vrel+win} {t0} {vrel+win} {ta} {vtrip+win} {tb} {vtrip-win}
++ {tc} {vrel-win} {td} {vrel+win})
+
+* 1 if the seed has a waveform and the run fits in it
+VOK OK 0 {seed_known*(tend <= noise_ns*1e-9)}
 
 .option method=gear reltol=1e-4
 .tran 0.1n {tend} 0 0.5n
@@ -23,6 +50,10 @@ let up = v(flag) gt v(vdda)/2
 let np = length(up)
 let flag_edges = floor(mean(abs(up[1,np-1] - up[0,np-2]))*(np-1) + 0.5)
 let extra_edges = flag_edges - 2
+if v(ok)[0] ne 1
+  echo chatter: no noise waveform for this seed or run length
+  let extra_edges = 1000
+end
 print flag_edges
 print extra_edges
 quit

@@ -6,8 +6,8 @@ ngspice runs on the kit's devices for its figures (R1 to R12), and a second read
 C2. The first cut was then run with its benches at the hot corners and the crossings (findings 1
 to 8, R13 to R19), and building the model, the logic and the faults gave findings 9 to 13. Last,
 the landed design was run and the plan for hysteresis, a second rail and the whole macro was read
-(R20 to R25), and building the hysteresis gave findings 14 to 16 and the second rail findings 17
-to 20.
+(R20 to R25), and building the hysteresis gave findings 14 to 16, the second rail findings 17
+to 20, and widening the chatter bench finding 21.
 
 Severity:
 
@@ -527,4 +527,22 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        every corner.
      - modes_speed (row modes_settle_fast) at every corner, en2 (row b_noibias).
      - Met with 4 ps to spare (CI run of 1f1e001).
+   * - 21
+     - Hand-over undoes a marginal decision at ss_hot. With one noise seed and one ramp the
+       chatter bench read 0 at HYST 1; over seeds 7, 11 and 13, 20 and 60 mV/us and 2 and 3 mV
+       rms (fast, HYST 1, cells of 80dce3b) it reads 0 in all 12 cases at tt and 2, 2 and 4
+       extra edges in 3 of 12 at ss_hot. At the droop edge SEL15 falls about 0.5 ns before
+       SEL16 rises and VTAP floats 3.1 mV up while FLAG is at 0.9 V; at the release SEL16's
+       turn-off kicks T16 13 mV and VTAP 7 mV down for 0.5 ns: FLAG turns back at both edges
+       (seed 13). With seed 11 a 1 ns noise dip brings FLAG to 0.60 V and back before the
+       decode (about 2 ns round the loop) has moved VTAP at all (docs/failures.md).
+     - high
+     - None yet in the circuit (core, decode and mux). The bench takes {seed}, {ramp} and {rms} and
+       ramps at its rate only through +-5 rms about the live threshold, so a 20 mV/us run costs
+       about 340 s.
+     - chatter (rows chatter_extra_edges and chatter_extra_edges_slow in CI at tt and ss_hot,
+       seed 7); the three seeds, both ramps and both rms at every corner in ``make
+       hysteresis``.
+     - Open: a listed miss of ``make hysteresis`` at ss_hot (docs/crossings.md, Chatter); the
+       CI rows read 0.
 

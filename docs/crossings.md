@@ -160,12 +160,20 @@ nominal edge by 0.08 ns, the 3 sigma part by 0.07 ns.
 ## Hysteresis
 
 `make hysteresis` (outside CI; CI judges the same rows at tt and at each row's worst corner
-below) runs, on the cells of commit c0a7f6a with the extracted core:
+below) ran, on the cells of commit c0a7f6a with the extracted core:
 
     signoff sim signoff/droop.toml hyst_width hyst_delay chatter --corner $(CORNERS) --out build/hysteresis/rows -j 8
     -signoff sim signoff/droop.toml chatter --corner $(CORNERS) --at hyst=0,1 --at fast=0 --out build/hysteresis/chatter_lp -j 8
     signoff sim signoff/droop.toml hyst_width --corner tt --at tap=0,1,2,...,15 --at hyst=1,2,3 --at fast=0,1 --out build/hysteresis/taps -j 8
     signoff sim signoff/droop.toml hyst_width --corner ss_cold,ss_hot --at tap=0,1,2,...,15 --at hyst=1,2,3 --at fast=1 --out build/hysteresis/taps_slow -j 8
+
+The target now runs chatter apart from the first line, over the widened chatter cases, last (see
+Chatter below):
+
+    -signoff sim signoff/droop.toml chatter --corner $(CORNERS) $(CHATTER) --at hyst=0 --out build/hysteresis/chatter_hyst0 -j 8
+    signoff sim signoff/droop.toml chatter --corner $(CORNERS) $(CHATTER) --at hyst=1 --out build/hysteresis/chatter -j 8
+
+with CHATTER = --at seed=7,11,13 --at ramp=20,60 --at rms=2,3 --at fast=1.
 
 CORNERS is the six corners of signoff/droop.toml. The rows run at TAP 15, each at its own HYST
 codes and in both modes (chatter in fast mode). Width: the rail's rise from the droop-edge trip
@@ -227,9 +235,9 @@ tt and ss_cold in both modes (2,460 to 2,550 steps a run); the fast delays diffe
 
 ### Chatter
 
-FLAG's crossings of vdd/2 beyond one rise and one fall on the noisy ramp (60 mV/us from 30 mV
-above the release threshold to 30 mV below the trip and back, 2 mV rms of seeded rail noise in
-1 ns steps, benches/chatter_noise.inc):
+FLAG's crossings of vdd/2 beyond one rise and one fall on the former noisy ramp (60 mV/us from
+30 mV above the release threshold to 30 mV below the trip and back, 2 mV rms of seeded rail noise
+in 1 ns steps, seed 7), cells of c0a7f6a:
 
 | corner | fast, HYST 1 | fast, HYST 0 | low power, HYST 1 | low power, HYST 0 |
 |---|---|---|---|---|
@@ -249,6 +257,53 @@ target's). Each chatter run took 10,500 to
 Before the dummy switches of the mux (cells of 8537881) the same runs gave 4 extra edges at HYST 0
 at tt and ss_hot and 2 at ff_cold, and 0 at HYST 1: the count at HYST 0 moved with the mux's change, and is a printed figure,
 not a limit.
+
+#### Widened chatter bench
+
+The bench now takes the noise's seed ({seed}: 7, 11 or 13, each a unit-rms waveform in
+benches/chatter_noise.inc, seed 7 the former draw), the ramp ({ramp}, mV/us) and the noise's rms
+({rms}, mV), and ramps at its rate only through +-5 rms about the trip point on the way down and
+about the release threshold on the way up, moving at 1 mV/ns in between, where the rail stays at
+least 5 rms from the threshold that FLAG could cross (benches/chatter.sp's header). At HYST 1 a
+run is 0.81, 1.14, 2.14 and 3.14 us long at 60 mV/us with 2 and 3 mV rms and at 20 mV/us with 2
+and 3 mV rms; the former span was 2.77 us at 60 mV/us.
+
+Run on the cells of 80dce3b with the extracted core, fast mode, at tt and ss_hot only (two cores):
+`signoff sim signoff/droop.toml chatter --corner tt,ss_hot` (the rows' own points: build/runs/ci),
+then the same with `--at fast=1 --at hyst=1` or `--at hyst=0` and the seeds, ramps and rms of the
+table (build/runs/h1_*, build/runs/h0_*). FLAG's extra edges:
+
+| seed | ramp | rms | tt, HYST 1 | ss_hot, HYST 1 | tt, HYST 0 | ss_hot, HYST 0 |
+|---|---|---|---|---|---|---|
+| 7 | 60 mV/us | 2 mV | 0 | 0 | 4 | 2 |
+| 7 | 60 mV/us | 3 mV | 0 | 0 | 8 | 6 |
+| 7 | 20 mV/us | 2 mV | 0 | 0 | 6 | 4 |
+| 7 | 20 mV/us | 3 mV | 0 | 0 | 14 | 8 |
+| 11 | 60 mV/us | 2 mV | 0 | **2** | 2 | 2 |
+| 11 | 60 mV/us | 3 mV | 0 | **2** | 10 | 4 |
+| 11 | 20 mV/us | 2 mV | 0 | 0 | 16 | 4 |
+| 11 | 20 mV/us | 3 mV | 0 | 0 | 24 | 24 |
+| 13 | 60 mV/us | 2 mV | 0 | 0 | 4 | 6 |
+| 13 | 60 mV/us | 3 mV | 0 | 0 | 6 | 2 |
+| 13 | 20 mV/us | 2 mV | 0 | **4** | 16 | 16 |
+| 13 | 20 mV/us | 3 mV | 0 | 0 | 18 | 12 |
+
+At HYST 1, chatter_extra_edges (0) is met in all 12 cases at tt and in 9 of 12 at ss_hot; the
+misses (bold) are listed: seed 11 at 60 mV/us with 2 and with 3 mV rms (2 extra edges) and seed 13
+at 20 mV/us with 2 mV rms (4). The CI cases, seed 7 at 60 mV/us and 2 mV rms (chatter_extra_edges)
+and at 20 mV/us and 3 mV rms (chatter_extra_edges_slow), read 0 at both corners. In the seed 13 run
+the droop-edge hand-over undid a decision that had brought FLAG only to 0.90 V (SEL15 fell 0.5 ns
+before SEL16 rose, VTAP floated 3.1 mV up), and the release hand-over kicked VTAP 7 mV down for 0.5
+ns and made a 1 ns runt; in the seed 11 run at 60 mV/us and 2 mV rms a 1 ns noise dip carried FLAG
+to 0.60 V and back before the decode had moved VTAP at all (docs/failures.md, design review finding
+21). At HYST 0 the windowed ramps give 2 to 24 extra edges; chatter_edges_hyst0 (seed 7, 60 mV/us,
+2 mV rms) reads 4 at tt and 2 at ss_hot, against 2 at both in the CI run of 1f1e001 on the former
+span: the windows move the noise against the ramp, so the printed count moves with them.
+
+Steps a run (ngspice's data rows) at HYST 1: about 4,200 at 60 mV/us and 2 mV rms, 5,900 at 3 mV
+rms, 10,900 at 20 mV/us and 2 mV rms and 15,900 at 3 mV rms; run times two at once on a shared
+machine 87 to 116, 141 to 153, 213 to 243 and 340 to 359 s. Not run: the other four corners of
+`make hysteresis` (ss_cold, ff_cold, ff_hot_lo, fs_hot_hi) and low power with the new cases.
 
 ### Every tap
 

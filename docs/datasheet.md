@@ -127,17 +127,27 @@ width error of +0.075 to +0.453 mV (ss_cold, low power, HYST 1), a trip shift of
 | FLAG's crossings after the release step, HYST 1 to 3 | 1 | 1 | | hyst_release_edges (exactly 1) |
 | Extra FLAG edges, noisy 60 mV/us ramp, HYST 1, fast | 0 | 0 | | chatter_extra_edges (0) |
 | Extra FLAG edges, the same ramp at HYST 0, fast | 0 | 2 | | chatter_edges_hyst0 (printed) |
+| Extra FLAG edges, 20 mV/us ramp, 3 mV rms, HYST 1, fast (tt, ss_hot) | 0 | 0 | | chatter_extra_edges_slow (0) |
+| Extra FLAG edges, seeds 7, 11, 13, 20 and 60 mV/us, 2 and 3 mV rms, HYST 1, fast (tt, ss_hot) | 0 | 4 | | make hysteresis only; misses at ss_hot |
 | Width less 20 mV * HYST at every TAP, HYST 1 to 3 (tt both modes; ss_cold, ss_hot fast) | 0.002 | 0.452 | mV | make hysteresis only |
 
-The release delay runs from a rail step that starts 100 mV below the trip point and ends 50 mV
-above the release threshold, to FLAG's 50 % point. At HYST 2 and 3 the release reads the rail
-through T17 and T18, which the string's capacitors do not compensate, so it is slower: it misses
-4 ns at ss_hot (4.34 and 4.78 ns) and at ss_cold at HYST 3 (4.33 ns), a stretch row. The chatter ramp runs from 30 mV above the
-release threshold to 30 mV below the trip point and back at 60 mV/us, with 2 mV rms of seeded rail
-noise in 1 ns steps: without hysteresis FLAG toggles up to two extra times on it in fast mode, with HYST 1
-never. Each edge of FLAG hands VTAP from one tap to another while the preamplifier is at its
-decision point; a dummy switch beside each of the mux's NMOS switches takes back the switch's
-channel charge, so the hand-over does not kick FLAG back at either edge, at any tap.
+The release delay runs from a rail step that starts 100 mV below the trip point and ends 50 mV above
+the release threshold, to FLAG's 50 % point. At HYST 2 and 3 the release reads the rail through T17
+and T18, which the string's capacitors do not compensate, so it is slower: it misses 4 ns at ss_hot
+(4.34 and 4.78 ns) and at ss_cold at HYST 3 (4.33 ns), a stretch row. The chatter rows' figures
+above are of the former chatter ramp, from 30 mV above the release threshold to 30 mV below the trip
+point and back at 60 mV/us with 2 mV rms of seeded rail noise in 1 ns steps: without hysteresis FLAG
+toggled up to two extra times on it in fast mode, with HYST 1 never. The chatter bench now ramps at
+its rate (20 or 60 mV/us) only through +-5 rms of the noise about the trip point on the way down and
+about the release threshold on the way up, and moves at 1 mV/ns in between; the noise (2 or 3 mV
+rms, 1 ns steps) comes from one of three seeds. On the cells of 80dce3b (signoff sim at tt and
+ss_hot, fast, docs/crossings.md) HYST 1 gives 0 extra edges in all 12 cases at tt but 2, 2 and 4 in
+3 of the 12 at ss_hot, where the hand-over turns a marginal decision back (design review, finding
+21): a listed miss. Both CI cases (seed 7) read 0. Each edge of FLAG hands VTAP from one tap to
+another while the preamplifier is at its decision point; a dummy switch beside each of the mux's
+NMOS switches takes back most of the switch's channel charge, so on the slow ramps of the width runs
+the hand-over does not kick FLAG back at either edge, at any tap; on the noisy chatter ramps at
+ss_hot it still can.
 
 The width is measured from slow ramps because a DC sweep would follow whichever branch it
 converged to. Its small positive error is the two edges' lag behind the 5 mV/us ramp, which grows

@@ -357,6 +357,43 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   the landed one-channel decode (their select cones compare equal, output by output). Chatter at
   ss_hot and tt, HYST 1: 0 extra edges again.
 
+## Chatter bench blind to other noise draws
+- Seen: the chatter bench had one noise seed (7), one ramp (60 mV/us) and one rms (2 mV), and
+  gave 0 extra edges at HYST 1 at tt and ss_hot; runs outside the project's benches with
+  another seed and ramp rate (fast mode, HYST 1) gave one extra rise and fall at tt with 2 mV
+  rms and at ss_hot with 3 mV rms.
+- Cause: whether the hand-over turns FLAG back depends on how far past its decision point the
+  preamplifier is when the decode moves VTAP, which the noise just before the decision sets; one
+  draw at one ramp samples a handful of decisions.
+- Fix: the bench takes {seed}, {ramp} and {rms}; chatter_noise.inc holds a unit-rms waveform for
+  each of seeds 7, 11 and 13; a second CI row (chatter_extra_edges_slow, 20 mV/us, 3 mV rms) and
+  `make hysteresis` runs the three seeds at both ramps and both rms at every corner. To keep the
+  20 mV/us runs short, the rail ramps at the stated rate only through +-5 rms about the live
+  threshold and moves at 1 mV/ns in between (benches/chatter.sp): 0.81 us a run at 60 mV/us and
+  2 mV rms, 3.14 us at 20 mV/us and 3 mV rms, against 2.77 us for the former 60 mV/us span.
+
+## Hand-over undoes a marginal decision at ss_hot
+- Seen: chatter bench, fast mode, HYST 1, on the cells of 80dce3b: 0 extra edges in all 12
+  cases at tt, but at ss_hot 2 with seed 11 at 60 mV/us (2 and 3 mV rms) and 4 with seed 13 at
+  20 mV/us and 2 mV rms (signoff sim runs in build/runs/h1_s11_13; the last deck rerun with
+  VTAP, T15, T16, SEL15 and SEL16 saved). There, at the droop edge, FLAG crept up to 0.90 V of
+  1.08 V with the rail 1 to 4 mV above the trip point and the noise carrying it back and forth;
+  SEL15 fell about 0.5 ns before SEL16 rose, the floating VTAP rose 3.1 mV above T15, and FLAG
+  fell 1.8 ns after rising and rose again 1.8 ns later. At the release, SEL16 turned off with
+  T16 kicked 13 mV down and VTAP 7 mV below T15 for about 0.5 ns, 1 ns after FLAG had fallen:
+  FLAG made a 1 ns runt to 0.84 V, and the decode handed VTAP to T16 and back once more. In
+  the seed 11 run at 60 mV/us and 2 mV rms (deck rerun the same way), the rail dipped 1 mV below
+  the trip for about 1 ns and went back 2.4 mV above it: FLAG rose to 0.60 V over 1.6 ns and
+  fell back before SEL15 had moved, a runt just over vdd/2 that no hand-over could hold.
+- Cause: at ss_hot the preamplifier leaves its decision point slowly, and the loop that adds the
+  hysteresis (FLAG, decode, mux: about 2 ns) acts only after FLAG has crossed. A noise dip of
+  1 ns can then carry FLAG across vdd/2 and back before it acts (seed 11), and when it acts the
+  mux's break before make at the droop edge, and the switches' charge on VTAP and on the taps at
+  both edges, reach the preamplifier while the marginal decision is still within the 6.3 mV
+  between T15 and T16 that the hand-over is meant to add (seed 13).
+- Fix: none yet; it belongs to the core, decode and mux cells. A listed miss of `make hysteresis`
+  (docs/crossings.md, Chatter); the CI rows (seed 7) read 0 at tt and ss_hot.
+
 ## CI over its 30 minutes and its CPU aim with two channels
 - Seen: with the second channel CI took 3044 s on 8 cores and 17,546 s of CPU on a clean clone
   of 1f1e001 (spec check 1985 s, faults check 961 s), against 1982 s and 7,405 s with one
