@@ -38,11 +38,11 @@ XIE2 EN2 E2IN VDDA 0 sg13g2_inv_1
 
 XBIAS VDDA 0 IBIAS FAST FASTB VBP VBP2 bias
 XDEC TAP0 TAP1 TAP2 TAP3 HYST0 HYST1 FLAG SPEED TAP2_0 TAP2_1 TAP2_2 TAP2_3 EN2 FLAG2
-+    SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18
-+    SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12 SEL2_13 SEL2_14 SEL2_15 SEL2_16 SEL2_17 SEL2_18 SELB2_0 SELB2_1 SELB2_2 SELB2_3 SELB2_4 SELB2_5 SELB2_6 SELB2_7 SELB2_8 SELB2_9 SELB2_10 SELB2_11 SELB2_12 SELB2_13 SELB2_14 SELB2_15 SELB2_16 SELB2_17 SELB2_18
++    SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18
++    SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12 SEL2_13 SEL2_14 SEL2_15 SEL2_16 SEL2_17 SEL2_18
 +    FAST FASTB FAST2 FAST2B ON2 ON2B VDDA 0 tap_decode
 XCHB VDDB 0 VSENSE2 VREF IBIAS SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12 SEL2_13 SEL2_14 SEL2_15 SEL2_16 SEL2_17 SEL2_18
-+    SELB2_0 SELB2_1 SELB2_2 SELB2_3 SELB2_4 SELB2_5 SELB2_6 SELB2_7 SELB2_8 SELB2_9 SELB2_10 SELB2_11 SELB2_12 SELB2_13 SELB2_14 SELB2_15 SELB2_16 SELB2_17 SELB2_18 ON2 ON2B FAST2 FAST2B FLAG2 channel_b
++    ON2 ON2B FAST2 FAST2B FLAG2 channel_b
 CL2  FLAG2 0 50f
 
 .option method=gear reltol=1e-4 trtol=1

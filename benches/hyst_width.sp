@@ -58,8 +58,11 @@ VHIN0 HIN0 0 PWL(0 {vdd} {tsw} {vdd} {tsw+1n} {vdd*(1 - (hyst - 2*floor(hyst/2))
 VHIN1 HIN1 0 PWL(0 {vdd} {tsw} {vdd} {tsw+1n} {vdd*(1 - floor(hyst/2))})
 
 * trtol 1 (7 by default): at ss_cold, fast, HYST 2 the step collapsed at the droop edge's
-* hand-over from T15 to T17 (timestep too small at 5.41 us); 6 % more steps
-.option method=gear reltol=1e-4 trtol=1
+* hand-over from T15 to T17 (timestep too small at 5.41 us); 6 % more steps.
+* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), a solver aid: without it the step
+* collapsed at tt, low power, HYST 1 as FLAG fell at the release (timestep too small at
+* 8.03 us, node vref; docs/failures.md)
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .tran 1n {tend} 0 5n
 
 * the code for the control block

@@ -21,7 +21,7 @@ TIMEOUT_S = 300  # each tool run; the whole bench takes a few seconds
 
 # SUMMARY LINES
 CODES = 16384  # 16 TAP x 4 HYST x 2 FLAG x 2 SPEED x 16 TAP2 x 2 EN2 x 2 FLAG2
-BITS = 82  # 19 each of sel, selb, sel2, selb2; fast, fastb, fast2, fast2b, on2, on2b
+BITS = 44  # 19 each of sel, sel2; fast, fastb, fast2, fast2b, on2, on2b
 RESET_CODES = 25
 CHECK_LINE = ("tap_decode_tb:", re.compile(r"tap_decode_tb: checks = (\d+), failures = (\d+)"))
 RESET_LINE = ("tap_decode_reset_tb:", re.compile(r"tap_decode_reset_tb: codes = (\d+), unknown = (\d+)"))
@@ -101,7 +101,7 @@ def gate_netlist(path):
 def verilog_net(name):
     """Port nets to the RTL's bus bits; inner nets as escaped names."""
     # TAP2 and SEL2 are channel A's bit 2; channel B's buses take an underscore (TAP2_0, SEL2_0)
-    m = re.fullmatch(r"(TAP|HYST|SELB|SEL)(\d+)", name) or re.fullmatch(r"(TAP2|SELB2|SEL2)_(\d+)", name)
+    m = re.fullmatch(r"(TAP|HYST|SEL)(\d+)", name) or re.fullmatch(r"(TAP2|SEL2)_(\d+)", name)
     if m:
         return f"{m.group(1).lower()}[{m.group(2)}]"
     if name in ("FLAG", "SPEED", "EN2", "FLAG2", "FAST", "FASTB", "FAST2", "FAST2B", "ON2", "ON2B"):
@@ -160,10 +160,10 @@ def spice_to_verilog(text, pins, ports):
     inner = sorted(n for n in nets if n not in ports)
     return "\n".join(
         ["// tap_decode from its SPICE netlist of kit cells",
-         "module tap_decode (tap, hyst, flag, speed, tap2, en2, flag2, sel, selb, sel2, selb2,",
+         "module tap_decode (tap, hyst, flag, speed, tap2, en2, flag2, sel, sel2,",
          "                   fast, fastb, fast2, fast2b, on2, on2b);",
          "    input [3:0] tap, tap2;", "    input [1:0] hyst;", "    input flag, speed, en2, flag2;",
-         "    output [18:0] sel, selb, sel2, selb2;", "    output fast, fastb, fast2, fast2b, on2, on2b;"]
+         "    output [18:0] sel, sel2;", "    output fast, fastb, fast2, fast2b, on2, on2b;"]
         + [f"    wire {verilog_net(n)};" for n in inner] + cells + ["endmodule", ""])
 
 

@@ -4,12 +4,12 @@ module tap_decode_reset_tb;
     logic [3:0]  tap, tap2;
     logic [1:0]  hyst;
     logic        flag, speed, en2, flag2;
-    wire  [18:0] sel, selb, sel2, selb2;
+    wire  [18:0] sel, sel2;
     wire         fast, fastb, fast2, fast2b, on2, on2b;
 
     tap_decode dut (.tap(tap), .hyst(hyst), .flag(flag), .speed(speed),
                     .tap2(tap2), .en2(en2), .flag2(flag2),
-                    .sel(sel), .selb(selb), .sel2(sel2), .selb2(selb2),
+                    .sel(sel), .sel2(sel2),
                     .fast(fast), .fastb(fastb), .fast2(fast2), .fast2b(fast2b),
                     .on2(on2), .on2b(on2b));
 
@@ -41,7 +41,7 @@ module tap_decode_reset_tb;
     // POWER-UP
     // every code from an all-x start; unknown outputs counted after 10 ns of settling
     int codes, unknown;
-    logic [81:0] got;
+    logic [43:0] got;
 
     initial begin
         codes = 0;
@@ -53,12 +53,12 @@ module tap_decode_reset_tb;
             {flag2, en2, tap2, speed, flag, hyst, tap} = code[c];
             #10;
             codes++;
-            got = {sel, selb, sel2, selb2, fast, fastb, fast2, fast2b, on2, on2b};
-            for (int b = 0; b < 82; b++)
+            got = {sel, sel2, fast, fastb, fast2, fast2b, on2, on2b};
+            for (int b = 0; b < 44; b++)
                 if ($isunknown(got[b])) unknown++;
             if ($isunknown(got))
-                $display("unknown: code %b sel %b selb %b sel2 %b selb2 %b fast %b fastb %b fast2 %b fast2b %b on2 %b on2b %b",
-                         code[c], sel, selb, sel2, selb2, fast, fastb, fast2, fast2b, on2, on2b);
+                $display("unknown: code %b sel %b sel2 %b fast %b fastb %b fast2 %b fast2b %b on2 %b on2b %b",
+                         code[c], sel, sel2, fast, fastb, fast2, fast2b, on2, on2b);
         end
         $display("tap_decode_reset_tb: codes = %0d, unknown = %0d", codes, unknown);
         $finish;

@@ -4,28 +4,27 @@ module tap_decode_tb;
     logic [3:0]  tap, tap2;
     logic [1:0]  hyst;
     logic        flag, speed, en2, flag2;
-    wire  [18:0] sel, selb, sel2, selb2;
+    wire  [18:0] sel, sel2;
     wire         fast, fastb, fast2, fast2b, on2, on2b;
 
     tap_decode dut (.tap(tap), .hyst(hyst), .flag(flag), .speed(speed),
                     .tap2(tap2), .en2(en2), .flag2(flag2),
-                    .sel(sel), .selb(selb), .sel2(sel2), .selb2(selb2),
+                    .sel(sel), .sel2(sel2),
                     .fast(fast), .fastb(fastb), .fast2(fast2), .fast2b(fast2b),
                     .on2(on2), .on2b(on2b));
 
     // MODEL
-    // each channel: one-hot of its TAP + HYST*its flag over 19 selects, by shift in integers,
-    // selb its complement; SPEED true and complement; SPEED AND EN2 true and complement; EN2
-    // true and complement
+    // each channel: one-hot of its TAP + HYST*its flag over 19 selects, by shift in integers;
+    // SPEED true and complement; SPEED AND EN2 true and complement; EN2 true and complement
     function automatic logic [18:0] one_hot(int t, int h, int f);
         return 19'd1 << (t + h * f);
     endfunction
 
     // CHECK
-    // 82 output bits at each of 16384 codes; x or z counts as a failure (!==)
+    // 44 output bits at each of 16384 codes; x or z counts as a failure (!==)
     localparam int SHOWN = 16;  // mismatch lines printed; every one is counted
     int checks, failures, mismatches;
-    logic [81:0] want, got;
+    logic [43:0] want, got;
 
     initial begin
         checks = 0;
@@ -47,18 +46,18 @@ module tap_decode_tb;
             en2 = e[0];
             flag2 = f2[0];
             #10;
-            want = {one_hot(t, h, f), ~one_hot(t, h, f), one_hot(t2, h, f2), ~one_hot(t2, h, f2),
+            want = {one_hot(t, h, f), one_hot(t2, h, f2),
                     s[0], ~s[0], s[0] & e[0], ~(s[0] & e[0]), e[0], ~e[0]};
-            got  = {sel, selb, sel2, selb2, fast, fastb, fast2, fast2b, on2, on2b};
-            for (int b = 0; b < 82; b++) begin
+            got  = {sel, sel2, fast, fastb, fast2, fast2b, on2, on2b};
+            for (int b = 0; b < 44; b++) begin
                 checks++;
                 if (got[b] !== want[b]) failures++;
             end
             if (got !== want) begin
                 mismatches++;
                 if (mismatches <= SHOWN)
-                    $display("mismatch: tap %0d hyst %0d flag %0d speed %0d tap2 %0d en2 %0d flag2 %0d sel %b selb %b sel2 %b selb2 %b fast %b fastb %b fast2 %b fast2b %b on2 %b on2b %b",
-                             t, h, f, s, t2, e, f2, sel, selb, sel2, selb2, fast, fastb, fast2, fast2b, on2, on2b);
+                    $display("mismatch: tap %0d hyst %0d flag %0d speed %0d tap2 %0d en2 %0d flag2 %0d sel %b sel2 %b fast %b fastb %b fast2 %b fast2b %b on2 %b on2b %b",
+                             t, h, f, s, t2, e, f2, sel, sel2, fast, fastb, fast2, fast2b, on2, on2b);
             end
         end
         if (mismatches > SHOWN)

@@ -6,7 +6,7 @@
 XSTR VSENSE VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 tap_string
 
 * one transmission gate a tap onto VTAP
-XMUX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 VTAP VDDA VSS tap_mux
+XMUX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 VTAP VDDA VSS tap_mux
 
 * IBIAS diode and channel A's mirror, x8 by drain-switched units, VBP for tail and stage-2 loads
 XBIAS VDDA VSS IBIAS FAST FASTB VBP VBP2 bias
@@ -20,16 +20,16 @@ XCORE VDDA VSS VTAP VREFA VBP VBP2 FLAG core
 * DECODE
 * one-hot select of each channel's TAP, or of TAP + HYST while its flag is 1, and
 * the mirror switches; SG13G2 standard cells. FLAG and FLAG2 feed back into it.
-XDEC TAP0 TAP1 TAP2 TAP3 HYST0 HYST1 FLAG SPEED TAP2_0 TAP2_1 TAP2_2 TAP2_3 EN2 FLAG2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12 SEL2_13 SEL2_14 SEL2_15 SEL2_16 SEL2_17 SEL2_18 SELB2_0 SELB2_1 SELB2_2 SELB2_3 SELB2_4 SELB2_5 SELB2_6 SELB2_7 SELB2_8 SELB2_9 SELB2_10 SELB2_11 SELB2_12 SELB2_13 SELB2_14 SELB2_15 SELB2_16 SELB2_17 SELB2_18 FAST FASTB FAST2 FAST2B ON2 ON2B VDDA VSS tap_decode
+XDEC TAP0 TAP1 TAP2 TAP3 HYST0 HYST1 FLAG SPEED TAP2_0 TAP2_1 TAP2_2 TAP2_3 EN2 FLAG2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12 SEL2_13 SEL2_14 SEL2_15 SEL2_16 SEL2_17 SEL2_18 FAST FASTB FAST2 FAST2B ON2 ON2B VDDA VSS tap_decode
 
 * CHANNEL B
-XCHB VDDA VSS VSENSE2 VREF IBIAS SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12 SEL2_13 SEL2_14 SEL2_15 SEL2_16 SEL2_17 SEL2_18 SELB2_0 SELB2_1 SELB2_2 SELB2_3 SELB2_4 SELB2_5 SELB2_6 SELB2_7 SELB2_8 SELB2_9 SELB2_10 SELB2_11 SELB2_12 SELB2_13 SELB2_14 SELB2_15 SELB2_16 SELB2_17 SELB2_18 ON2 ON2B FAST2 FAST2B FLAG2 channel_b
+XCHB VDDA VSS VSENSE2 VREF IBIAS SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12 SEL2_13 SEL2_14 SEL2_15 SEL2_16 SEL2_17 SEL2_18 ON2 ON2B FAST2 FAST2B FLAG2 channel_b
 .ends droop_detector
 
 * channel_b: the second sensed rail's string, mux, mirror, VREF filter, core and flag gate
-.subckt channel_b VDDA VSS VSENSE2 VREF IBIAS SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12 SEL2_13 SEL2_14 SEL2_15 SEL2_16 SEL2_17 SEL2_18 SELB2_0 SELB2_1 SELB2_2 SELB2_3 SELB2_4 SELB2_5 SELB2_6 SELB2_7 SELB2_8 SELB2_9 SELB2_10 SELB2_11 SELB2_12 SELB2_13 SELB2_14 SELB2_15 SELB2_16 SELB2_17 SELB2_18 ON2 ON2B FAST2 FAST2B FLAG2
+.subckt channel_b VDDA VSS VSENSE2 VREF IBIAS SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12 SEL2_13 SEL2_14 SEL2_15 SEL2_16 SEL2_17 SEL2_18 ON2 ON2B FAST2 FAST2B FLAG2
 XSTR VSENSE2 VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 tap_string
-XMUX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12 SEL2_13 SEL2_14 SEL2_15 SEL2_16 SEL2_17 SEL2_18 SELB2_0 SELB2_1 SELB2_2 SELB2_3 SELB2_4 SELB2_5 SELB2_6 SELB2_7 SELB2_8 SELB2_9 SELB2_10 SELB2_11 SELB2_12 SELB2_13 SELB2_14 SELB2_15 SELB2_16 SELB2_17 SELB2_18 VTAP VDDA VSS tap_mux
+XMUX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12 SEL2_13 SEL2_14 SEL2_15 SEL2_16 SEL2_17 SEL2_18 VTAP VDDA VSS tap_mux
 
 * its own VBP and VBP2 from the IBIAS diode of bias, off with EN2 at 0
 XBIAS VDDA VSS IBIAS ON2 ON2B FAST2 FAST2B VBP VBP2 bias2

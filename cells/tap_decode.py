@@ -20,8 +20,7 @@ DELAY_PS = 300  # ABC delay target: sizes the predecode nets, which fan out to 7
 CONSTR = "set_driving_cell sg13g2_inv_1\nset_load 0.02\n"
 
 PORTS = ([f"TAP{i}" for i in range(4)] + ["HYST0", "HYST1", "FLAG", "SPEED"] + [f"TAP2_{i}" for i in range(4)]
-         + ["EN2", "FLAG2"] + [f"SEL{i}" for i in range(19)] + [f"SELB{i}" for i in range(19)]
-         + [f"SEL2_{i}" for i in range(19)] + [f"SELB2_{i}" for i in range(19)]
+         + ["EN2", "FLAG2"] + [f"SEL{i}" for i in range(19)] + [f"SEL2_{i}" for i in range(19)]
          + ["FAST", "FASTB", "FAST2", "FAST2B", "ON2", "ON2B", "VDDA", "VSS"])
 
 YOSYS = """

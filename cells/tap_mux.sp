@@ -1,48 +1,54 @@
-* tap_mux: 19 one-hot transmission gates onto VTAP, each NMOS half on a local gate driver
-.subckt tap_mux T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 SELB17 SELB18 VTAP VDDA VSS
+* tap_mux: 19 one-hot transmission gates onto VTAP, both halves on a local gate driver
+.subckt tap_mux T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 VTAP VDDA VSS
 
 * SWITCHES
 * At 0.35 V only the NMOS conducts at ss_cold: 4 um gives about 0.6 kOhm,
-* 0.15 ns into the pair's gate. The PMOS half is minimum size. T16 to T18
-* carry VTAP only while FLAG is 1 with HYST at 1 to 3.
+* 0.15 ns into the pair's gate. T16 to T18 carry VTAP only while FLAG is 1
+* with HYST at 1 to 3. The PMOS half is minimum size, gated by SN, the
+* complement that the gate driver below makes of SEL (the decode gives no
+* SELB). Near a trip point a tap sits at 0.30 to 0.44 V, where the PMOS
+* passes next to nothing (at 0.35 V, 62 nS against the NMOS's 2.6 mS at tt,
+* 0.4 nS against 0.96 mS at ss_cold), but it stays for the hand-over: with
+* the PMOS halves removed, VTAP dipped 4.3 mV on the release at ss_hot, HYST
+* 1 (3.7 mV with them on SN) and FLAG turned back (chatter, 2 extra edges).
 XMN0  T0  G0     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP0  T0  SELB0  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP0  T0  SN0    VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN1  T1  G1     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP1  T1  SELB1  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP1  T1  SN1    VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN2  T2  G2     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP2  T2  SELB2  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP2  T2  SN2    VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN3  T3  G3     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP3  T3  SELB3  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP3  T3  SN3    VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN4  T4  G4     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP4  T4  SELB4  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP4  T4  SN4    VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN5  T5  G5     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP5  T5  SELB5  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP5  T5  SN5    VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN6  T6  G6     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP6  T6  SELB6  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP6  T6  SN6    VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN7  T7  G7     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP7  T7  SELB7  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP7  T7  SN7    VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN8  T8  G8     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP8  T8  SELB8  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP8  T8  SN8    VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN9  T9  G9     VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP9  T9  SELB9  VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP9  T9  SN9    VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN10 T10 G10    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP10 T10 SELB10 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP10 T10 SN10   VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN11 T11 G11    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP11 T11 SELB11 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP11 T11 SN11   VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN12 T12 G12    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP12 T12 SELB12 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP12 T12 SN12   VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN13 T13 G13    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP13 T13 SELB13 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP13 T13 SN13   VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN14 T14 G14    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP14 T14 SELB14 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP14 T14 SN14   VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN15 T15 G15    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP15 T15 SELB15 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP15 T15 SN15   VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN16 T16 G16    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP16 T16 SELB16 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP16 T16 SN16   VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN17 T17 G17    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP17 T17 SELB17 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP17 T17 SN17   VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN18 T18 G18    VTAP VSS  sg13_lv_nmos w=4u l=0.13u ng=2
-XMP18 T18 SELB18 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP18 T18 SN18   VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * GATE DRIVERS AND DUMMY SWITCHES
 * With HYST at 1 to 3 each edge of FLAG hands VTAP from one tap to another
@@ -61,6 +67,10 @@ XMP18 T18 SELB18 VTAP VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 * 60 fF by estimate), and with 1 to 2 um the
 * kick left is a doublet of about +-7 mV and 50 ps that no longer turns FLAG
 * back at tt, ss_hot, ss_cold and ff_cold (hyst_width, HYST 1, TAP 2 and 15).
+* The PMOS halves, on SN since the decode gives no SELB, switch with the
+* dummies; 1.5 um still balances the two edges (hyst_width, ss_hot, fast,
+* HYST 1, VTAP against each step: 3.3 mV at the droop edge, 3.9 mV at the
+* release; with 1 um, 2.5 and 4.8 mV; with 2 um, 3.9 and 3.1 mV).
 * The second inverter is strong (1 um and 4 um) so that the switch's edge
 * follows the dummy's by tens of ps.
 XMAN0  SN0  SEL0  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1

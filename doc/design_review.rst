@@ -278,9 +278,10 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
    * - 11
      - FAST and FASTB drive 14 switch gates each in bias.sp, not 7.
      - low
-     - flow/tap_decode.sdc loads them with 50 fF (SEL and SELB 20 fF).
+     - flow/tap_decode.sdc loads them with 50 fF (SEL 20 fF).
      - Flow bench, ``signoff sim`` at tt.
-     - slack_slow_ns 0.394 and slack_fast_ns 0.164.
+     - slack_slow_ns 0.324 and slack_fast_ns 0.136 with the decode without SELB (0.394 and
+       0.164 before).
    * - 12
      - The platform Liberty under $FLOW_HOME differs from the kit's copies under $PDK_ROOT (the
        files part from line 21).
@@ -407,6 +408,9 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        on a clean clone of 1f1e001 (spec check 1985 s, faults check 961 s), channel B's rows at
        tt and their worst corner; the macro has about 1,300 transistors, 856 of them the
        decode's kit cells. ``ci:wall_time`` and ``ci:cpu_time`` stand in signoff/pending.
+       Since then the decode gives no SELB (the mux's PMOS halves on SN): 995 transistors, the
+       decode's kit cells 552, and a run of delay or function at tt about a quarter shorter; CI
+       not yet run on it.
    * - R23
      - Crosstalk through a shared VREF. One decision kicks 22 to 27 fC into VREF; on one shared
        40 pF node that moves the other channel's trip by 1.0 to 1.2 mV at its rail, against a

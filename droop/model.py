@@ -584,11 +584,10 @@ def string_run(env, folder, cin):
     for k in TAPS:
         vt = trip_v(k)
         sel = " ".join("VDDA" if j == k else "0" for j in STRING_TAPS)
-        selb = " ".join("0" if j == k else "VDDA" for j in STRING_TAPS)
         t = " ".join(f"T{j}_{k}" for j in STRING_TAPS)
         copy[k] = [f"VS{k} S{k} 0 dc {vt + 0.1} ac 1 PWL(0 {vt + 0.1} 1n {vt + 0.1} 1.1n {vt - 0.05})",
                    f"XS{k} S{k} 0 {t} tap_string",
-                   f"XM{k} {t} {sel} {selb} VTAP{k} VDDA 0 tap_mux",
+                   f"XM{k} {t} {sel} VTAP{k} VDDA 0 tap_mux",
                    f"CIN{k} VTAP{k} 0 {cin}"]
     body = [line for k in TAPS for line in copy[k]]
     lets, names = [], []

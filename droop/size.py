@@ -157,8 +157,8 @@ ROWS = (
     # TAP MUX
     ruled("tap_mux", names("XMN", 0, 18), "transmission gates, NMOS half", "nmos", 4.0, 0.13, 2,
           "on-resistance: the half that conducts at 0.35 V at ss_cold"),
-    ruled("tap_mux", names("XMP", 0, 18), "transmission gates, PMOS half", "pmos", 0.5, 0.13, 1,
-          "minimum size"),
+    ruled("tap_mux", names("XMP", 0, 18), "transmission gates, PMOS half, gated by SN", "pmos", 0.5, 0.13, 1,
+          "minimum size: kept for its charge at the hand-over, not its conductance"),
     ruled("tap_mux", names("XMAN", 0, 18), "gate driver, first inverter, NMOS", "nmos", 0.5, 0.13, 1,
           "drive: one second-inverter gate"),
     ruled("tap_mux", names("XMAP", 0, 18), "gate driver, first inverter, PMOS", "pmos", 1.0, 0.13, 1,

@@ -12,8 +12,9 @@ create_clock -name virtual -period $clk_period
 set out_max 15.0
 set_output_delay -max $out_max -clock virtual [all_outputs]
 set_output_delay -min 0.0 -clock virtual [all_outputs]
-# a 4 um transmission-gate gate and its run across the mux, about 20 fF; each channel's mux alike
-set_load 0.020 [get_ports {sel[*] selb[*] sel2[*] selb2[*]}]
+# a switch's input inverter in the mux (1 um PMOS, 0.5 um NMOS, about 4 fF) and its run across
+# the mux, taken as 20 fF; each channel's mux alike
+set_load 0.020 [get_ports {sel[*] sel2[*]}]
 # 14 switch gates of 1/0.13 um in the bias mirror (about 2.6 fF each) plus 15 fF of wire;
 # channel B's mirror has the same 14 on FAST2 and on FAST2B
 set_load 0.050 [get_ports {fast fastb fast2 fast2b}]

@@ -4,8 +4,7 @@ module tap_channel (
     input  logic [1:0]  hyst,   // static release threshold 20*hyst mV above the trip point
     input  logic        flag,   // the channel's own output: the shift holds while it is 1
     input  logic        speed,
-    output logic [18:0] sel,    // transmission gate NMOS gates
-    output logic [18:0] selb,   // transmission gate PMOS gates
+    output logic [18:0] sel,    // one-hot tap select; the mux makes each complement beside its switch
     output logic        fast,   // bias mirror drain switch
     output logic        fastb
 );
@@ -18,7 +17,6 @@ module tap_channel (
         for (int k = 0; k < 19; k++) sel[k] = (index == 5'(k));
     end
 
-    assign selb  = ~sel;
     assign fast  = speed;   // mapped to a buffer cell, never a wire to the pin
     assign fastb = ~speed;
 endmodule

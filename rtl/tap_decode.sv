@@ -7,10 +7,8 @@ module tap_decode (
     input  logic [3:0]  tap2,   // channel B: static trip point 0.80 + 0.02*tap2 V
     input  logic        en2,    // channel B on
     input  logic        flag2,  // channel B's gated output: 0 while en2 is 0
-    output logic [18:0] sel,    // channel A: transmission gate NMOS gates
-    output logic [18:0] selb,   // channel A: transmission gate PMOS gates
-    output logic [18:0] sel2,   // channel B: transmission gate NMOS gates
-    output logic [18:0] selb2,  // channel B: transmission gate PMOS gates
+    output logic [18:0] sel,    // channel A: one-hot tap select
+    output logic [18:0] sel2,   // channel B: one-hot tap select
     output logic        fast,   // channel A: bias mirror drain switches
     output logic        fastb,
     output logic        fast2,  // channel B: fast-mode drain switches, off with en2
@@ -23,9 +21,9 @@ module tap_decode (
     assign speed2 = speed & en2;
 
     tap_channel channel_a (.tap(tap), .hyst(hyst), .flag(flag), .speed(speed),
-                           .sel(sel), .selb(selb), .fast(fast), .fastb(fastb));
+                           .sel(sel), .fast(fast), .fastb(fastb));
     tap_channel channel_b (.tap(tap2), .hyst(hyst), .flag(flag2), .speed(speed2),
-                           .sel(sel2), .selb(selb2), .fast(fast2), .fastb(fast2b));
+                           .sel(sel2), .fast(fast2), .fastb(fast2b));
 
     assign on2  = en2;  // mapped to a buffer cell, never a wire to the pin
     assign on2b = ~en2;

@@ -22,25 +22,25 @@ def test_clean_run_reads_zero():
     assert logic.check_failures(case("logic_check_clean.txt")) == 0
 
 
-def test_swapped_bits_read_32768():
+def test_swapped_bits_read_16384():
     # channel A only: 8192 codes with TAP bits 0 and 1 unequal (8 TAP x 4 HYST x 2 FLAG x 2 SPEED
-    # x 64 of TAP2, EN2 and FLAG2), two sel and two selb bits wrong in each
-    assert logic.check_failures(case("logic_check_swapped.txt")) == 8192 * 4
+    # x 64 of TAP2, EN2 and FLAG2), two sel bits wrong in each
+    assert logic.check_failures(case("logic_check_swapped.txt")) == 8192 * 2
 
 
-def test_subtracted_shift_reads_46080():
+def test_subtracted_shift_reads_23040():
     # both channels, each in its own tap_channel: its flag 1 and HYST 1 to 3 are 96 of its 256
-    # codes, each with 64 of the other channel's; 84 x 64 select TAP - HYST (four bits wrong), and
-    # 12 x 64 with TAP below HYST select nothing (the wanted sel and selb bits wrong)
-    assert logic.check_failures(case("logic_check_subtracts.txt")) == 2 * (84 * 64 * 4 + 12 * 64 * 2)
+    # codes, each with 64 of the other channel's; 84 x 64 select TAP - HYST (two sel bits wrong),
+    # and 12 x 64 with TAP below HYST select nothing (the wanted sel bit wrong)
+    assert logic.check_failures(case("logic_check_subtracts.txt")) == 2 * (84 * 64 * 2 + 12 * 64 * 1)
 
 
-def test_channel_b_from_tap_reads_61440():
+def test_channel_b_from_tap_reads_30720():
     # channel B decoded from TAP: TAP + HYST*FLAG2 against TAP2 + HYST*FLAG2, wrong wherever
     # TAP and TAP2 differ, 240 of their 256 pairs, at each of the 64 codes of HYST, FLAG, SPEED,
-    # EN2 and FLAG2: 15360 codes, two sel2 and two selb2 bits wrong in each (both indices within
-    # 0 to 18); channel A, fast2 and on2 right
-    assert logic.check_failures(case("logic_check_tap2_from_tap.txt")) == 240 * 64 * 4
+    # EN2 and FLAG2: 15360 codes, two sel2 bits wrong in each (both indices within 0 to 18);
+    # channel A, fast2 and on2 right
+    assert logic.check_failures(case("logic_check_tap2_from_tap.txt")) == 240 * 64 * 2
 
 
 def test_reset_reads_25_unknown():
@@ -75,13 +75,13 @@ def test_two_summaries_fail():
 
 def test_short_run_fails():
     # half the codes checked
-    text = case("logic_check_clean.txt").replace("checks = 1343488", "checks = 671744")
-    with pytest.raises(logic.BenchError, match="671744"):
+    text = case("logic_check_clean.txt").replace("checks = 720896", "checks = 360448")
+    with pytest.raises(logic.BenchError, match="360448"):
         logic.check_failures(text)
 
 
 def test_more_failures_than_checks_fails():
-    text = case("logic_check_clean.txt").replace("failures = 0", "failures = 1343489")
+    text = case("logic_check_clean.txt").replace("failures = 0", "failures = 720897")
     with pytest.raises(logic.BenchError, match="exceeds"):
         logic.check_failures(text)
 
@@ -100,26 +100,26 @@ def fake_runs(monkeypatch, runs):
 
 
 def test_sum_of_runs(monkeypatch, tmp_path):
-    # failures: RTL 0, mapped 32768, netlist 0; unknown: mapped 25, netlist 0
+    # failures: RTL 0, mapped 16384, netlist 0; unknown: mapped 25, netlist 0
     fake_runs(monkeypatch, {"rtl": "logic_check_clean.txt", "mapped": "logic_check_swapped.txt",
                             "netlist": "logic_check_clean.txt", "mapped_reset": "logic_reset_fastb_unknown.txt",
                             "netlist_reset": "logic_reset_clean.txt"})
-    assert logic.bench(str(tmp_path)) == (32768, 25)
+    assert logic.bench(str(tmp_path)) == (16384, 25)
     # the other way round
     fake_runs(monkeypatch, {"rtl": "logic_check_clean.txt", "mapped": "logic_check_clean.txt",
                             "netlist": "logic_check_swapped.txt", "mapped_reset": "logic_reset_clean.txt",
                             "netlist_reset": "logic_reset_fastb_unknown.txt"})
-    assert logic.bench(str(tmp_path)) == (32768, 25)
+    assert logic.bench(str(tmp_path)) == (16384, 25)
     # RTL and both netlists at fault
     fake_runs(monkeypatch, {"rtl": "logic_check_swapped.txt", "mapped": "logic_check_swapped.txt",
                             "netlist": "logic_check_swapped.txt", "mapped_reset": "logic_reset_fastb_unknown.txt",
                             "netlist_reset": "logic_reset_fastb_unknown.txt"})
-    assert logic.bench(str(tmp_path)) == (3 * 32768, 2 * 25)
+    assert logic.bench(str(tmp_path)) == (3 * 16384, 2 * 25)
     # channel A's fault in the RTL and mapping, channel B's in the netlist
     fake_runs(monkeypatch, {"rtl": "logic_check_swapped.txt", "mapped": "logic_check_swapped.txt",
                             "netlist": "logic_check_tap2_from_tap.txt", "mapped_reset": "logic_reset_clean.txt",
                             "netlist_reset": "logic_reset_clean.txt"})
-    assert logic.bench(str(tmp_path)) == (2 * 32768 + 61440, 0)
+    assert logic.bench(str(tmp_path)) == (2 * 16384 + 30720, 0)
 
 
 def test_garbled_run_prints_no_figure(monkeypatch, tmp_path, capsys):
@@ -154,7 +154,7 @@ def test_missing_tool_fails(tmp_path):
 # SPICE TO VERILOG
 PINS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"]}
 PORTS = ["TAP0", "HYST1", "FLAG", "SPEED", "TAP2", "TAP2_3", "EN2", "FLAG2", "SEL0", "SEL2", "SEL18",
-         "SEL2_18", "SELB2_0", "FASTB", "FAST2B", "ON2B", "VDDA", "VSS"]
+         "SEL2_18", "SEL2_0", "FASTB", "FAST2B", "ON2B", "VDDA", "VSS"]
 
 
 def test_netlist_to_verilog():
@@ -167,7 +167,7 @@ def test_netlist_to_verilog():
     assert "    sg13g2_inv_1 \\XN2 (.Y(\\N2 ), .A(tap2[3]));" in text
     assert "    sg13g2_nand2_1 \\XSEL2 (.Y(sel[2]), .A(tap[2]), .B(\\N2 ));" in text
     assert "    sg13g2_nand2_1 \\XSEL2_18 (.Y(sel2[18]), .A(hyst[1]), .B(flag2));" in text
-    assert "    sg13g2_inv_1 \\XSELB2_0 (.Y(selb2[0]), .A(\\N2 ));" in text
+    assert "    sg13g2_inv_1 \\XSEL2_0 (.Y(sel2[0]), .A(\\N2 ));" in text
     assert "    sg13g2_nand2_1 \\XFAST2B (.Y(fast2b), .A(speed), .B(en2));" in text
     assert "    sg13g2_inv_1 \\XON2B (.Y(on2b), .A(en2));" in text
     assert text.count("sg13g2_inv_1 ") == 6
@@ -175,10 +175,10 @@ def test_netlist_to_verilog():
     assert "    wire \\N1 ;" in text
     assert "    wire \\N2 ;" in text
     # the RTL's ports, whatever subset the netlist names
-    assert ("module tap_decode (tap, hyst, flag, speed, tap2, en2, flag2, sel, selb, sel2, selb2,\n"
+    assert ("module tap_decode (tap, hyst, flag, speed, tap2, en2, flag2, sel, sel2,\n"
             "                   fast, fastb, fast2, fast2b, on2, on2b);") in text
     assert "    input [3:0] tap, tap2;" in text
-    assert "    output [18:0] sel, selb, sel2, selb2;" in text
+    assert "    output [18:0] sel, sel2;" in text
     assert "    output fast, fastb, fast2, fast2b, on2, on2b;" in text
 
 
@@ -187,7 +187,7 @@ def test_every_port_is_an_rtl_bit():
     ports = [p for p in logic.mapper().PORTS if p not in ("VDDA", "VSS")]
     nets = [logic.verilog_net(p) for p in ports]
     assert not [n for n in nets if n.startswith("\\")]
-    assert len(set(nets)) == len(ports) == 14 + 82
+    assert len(set(nets)) == len(ports) == 14 + 44
 
 
 @pytest.mark.parametrize("old, new, error", [

@@ -241,7 +241,7 @@ def test_least_both_orders():
      "preamp XMT3: netlist W 90 um, table states 98 um\n  preamp XMT3: netlist W 90 um, 97.601 um from the ss_cold table"),
     ("preamp", "XMLB2 OUT1 D VSS VSS sg13_lv_nmos w=9.2u l=1u", "XMLB2 OUT1 D VSS VSS sg13_lv_nmos w=9.2u l=2u",
      "preamp XMLB2: netlist L 2 um, table 1 um"),
-    ("tap_mux", "XMP7  T7  SELB7  VTAP VDDA sg13_lv_pmos", "XMP7  T7  SELB7  VTAP VDDA sg13_lv_nmos",
+    ("tap_mux", "XMP7  T7  SN7    VTAP VDDA sg13_lv_pmos", "XMP7  T7  SN7    VTAP VDDA sg13_lv_nmos",
      "tap_mux XMP7: netlist nmos, table pmos"),
     ("bias", "XMPD VBP VBP VDDA VDDA sg13_lv_pmos w=98u l=1u ng=8", "XMPD VBP VBP VDDA VDDA sg13_lv_pmos w=98u l=1u ng=4",
      "bias XMPD: netlist ng 4, table 8"),

@@ -27,12 +27,12 @@ is docs/datasheet.md. What is not met is listed in signoff/pending, which CI pri
 
 ```
 VSENSE -> tap_string --T[18:0]--> tap_mux --VTAP--> preamp.INT (diode-side gate)
-          (rppd units, cmim           ^ SEL/SELB     preamp.INR (output-side gate) <-- VREFA
+          (rppd units, cmim           ^ SEL          preamp.INR (output-side gate) <-- VREFA
            across 3 sections)         |              preamp --OUT2--> buffer (2 inverters) --+--> FLAG, 50 fF
 TAP[3:0], HYST[1:0], SPEED ---> tap_decode <---------------------------------------------+
 TAP2[3:0], EN2 --------------->   |  |  ^ FLAG2
                                   |  |  +------------------------------------------------+
-          SEL2/SELB2, ON2, FAST2  |  | FAST/FASTB     ^ VBP, VBP2 (tail, stage-2 load)   |
+          SEL2, ON2, FAST2        |  | FAST/FASTB     ^ VBP, VBP2 (tail, stage-2 load)   |
 IBIAS ---------------> bias ------|--+----------------+                                  |
   (2 pF on its diode) --------> bias2 (channel B's units and PMOS diodes, off with EN2)   |
                                   v                                                      |
@@ -312,6 +312,13 @@ SIGNOFF OPEN for droop (what fails is on the pending list). The transient benche
 truncation error at trtol 1, at most 0.5 ns through the edges and 5 ns where a run waits for a
 level, and ngspice's KLU solver runs every deck but those with .noise: with the 50 ps steps and
 Sparse of before (CI run of a61e464), the one-channel spec check alone took 2682 s.
+
+Since that run the decode gives only SEL: the mux gates each PMOS half from the complement its own
+gate driver makes (SN), so the decode's 19 SELB outputs of each channel are gone. The macro now
+has 995 transistors against 1,299 (the decode's kit cells 552 against 856), and one run took, at
+tt (ngspice's elapsed time, one thread each, runs of the old and the new cells): delay 14.7 and
+30.1 s against 20.3 and 39.0 s (fast, low power), function 105.8 and 133.6 s against 138.2 and
+169.9 s, about a quarter less. CI has not been run on it; ci:cpu_time stays in signoff/pending.
 
 Run the tests (the README's test command, which CI calls):
 

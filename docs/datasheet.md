@@ -15,7 +15,7 @@ transistor is sized from gm/ID tables made from ngspice sweeps of the kit's devi
 
 ```
 VSENSE -> tap_string --T[18:0]--> tap_mux --VTAP--> preamp INT (diode side)
-          (rppd, cmim across          ^ SEL/SELB     preamp INR (output side) <-- VREFA
+          (rppd, cmim across          ^ SEL          preamp INR (output side) <-- VREFA
            three sections)            |              preamp --OUT2--> buffer --+--> FLAG (50 fF)
 TAP[3:0], HYST[1:0], SPEED ----> tap_decode <--------------------------------+
 TAP2[3:0], EN2 --------------->    |  |   ^ FLAG2

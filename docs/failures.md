@@ -365,6 +365,42 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   856 of them are the decode's kit cells; channel B's rows add about 4,500 s of runs (crosstalk
   and en2 the longest).
 - Fix: none yet. Channel B's rows run at tt and their worst corner, every corner in make
-  second-rail; the crosstalk bench was cut from 20 to about 6 minutes a run. Still open:
-  ci:wall_time and ci:cpu_time in signoff/pending.
+  second-rail; the crosstalk bench was cut from 20 to about 6 minutes a run. Then the decode
+  without SELB, the mux's PMOS halves on their own drivers (next note): 995 transistors, the
+  decode's kit cells 552, and a run of delay or function at tt about a quarter shorter. Still
+  open: ci:wall_time and ci:cpu_time in signoff/pending.
 
+
+## Tap mux without its PMOS halves turning FLAG back
+- Seen: with the decode's SELB outputs dropped and the mux's PMOS halves removed (the NMOS half
+  alone carries VTAP near a trip point), chatter_extra_edges read 2 at ss_hot, fast mode, HYST 1
+  (chatter bench); tt read 0, and hyst_width at tt and ss_hot, HYST 1 gave four crossings.
+- Cause: on the release the old switch's gate falls before the new one's rises, and VTAP floats
+  between them: 0.32 ns at ss_hot with the decode re-mapped without SELB (SEL15 rises 0.28 ns
+  after SEL16 falls; 102 cells against 150, the a21oi_2 in SEL15's cone now an a21oi_1), 0.21 ns
+  with the old decode (a deck of the decode and channel A's mux alone, FLAG from a kit inv_2 into
+  50 fF). Without the PMOS halves VTAP dipped 4.3 mV against the release step in that gap and FLAG
+  rose again 2.6 ns after it fell. The old decode's cells with the PMOS halves removed failed the
+  same way on the same deck (4.2 mV, FLAG rose again), so it is the PMOS halves, not the decode's
+  new timing, that the hand-over needs.
+- Attempts: ABC's delay target from 150 to 400 ps and its output load from 10 to 80 fF gave the
+  same mapping, so the gap could not be narrowed from the mapper.
+- Fix: the PMOS halves stay, each gated by its own SN (the complement that the mux's gate driver
+  makes of SEL one inverter before the NMOS gate), not by the decode's SELB. On the same chatter
+  deck VTAP dipped 3.7 mV and FLAG made one rise and one fall; chatter_extra_edges 0 at tt and
+  ss_hot.
+
+## Width bench's step collapsing at the release
+- Seen: with the decode without SELB and the PMOS halves on SN, hyst_width at tt, low power,
+  HYST 1 stopped with "timestep too small" at 8.03 us, trouble with node vref, as FLAG fell at
+  the release (the other 11 of the row's 12 runs at tt and ss_cold gave four crossings).
+- Cause: the solver at that instant, not the circuit: nothing in the mux switches yet (FLAG at
+  0.82 V), and the same deck ran through with ngspice's Sparse solver, and with KLU at trtol 7,
+  FLAG falling at 1.1208 V in both, as before the change.
+- Attempts: Sparse (`.option sparse`) over the row's runs left the five ss_cold runs that ended
+  without an operating point (node vref); KLU at trtol 7 over the row's 12 runs ran tt through but
+  collapsed at ss_cold, fast, HYST 3 at the release (8.07 us, node vref); cshunt 10 aF on the
+  failing run moved its collapse to node hyst0.
+- Fix: rshunt 1 TOhm (1 pA at 1 V on every node) with KLU at trtol 1: all 12 runs at tt and
+  ss_cold gave four crossings, width error 0.075 to 0.452 mV and trip shift 0 to 0.015 mV, the
+  runs that had ended before within 1 uV of their figures.
