@@ -8,6 +8,9 @@
 VSRC  RAIL 0 DC 1.10 AC 1
 * ngspice 45 runs no .noise with KLU, the configuration's solver: Sparse here
 .option sparse
+* 1 TOhm from every node to ground (about 1 pA at 1 V): the operating point at ss_cold found
+* no solution by gmin or source stepping without it (CI run of fc492f4)
+.option rshunt=1e12
 
 .control
 op

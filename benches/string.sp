@@ -20,7 +20,6 @@ RSTP  RAILS VSS2 10
 XST   VSS2 0 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 tap_string
 XMUX  S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18
 +     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDDA 0 0 0
-+     VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA 0 VDDA VDDA VDDA
 +     VTAP VDDA 0 tap_mux
 CPAIR VTAP 0 330f
 

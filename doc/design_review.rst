@@ -7,7 +7,8 @@ C2. The first cut was then run with its benches at the hot corners and the cross
 to 8, R13 to R19), and building the model, the logic and the faults gave findings 9 to 13. Last,
 the landed design was run and the plan for hysteresis, a second rail and the whole macro was read
 (R20 to R25), and building the hysteresis gave findings 14 to 16, the second rail findings 17
-to 20, and widening the chatter bench finding 21.
+to 20, and widening the chatter bench finding 21. A fourth reading of the plan for every trip
+code gave R26 to R30, and building it findings 22 to 24.
 
 Severity:
 
@@ -445,6 +446,61 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
      - Chatter bench (rows chatter_extra_edges, chatter_edges_hyst0).
      - Met: ``make hysteresis`` (cells of c0a7f6a), 0 extra edges at HYST 1 at all six corners;
        at HYST 0, 2 at tt, ss_hot and ff_cold in fast mode, 0 elsewhere and in low power.
+   * - R26
+     - A local compensated node sees less than its plates. A node at T7 with plates to T0 and
+       T15 sees 3.70 of its 6 pF to AC ground (3.33 pF at bcs, 8.1 times the 411 fF load),
+       because T0 and T15 move with the load's charge.
+     - medium
+     - Seven compensated nodes (T0, T3, T6, T9, T12, T15, T17), each anchored by plates to
+       VSENSE and VSS at its ratio, neighbours joined by 4.5 pF section plates; the anchors are
+       sized by nodal analysis of all plates so that each node sees 20.0 times the largest load
+       to AC ground at bcs (cells/tap_string.py). The taps between nodes reach VTAP through at
+       most 0.69 kOhm (T1), the release taps through 0.52 kOhm (T18). The load is left out of the
+       balance (finding 23), and a 123 fF speed-up plate from the rail to VTAP (finding 24)
+       hands VTAP part of its step.
+     - taps (taps_typical, taps_corners, taps_slowest, taps_lp, node_step_error),
+       hyst_delay (hyst_release_fast_all, node_step_error_release); ``make taps``.
+     - Met: see the CI run's rows in the README (every tap under 4 ns at ss_hot; each node's
+       VTAP step within +-3 % at tt and ss_hot).
+   * - R27
+     - The load cannot simply be halved, and the area target fails: 320 of VTAP's 395 fF is
+       the pair, every smaller pair tried failed the headroom rule, and three to four own
+       dividers take 27 to 36 pF a channel.
+     - medium
+     - Planned at today's load: the pair is unchanged (headroom as before). The cmim ledger
+       (cells/tap_string.py's header): a channel's string 39,000 um2 (58.5 pF of plates), its
+       VREF filter 13,456 um2 (20.2 pF), its speed-up plate 81 um2, channel A's bias 2,329 um2
+       (VBP, VBP2, IBIAS), channel B's 997 um2: 108,400 um2 of plates for the macro, and with
+       the two cores (9,550 um2), muxes, decode (about 40 x 80 um) and bias outside the plates
+       (the rppd rows under them) about 0.123 mm2 before MIM clearances, straps and routing,
+       against the 0.15 mm2 target. The plates are 62 % of the 174,800 um2 of MIM that the kit
+       recommends for a whole chip (MIM.gR): stated for the integrator.
+     - The ledger; the drawn macro (not built yet).
+     - Estimated, not drawn yet.
+   * - R28
+     - The string-current lever misstated: the string draws 14.8 uA at ff_cold already.
+     - low
+     - The string's resistors are unchanged (100 kOhm, 14.8 uA at 1.32 V, bcs, -40 C): the
+       compensated nodes and the section plates bring the taps' Thevenin resistance down
+       without more current.
+     - string (string_current).
+     - Met: string_current as before (CI run in the README).
+   * - R29
+     - The drawn decode is not the simulated one: ORFS re-synthesises the RTL.
+     - medium
+     - Belongs to the drawn macro.
+     - Not built yet.
+     - Not built yet.
+   * - R30
+     - The plate fault would not be caught by the taps rows alone: leaving out a plate can make
+       a node's taps faster.
+     - medium
+     - Fault node_plate_left_out (tests/faults/node_plate_left_out.patch) leaves out T9's plate
+       to VSENSE and is aimed at the two-sided row node_step_error (+-3 %, tt and ss_hot).
+       At tt it leaves T9's VTAP 22 % short 1 ns after the step, and TAP 9 slower (4.77 ns;
+       taps bench on a patched copy).
+     - faults check (node_plate_left_out fails spec:node_step_error).
+     - Caught: see the CI run in the README.
    * - 14
      - Release hand-over kicks FLAG back. With HYST 1, fast mode, ss_hot and the rail rising at
        5 mV/us, the old switch turned off 0.15 ns before the new one turned on and its channel
@@ -550,3 +606,37 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
      - Open: a listed miss of ``make hysteresis`` at ss_hot (docs/crossings.md, Chatter); the
        CI rows read 0.
 
+   * - 22
+     - Compensated nodes load the rail pin. Seven nodes anchored only to VSENSE and VSS put
+       23 pF of plates on VSENSE; behind the benches' 10 Ohm the pin settled in about 0.2 ns,
+       and TAP 15 took 3.65 ns at ss_hot (3.44 ns on the old chain) and modes_settle_fast
+       4.50 ns (taps and modes_speed benches).
+     - high
+     - Section plates between neighbouring nodes, which cost the rail little charge, and
+       anchors shrunk to what the 20-times rule needs: 11.7 pF on VSENSE with 4.5 pF sections.
+     - taps, modes_speed.
+     - Fixed with findings 23 and 24 (CI run in the README).
+   * - 23
+     - The selected load counted in every node's balance leaves the six unselected nodes 4 %
+       long at a step, and that charge leaves the string through its 56 and 30 kOhm ends in
+       about 1 us: the selected tap drifts toward the previous step (2.9 % at T15 300 ns later,
+       string alone at ss_hot), and the next edge is slower (TAP 15 at ss_hot 3.67 ns with the
+       whole load counted, 3.48 ns with none).
+     - medium
+     - The balance counts none of the load (LOAD_IN_BALANCE 0): the selected node's short step
+       is shared at once through its section plates and settles in a few ns, and no charge is
+       left for the slow mode.
+     - taps (node_step_error), hyst_delay (node_step_error_release).
+     - Fixed (CI run in the README).
+   * - 24
+     - modes_settle_fast over 4 ns with the new string: 4.26 ns at ss_hot (the old chain
+       overshot T15 by about 2 mV for a few ns, which sped the rising edge); VTAP reaches its
+       tap through the selected switch and the pair's gate in about 0.3 ns at ss_hot, and the
+       mirror has not settled 20 ns after SPEED rises.
+     - high
+     - A 123 fF cap_cmim from each rail to its VTAP (16 % of the rail step at once, under the
+       175 fF at which VTAP would pass its tap's level) and the IBIAS plate behind 20 kOhm of
+       rhigh (finding 20's lever): modes_settle_fast 4.17 ns with the rhigh alone, 3.86 ns with
+       both; TAP 15 at ss_hot 3.17 ns; b_noibias stays 100 % (en2 at ff_hot_lo and tt).
+     - modes_speed (modes_settle_fast), taps, en2 (b_noibias).
+     - Fixed (CI run in the README).

@@ -4,6 +4,7 @@
     points/  signoff sim sweeps/points.toml points at tt: transistor delays at three taps, overdrives and modes
     offset/  signoff sim signoff/droop.toml offset at tt 1.08 V: the 50 mismatch samples in both modes
     loop/    signoff sim sweeps/loop.toml hyst_loop at tt: FLAG against a slow rail ramp, HYST 0 to 3
+and build/taps, which `make taps` leaves: the taps bench at every tap, corner and mode.
 
 The model's curves are computed here from those parameters by droop.model; nothing is simulated.
 Every plot names the run it comes from. A run or figure that is missing stops the script.
@@ -191,6 +192,38 @@ def plot_loop():
     fig.savefig(OUT / "hysteresis_loop.png", dpi=90)
 
 
+def plot_taps():
+    """Delay at 50 mV against TAP from the make taps run's folders, both modes, every corner."""
+    base = ROOT / "build" / "taps" / "spec" / "taps"
+    got = {}
+    for folder in sorted(base.glob("*_fast_*_tap_*")) if base.is_dir() else []:
+        m = re.fullmatch(r"(\w+?)_fast_([0-9.]+)_tap_([0-9.]+)", folder.name)
+        if not m:
+            sys.exit(f"plots: cannot read the run {folder.name}")
+        got.setdefault((m[1], int(float(m[2]))), {})[int(float(m[3]))] = logged(folder, "tpd_ns")
+    if not got:
+        sys.exit(f"plots: no taps runs under {base}: run make taps")
+    fig, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    for ax, fast, limit in zip(axes, (1, 0), (4, 40)):
+        for i, corner in enumerate(CORNERS):
+            delays = got.get((corner, fast))
+            if not delays or sorted(delays) != list(range(16)):
+                sys.exit(f"plots: make taps has not every tap at {corner}, fast {fast}")
+            bold = corner in ("tt", "ss_hot")
+            ax.plot(range(16), [delays[k] for k in range(16)], marker="o" if bold else None, ms=3,
+                    lw=1.4 if bold else 0.7, color=f"C{i}", label=corner)
+        ax.axhline(limit, color="k", lw=0.8, ls="--")
+        ax.set_xlabel("TAP (trip point 0.80 + 0.02 TAP V)")
+        ax.set_ylim(0, 1.1 * limit)
+        ax.set_title(f"{'fast' if fast else 'low-power'} mode, 50 mV overdrive, slower edge", fontsize=9)
+        ax.grid(True, lw=0.3)
+        ax.legend(fontsize=7, ncol=2)
+    axes[0].set_ylabel("delay (ns)")
+    fig.suptitle("Delay against TAP, transistors with the extracted core (make taps)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / "delay_tap.png", dpi=90)
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     ps = {c: params(c) for c in CORNERS}
@@ -199,6 +232,7 @@ def main():
     plot_offset()
     plot_noise(ps)
     plot_loop()
+    plot_taps()
     print(f"plots: written to {OUT}")
 
 

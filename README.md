@@ -27,14 +27,15 @@ is docs/datasheet.md. What is not met is listed in signoff/pending, which CI pri
 
 ```
 VSENSE -> tap_string --T[18:0]--> tap_mux --VTAP--> preamp.INT (diode-side gate)
-          (rppd units, cmim           ^ SEL          preamp.INR (output-side gate) <-- VREFA
-           across 3 sections)         |              preamp --OUT2--> buffer (2 inverters) --+--> FLAG, 50 fF
+   |      (rppd units; seven      ^ SEL   ^          preamp.INR (output-side gate) <-- VREFA
+   |       compensated nodes)     |       |          preamp --OUT2--> buffer (2 inverters) --+--> FLAG, 50 fF
+   +---- 123 fF speed-up plate -----------+
 TAP[3:0], HYST[1:0], SPEED ---> tap_decode <---------------------------------------------+
 TAP2[3:0], EN2 --------------->   |  |  ^ FLAG2
                                   |  |  +------------------------------------------------+
           SEL2, ON2, FAST2        |  | FAST/FASTB     ^ VBP, VBP2 (tail, stage-2 load)   |
 IBIAS ---------------> bias ------|--+----------------+                                  |
-  (2 pF on its diode) --------> bias2 (channel B's units and PMOS diodes, off with EN2)   |
+  (2 pF behind 20 kOhm) ------> bias2 (channel B's units and PMOS diodes, off with EN2)   |
                                   v                                                      |
 VSENSE2 -> channel B: tap_string, tap_mux, core --> flag_gate (FLAG2 held at 0 by EN2) --+--> FLAG2, 50 fF
 VREF --+--> vref_filter (5 kOhm rppd, 20 pF cmim) --> VREFA (channel A's INR)
@@ -44,7 +45,12 @@ VREF --+--> vref_filter (5 kOhm rppd, 20 pF cmim) --> VREFA (channel A's INR)
 
 The decode selects T[TAP] while FLAG is 0 and T[TAP + HYST] while it is 1 (T16 to T18 lie below
 T15 at 0.35/1.12, 0.35/1.14 and 0.35/1.16 of VSENSE), and the same for channel B from TAP2 and
-FLAG2. Each switch of the mux turns on fast and off slowly, so the tap that takes over holds VTAP
+FLAG2. Seven taps of each string (T0, T3, T6, T9, T12, T15 and T17) are compensated nodes:
+cmim from the node to the rail and to VSS at its ratio, and a 4.5 pF plate to each neighbouring
+node, sized so that each node holds 20 times VTAP's largest load at bcs (cells/tap_string.py).
+A rail step moves them at once by their ratios, and every other tap reaches VTAP through at most
+0.69 kOhm of string, so every trip code meets the fast-mode delay; a 123 fF plate from the rail to
+VTAP hands VTAP part of its step before the selected switch does. Each switch of the mux turns on fast and off slowly, so the tap that takes over holds VTAP
 while the old one lets go. Each channel's 20 pF of VREF decoupling sits behind its own 5 kOhm
 from the pin, so one channel's decision kick reaches the other through two RC sections.
 
