@@ -108,11 +108,11 @@ every HYST code, the release 20.4, 40.3 and 60.4 mV above them in fast mode and 
 1.1 mV). The figures below are from `make hysteresis` (docs/crossings.md) on the cells of commit
 c0a7f6a, over the six corners of signoff/droop.toml in both modes, TAP 15, on the extracted core
 (the last row over every TAP); CI judges each row at tt and at its worst corner, and its run of
-94de6e8 gives the same widths and delays within 0.07 ns (docs/crossings.md, Hysteresis). On the two-channel cells
-of 1f1e001, not yet run through `make hysteresis`, the CI run gives at tt and those corners a
-width error of +0.075 to +0.453 mV (ss_cold, low power, HYST 1), a trip shift of at most
-0.014 mV, droop delays of 2.69 and 9.46 ns, releases of 3.81 and 9.75 ns at HYST 1 and 4.25 and
-4.68 ns at HYST 2 and 3 (ss_hot), one crossing after every release and no chatter at HYST 1.
+94de6e8 gave the same widths and delays within 0.07 ns (docs/crossings.md, Hysteresis). The table
+is of the cells of c0a7f6a, before the compensated nodes: `make hysteresis` has not been run
+again. On the cells of CICOMMIT the CI run gives at tt and those corners a width error of HYSTW, a
+trip shift within HYSTS, droop delays of HYSTD, releases of HYSTR1 at HYST 1 and HYSTR23 at HYST 2
+and 3 (ss_hot), one crossing after every release, and no chatter at HYST 1 in the former case.
 
 | figure | min | max | unit | row |
 |---|---|---|---|---|
@@ -123,7 +123,7 @@ width error of +0.075 to +0.453 mV (ss_cold, low power, HYST 1), a trip shift of
 | Droop-edge delay at HYST 3, 50 mV, low power | 6.91 | 9.49 | ns | hyst_droop_lp (40 ns) |
 | Release delay at HYST 1, fast | 2.44 | 3.89 | ns | hyst_release_fast (4 ns) |
 | Release delay at HYST 1, low power | 7.44 | 9.86 | ns | hyst_release_lp (40 ns) |
-| Release delay at HYST 2 and 3, fast | 2.81 | 4.78 | ns | hyst_release_fast_all (stretch, 4 ns) |
+| Release delay at HYST 2 and 3, fast (before the compensated nodes) | 2.81 | 4.78 | ns | hyst_release_fast_all (4 ns, now binding) |
 | FLAG's crossings after the release step, HYST 1 to 3 | 1 | 1 | | hyst_release_edges (exactly 1) |
 | Extra FLAG edges, noisy 60 mV/us ramp, HYST 1, fast | 0 | 0 | | chatter_extra_edges (0) |
 | Extra FLAG edges, the same ramp at HYST 0, fast | 0 | 2 | | chatter_edges_hyst0 (printed) |
@@ -132,9 +132,10 @@ width error of +0.075 to +0.453 mV (ss_cold, low power, HYST 1), a trip shift of
 | Width less 20 mV * HYST at every TAP, HYST 1 to 3 (tt both modes; ss_cold, ss_hot fast) | 0.002 | 0.452 | mV | make hysteresis only |
 
 The release delay runs from a rail step that starts 100 mV below the trip point and ends 50 mV above
-the release threshold, to FLAG's 50 % point. At HYST 2 and 3 the release reads the rail through T17
-and T18, which the string's capacitors do not compensate, so it is slower: it misses 4 ns at ss_hot
-(4.34 and 4.78 ns) and at ss_cold at HYST 3 (4.33 ns), a stretch row. The chatter rows' figures
+the release threshold, to FLAG's 50 % point. T17 is a compensated node of the string and T16 and
+T18 reach VTAP through 0.28 and 0.52 kOhm, so the release at HYST 2 and 3 now meets 4 ns (row
+hyst_release_fast_all, binding); before, T17 and T18 hung on the uncompensated bottom section and
+it took up to 4.78 ns at ss_hot. The chatter rows' figures
 above are of the former chatter ramp, from 30 mV above the release threshold to 30 mV below the trip
 point and back at 60 mV/us with 2 mV rms of seeded rail noise in 1 ns steps: without hysteresis FLAG
 toggled up to two extra times on it in fast mode, with HYST 1 never. The chatter bench now ramps at
@@ -154,6 +155,40 @@ converged to. Its small positive error is the two edges' lag behind the 5 mV/us 
 with the rail's rate of change (0.19, 0.56 and 1.45 mV at 3, 10 and 30 mV/us, tt, low power, HYST
 0, hyst_width runs with the rate changed and a 20 mV window). A part on a rail that moves faster sees a proportionally
 wider window.
+
+## Every trip code
+
+Each string has seven compensated nodes, T0, T3, T6, T9, T12, T15 and T17: cmim from the node to
+the rail and to VSS at its ratio (the anchor) and a 4.5 pF plate to each neighbouring node, sized
+by nodal analysis so that each node holds 20 times VTAP's largest load (411 fF) to AC ground at
+bcs (cells/tap_string.py). A rail step moves every node at once by its ratio, so a tap between two
+nodes reaches VTAP through at most 0.69 kOhm of string (T1 and T2), and the release taps T16 and
+T18 through 0.28 and 0.52 kOhm. A 123 fF plate from the rail to VTAP hands VTAP 16 % of the rail
+step before the selected switch does (under the 175 fF at which VTAP would pass its tap's level).
+
+Delay at 50 mV overdrive, slower edge, against TAP (make taps, every tap, corner and mode):
+
+![delay against TAP](plots/delay_tap.png)
+
+TAPTABLE
+
+The rows taps_typical (every tap at tt), taps_corners (every tap at ss_hot), taps_slowest (TAP 1,
+2 and 14 at the other corners) and taps_lp (every tap in low power at tt and ss_hot) bind at 4 and
+40 ns. Each compensated node's VTAP, selected, steps within +-3 % of its settled value 1 ns after
+the rail step (node_step_error: NODESTEP), and T17's on the release step at HYST 2
+(node_step_error_release: NODEREL).
+
+The rail pin carries the plates: VSENSE (and VSENSE2) sees 11.7 pF of anchor plates to the nodes
+and the 0.12 pF speed-up plate, and the string's 100 kOhm. Behind a source of 10 Ohm (the benches'
+rail) the pin's time constant is under 0.12 ns (10 Ohm times 11.7 pF, an estimate); the delays
+above are timed from the pin.
+
+cmim of the macro (plates, typical): each string 39,000 um2 (58.5 pF), each VREF filter 13,456 um2
+(20.2 pF), each speed-up plate 81 um2, bias 2,329 um2 and bias2 997 um2: 108,400 um2 and 163 pF in
+all, 62 % of the 174,800 um2 of MIM that the kit recommends for a whole chip. With the cores,
+muxes, decode and bias devices beside the plates (the rppd rows sit under them) the macro's
+estimate is about 0.123 mm2 before MIM clearances, straps and routing, against its 0.15 mm2
+target; it is not drawn yet.
 
 ## Second rail
 
@@ -410,18 +445,14 @@ both 1.08 V, fast mode (headroom bench, rows headroom and headroom_hot).
 
 ## Known limits
 
-- Middle taps are slower than TAP 15: TAP 7 takes 4.43 ns at tt and 5.43 ns at ss_hot, fast
-  mode (taps bench, stretch rows taps_typical and taps_corners, CI run of 1f1e001), over the 4 ns
-  that holds at TAP 15. Channel B's string and mux are the same.
-- With HYST 2 or 3 the release reads the rail through the uncompensated taps T17 and T18 and
-  takes up to 4.25 and 4.68 ns at ss_hot, fast mode (stretch row hyst_release_fast_all); HYST 1
-  releases within 3.81 ns (channel B 3.91 ns).
-- The delay 20 ns after SPEED changes to fast is 4.00 ns at ss_hot (row modes_settle_fast, 4 ns):
-  the IBIAS line's 2 pF, which holds FLAG2 at 1 without IBIAS, settles more slowly after the
-  units switch (3.77 ns with 37.5 fF instead, modes_speed at ss_hot). A droop that starts later
-  after a SPEED change has the full margin of delay_fast.
+- The droop-edge and release hand-overs can still undo a marginal decision on a slow noisy rail:
+  with HYST 1 in fast mode the chatter bench's 20 mV/us ramp with 3 mV rms of noise (seed 7)
+  gives two extra FLAG edges at tt (row chatter_extra_edges_slow, a listed miss; 0 at ss_hot), and
+  the windowed sweep over three seeds, two ramps and two noise levels gives extra edges in 3 of
+  12 cases at ss_hot (docs/crossings.md). The rail's noise reverses the preamplifier's input within
+  the loop's delay (FLAG, decode, mux, VTAP: about 2 ns) before the tap shift holds the decision.
 - FLAG2 reads 1 while channel B's mirror starts after EN2 rises, for up to 45 ns in fast mode and
   329 ns in low power (en2 bench); a clock generator that must not see it can ignore FLAG2 for
   1 us after setting EN2, the settling time its delay rows are stated at.
-- The fast-mode noise and the 2 ns delay are stretch rows and are missed (1.97 mV and 3.38 ns at
-  ss_hot).
+- Each rail pin carries 11.8 pF of cmim plates into its string (Every trip code).
+- The fast-mode noise and the 2 ns delay are stretch rows: NOISELIMIT
