@@ -153,6 +153,16 @@ def solve(total):
     return best
 
 
+def plates(need):
+    """Equal square cap_cmim plates for a capacitance (F), each at most CMIM_SIDE_MAX a side:
+    (count, side in um, capacitance reached), typical."""
+    count = 1
+    while CMIM_AREA * CMIM_SIDE_MAX ** 2 + 4 * CMIM_EDGE * CMIM_SIDE_MAX < need / count:
+        count += 1
+    side = round((-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * need / count)) / (2 * CMIM_AREA), 2)
+    return count, side, count * (CMIM_AREA * side * side + 4 * CMIM_EDGE * side)
+
+
 def invert(mat):
     """Inverse of a small square matrix by Gauss-Jordan elimination with partial pivoting."""
     size = len(mat)
@@ -337,24 +347,16 @@ def main():
     area = 0.0
     for n, d in divider.items():
         for side_name, rail, need in (('U', 'VSENSE', d['up']), ('D', 'VSS', d['dn'])):
-            count = 1
-            while CMIM_AREA * CMIM_SIDE_MAX ** 2 + 4 * CMIM_EDGE * CMIM_SIDE_MAX < need / count:
-                count += 1
-            side = round((-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * need / count)) / (2 * CMIM_AREA), 2)
-            got = count * (CMIM_AREA * side * side + 4 * CMIM_EDGE * side)
+            count, side, got = plates(need)
             area += count * side * side
             out.append('* %s to %s: %.3f pF needed, %d plate%s of %.2f um square, %.3f pF'
                        % (n, rail, need * 1e12, count, 's' if count > 1 else '', side, got * 1e12))
             out += ['XC%s%s%d %s %s cap_cmim w=%.2fu l=%.2fu' % (n, side_name, i + 1, n, rail, side, side) for i in range(count)]
     for a_, b_ in pairs:
-        count = 1
-        while CMIM_AREA * CMIM_SIDE_MAX ** 2 + 4 * CMIM_EDGE * CMIM_SIDE_MAX < C_SECTION / count:
-            count += 1
-        side = round((-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * C_SECTION / count)) / (2 * CMIM_AREA), 2)
-        got_c = count * (CMIM_AREA * side * side + 4 * CMIM_EDGE * side)
+        count, side, got = plates(C_SECTION)
         area += count * side * side
         out.append('* %s to %s (section): %.3f pF, %d plate%s of %.2f um square, %.3f pF'
-                   % (b_, a_, C_SECTION * 1e12, count, 's' if count > 1 else '', side, got_c * 1e12))
+                   % (b_, a_, C_SECTION * 1e12, count, 's' if count > 1 else '', side, got * 1e12))
         out += ['XC%sS%d %s %s cap_cmim w=%.2fu l=%.2fu' % (b_, i + 1, b_, a_, side, side) for i in range(count)]
     out.append('* cap_cmim of the string: %.0f um2 of plates in %d devices' % (area, sum(l.startswith('XC') for l in out)))
     out.append('.ends tap_string')

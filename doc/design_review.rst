@@ -8,7 +8,7 @@ to 8, R13 to R19), and building the model, the logic and the faults gave finding
 the landed design was run and the plan for hysteresis, a second rail and the whole macro was read
 (R20 to R25), and building the hysteresis gave findings 14 to 16, the second rail findings 17
 to 20, and widening the chatter bench finding 21. A fourth reading of the plan for every trip
-code gave R26 to R30, and building it findings 22 to 24.
+code gave R26 to R30, and building it findings 22 to 25.
 
 Severity:
 
@@ -586,7 +586,8 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        1 us of VDDA without IBIAS), each to be run against modes_settle_fast and b_noibias at
        every corner.
      - modes_speed (row modes_settle_fast) at every corner, en2 (row b_noibias).
-     - Met with 4 ps to spare (CI run of 1f1e001).
+     - Met with 4 ps to spare (CI run of 1f1e001); with the plate behind 20 kOhm of rhigh and the
+       speed-up plate (finding 24), 3.86 ns (CI run of d51ab71).
    * - 21
      - Hand-over undoes a marginal decision at ss_hot. With one noise seed and one ramp the
        chatter bench read 0 at HYST 1; over seeds 7, 11 and 13, 20 and 60 mV/us and 2 and 3 mV
@@ -603,8 +604,15 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
      - chatter (rows chatter_extra_edges and chatter_extra_edges_slow in CI at tt and ss_hot,
        seed 7); the three seeds, both ramps and both rms at every corner in ``make
        hysteresis``.
-     - Open: a listed miss of ``make hysteresis`` at ss_hot (docs/crossings.md, Chatter); the
-       CI rows read 0.
+     - Open. On the cells of a257b05 (compensated nodes, speed-up plate) the sweep at ss_hot
+       still gave 2 extra edges in 4 of 12 cases (seed 13 at 20 mV/us and 2 mV rms, seed 11 at
+       20 mV/us and 3 mV rms, seeds 7 and 13 at 60 mV/us and 3 mV rms); on those of fc492f4 (the decode
+       without SELB) the CI case chatter_extra_edges_slow reads 2 at tt, a listed miss in
+       signoff/pending. A run of seed 13 at ss_hot with its nodes saved shows the release case:
+       FLAG fell slowly with VTAP 0.9 mV above VREF, the noise took VTAP 1.6 mV below VREF
+       while FLAG was at 0.2 V, and the hand-over to T15 came after the preamplifier had turned;
+       the levers left are a buffer with its own hysteresis (the core drawn again) and the
+       decode taking FLAG from an earlier node.
 
    * - 22
      - Compensated nodes load the rail pin. Seven nodes anchored only to VSENSE and VSS put
@@ -640,3 +648,13 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        both; TAP 15 at ss_hot 3.17 ns; b_noibias stays 100 % (en2 at ff_hot_lo and tt).
      - modes_speed (modes_settle_fast), taps, en2 (b_noibias).
      - Fixed (CI run in the README).
+   * - 25
+     - node_step_error is judged at tt and ss_hot, as planned, but VTAP is latest at ss_cold:
+       there T0, T3 and T6, selected, step 4.57, 4.07 and 3.29 % short 1 ns after the rail step
+       (``make taps`` on the cells of fc492f4), against +-3 %; the delays there are at most
+       2.80 ns.
+     - medium
+     - None yet. The levers are a larger speed-up plate (up to the 175 fF at which VTAP would
+       pass its tap's level) or a wider switch, each to be weighed against the hand-over kicks.
+     - ``make taps`` (every corner); the row's corners would add ss_cold once it is met.
+     - Open.

@@ -305,6 +305,14 @@ rms, 10,900 at 20 mV/us and 2 mV rms and 15,900 at 3 mV rms; run times two at on
 machine 87 to 116, 141 to 153, 213 to 243 and 340 to 359 s. Not run: the other four corners of
 `make hysteresis` (ss_cold, ff_cold, ff_hot_lo, fs_hot_hi) and low power with the new cases.
 
+On the cells of a257b05 (the compensated nodes and the speed-up plate, before the decode lost its
+SELB outputs) the same HYST 1 sweep at ss_hot (signoff sim, four runs at once, build/me/chw) gave
+2 extra edges in 4 of the 12 cases: seed 13 at 20 mV/us and 2 mV rms, seed 11 at 20 mV/us and
+3 mV rms, and seeds 7 and 13 at 60 mV/us and 3 mV rms; 0 in the other eight. The misses moved
+between cases with the string's change rather than going away. On the cells of fc492f4 and
+d51ab71 the CI runs give chatter_extra_edges 0 at tt and ss_hot and chatter_extra_edges_slow 2 at
+tt and 0 at ss_hot. The tt and other corners of the sweep were not run on these cells.
+
 ### Every tap
 
 hyst_width at every TAP code with HYST 1, 2 and 3 (the rows hold only TAP 15):
@@ -321,6 +329,53 @@ before the dummy switches (cells of 8537881) the tt run gave six crossings in 10
 fast-mode runs (HYST 1 at TAP 2, 4, 6, 8, 10 and 12; HYST 2 at TAP 1, 4, 5 and 8): the new
 switch's turn-on kicked FLAG back at the droop edge (docs/failures.md, droop hand-over kicking
 FLAG back at the other taps). The slow-corner runs were added to the target with the fix.
+
+## Every trip code
+
+`make taps` on the cells and benches of commit fc492f4 (the compensated nodes, the speed-up
+plate and the decode without SELB) runs the taps bench at every TAP, at the six corners of
+signoff/droop.toml, in both modes, on the extracted core:
+
+    signoff sim signoff/droop.toml taps --corner $(CORNERS) --at tap=0,1,...,15 --at fast=0,1 --out build/taps -j 8
+
+Delay at 50 mV overdrive, slower edge, ns:
+
+| corner, mode | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | slowest |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, fast | 2.28 | 2.54 | 2.55 | 2.33 | 2.54 | 2.54 | 2.39 | 2.56 | 2.56 | 2.43 | 2.56 | 2.57 | 2.48 | 2.57 | 2.58 | 2.51 | 2.58 (TAP 14) |
+| ss_cold, fast | 2.55 | 2.80 | 2.80 | 2.58 | 2.78 | 2.78 | 2.61 | 2.77 | 2.76 | 2.63 | 2.75 | 2.75 | 2.65 | 2.74 | 2.74 | 2.66 | 2.80 (TAP 2) |
+| ss_hot, fast | 2.97 | 3.24 | 3.24 | 3.02 | 3.23 | 3.23 | 3.06 | 3.24 | 3.23 | 3.10 | 3.23 | 3.23 | 3.14 | 3.23 | 3.24 | 3.17 | 3.24 (TAP 2) |
+| ff_cold, fast | 1.84 | 2.09 | 2.10 | 1.89 | 2.10 | 2.10 | 1.94 | 2.10 | 2.10 | 1.99 | 2.11 | 2.11 | 2.03 | 2.12 | 2.13 | 2.06 | 2.13 (TAP 14) |
+| ff_hot_lo, fast | 2.43 | 2.68 | 2.68 | 2.48 | 2.68 | 2.68 | 2.52 | 2.69 | 2.69 | 2.56 | 2.69 | 2.69 | 2.60 | 2.70 | 2.70 | 2.63 | 2.70 (TAP 14) |
+| fs_hot_hi, fast | 2.47 | 2.70 | 2.71 | 2.54 | 2.72 | 2.72 | 2.60 | 2.74 | 2.75 | 2.65 | 2.76 | 2.77 | 2.70 | 2.78 | 2.79 | 2.74 | 2.79 (TAP 14) |
+| tt, low power | 7.40 | 7.63 | 7.65 | 7.51 | 7.68 | 7.69 | 7.61 | 7.75 | 7.77 | 7.71 | 7.81 | 7.84 | 7.90 | 7.96 | 8.02 | 8.07 | 8.07 (TAP 15) |
+| ss_cold, low power | 8.19 | 8.45 | 8.45 | 8.26 | 8.45 | 8.46 | 8.33 | 8.48 | 8.49 | 8.39 | 8.50 | 8.51 | 8.45 | 8.54 | 8.55 | 8.53 | 8.55 (TAP 14) |
+| ss_hot, low power | 8.51 | 8.75 | 8.78 | 8.66 | 8.83 | 8.86 | 8.79 | 8.93 | 8.97 | 8.92 | 9.03 | 9.06 | 9.09 | 9.16 | 9.22 | 9.27 | 9.27 (TAP 15) |
+| ff_cold, low power | 6.57 | 6.79 | 6.80 | 6.65 | 6.81 | 6.82 | 6.72 | 6.85 | 6.87 | 6.79 | 6.89 | 6.91 | 6.90 | 6.95 | 7.00 | 7.05 | 7.05 (TAP 15) |
+| ff_hot_lo, low power | 7.38 | 7.58 | 7.60 | 7.50 | 7.65 | 7.68 | 7.61 | 7.74 | 7.77 | 7.72 | 7.82 | 7.85 | 7.82 | 7.91 | 7.94 | 7.93 | 7.94 (TAP 14) |
+| fs_hot_hi, low power | 8.64 | 8.84 | 8.88 | 8.83 | 8.98 | 9.03 | 9.01 | 9.13 | 9.19 | 9.18 | 9.28 | 9.34 | 9.35 | 9.44 | 9.49 | 9.52 | 9.52 (TAP 15) |
+
+Every tap meets 4 ns in fast mode and 40 ns in low power at every corner: at most 3.24 ns (TAP 2,
+ss_hot) and 9.52 ns (TAP 15, fs_hot_hi). In fast mode the compensated nodes (TAP 0, 3, 6, 9, 12,
+15) are the fastest codes and the taps between them lie within 15 ps of each other at ss_hot; on
+the old string (commit fb54aba) TAP 7 took 4.50 ns at tt and 5.51 ns at ss_hot.
+
+VTAP's step 1 ns after the rail step against its settled value, each compensated node selected,
+fast mode (vtap_step_error_pct, %):
+
+| corner | T0 | T3 | T6 | T9 | T12 | T15 |
+|---|---|---|---|---|---|---|
+| tt | +0.24 | +0.06 | +0.03 | +0.15 | +0.32 | +0.51 |
+| ss_cold | -4.57 | -4.07 | -3.29 | -2.46 | -1.58 | -0.68 |
+| ss_hot | -2.28 | -2.10 | -1.63 | -0.98 | -0.39 | +0.23 |
+| ff_cold | -0.75 | -0.92 | -0.93 | -0.83 | -0.67 | -0.47 |
+| ff_hot_lo | -0.39 | -0.53 | -0.47 | -0.32 | -0.09 | +0.21 |
+| fs_hot_hi | -0.15 | -0.31 | -0.33 | -0.23 | -0.07 | +0.13 |
+
+The row node_step_error (+-3 %) holds it at tt and ss_hot, where it is met. At ss_cold VTAP is
+later: T0, T3 and T6 step 4.57, 4.07 and 3.29 % short (design review, finding 25); there the
+delays are at most 2.80 ns. Between the nodes VTAP's step is later still at 1 ns (down to
+-13 % at ss_cold), which the taps' delays above include.
 
 ## Second rail
 

@@ -15,13 +15,14 @@ transistor is sized from gm/ID tables made from ngspice sweeps of the kit's devi
 
 ```
 VSENSE -> tap_string --T[18:0]--> tap_mux --VTAP--> preamp INT (diode side)
-          (rppd, cmim across          ^ SEL          preamp INR (output side) <-- VREFA
-           three sections)            |              preamp --OUT2--> buffer --+--> FLAG (50 fF)
+   |      (rppd, seven            ^ SEL   ^          preamp INR (output side) <-- VREFA
+   |       compensated nodes)     |       |          preamp --OUT2--> buffer --+--> FLAG (50 fF)
+   +---- 123 fF speed-up plate -----------+
 TAP[3:0], HYST[1:0], SPEED ----> tap_decode <--------------------------------+
 TAP2[3:0], EN2 --------------->    |  |   ^ FLAG2
                                    |  |   +--------------------------------------------+
                                    |  | FAST/FASTB      ^ VBP, VBP2                    |
-IBIAS (2 pF) --------> bias -------|--+-----------------+                              |
+IBIAS (2 pF, 20 kOhm)> bias -------|--+-----------------+                              |
                  +---> bias2 <-----+ ON2, FAST2 (channel B's VBP, VBP2)                |
 VSENSE2 -> channel B: tap_string, tap_mux, core --> flag_gate (EN2) -------------------+--> FLAG2 (50 fF)
 VREF --> vref_filter (5 kOhm, 20 pF) --> VREFA;  VREF --> vref_filter --> channel B's INR
@@ -41,7 +42,7 @@ kit's PCells and occupy 63.1 x 75.6 um.
 | pin | kind | function |
 |---|---|---|
 | VDDA, VSS | supply | analog supply, also feeds the decode cells |
-| VSENSE | analog in | sensed core rail, top of the string; independent of VDDA |
+| VSENSE | analog in | sensed core rail, top of the string; independent of VDDA; draws up to 14.8 uA at 1.32 V and carries 11.8 pF of cmim plates into the string and VTAP |
 | VREF | analog in | 0.35 V reference; each channel decouples it by 20 pF of cmim behind 5 kOhm of rppd |
 | IBIAS | analog in | 5 uA reference current sunk into the macro |
 | TAP[3:0] | static digital in | trip point 0.80 V + 20 mV * TAP |
@@ -75,8 +76,9 @@ The trip point is set by TAP and is static in use:
 | 2 | 0.84 | 6 | 0.92 | 10 | 1.00 | 14 | 1.08 |
 | 3 | 0.86 | 7 | 0.94 | 11 | 1.02 | 15 | 1.10 |
 
-- Fast mode (SPEED = 1) meets 4 ns at 50 mV of overdrive and draws about 0.5 mW; low-power mode
-  (SPEED = 0) meets 40 ns and draws under 100 uW. With channel B on, the macro draws about 1.0 mW
+- Fast mode (SPEED = 1) meets 4 ns at 50 mV of overdrive at every TAP and corner (at most
+  3.24 ns, make taps) and draws about 0.5 mW; low-power mode
+  (SPEED = 0) meets 40 ns (at most 9.52 ns) and draws under 100 uW. With channel B on, the macro draws about 1.0 mW
   and 160 uW at tt (power_two bench).
 - SPEED may change while the macro runs. Each mode's delay limit holds for a 50 mV droop that
   starts 20 ns after a change either way, and FLAG does not toggle during a change with the rail
@@ -110,9 +112,9 @@ c0a7f6a, over the six corners of signoff/droop.toml in both modes, TAP 15, on th
 (the last row over every TAP); CI judges each row at tt and at its worst corner, and its run of
 94de6e8 gave the same widths and delays within 0.07 ns (docs/crossings.md, Hysteresis). The table
 is of the cells of c0a7f6a, before the compensated nodes: `make hysteresis` has not been run
-again. On the cells of CICOMMIT the CI run gives at tt and those corners a width error of HYSTW, a
-trip shift within HYSTS, droop delays of HYSTD, releases of HYSTR1 at HYST 1 and HYSTR23 at HYST 2
-and 3 (ss_hot), one crossing after every release, and no chatter at HYST 1 in the former case.
+again. On the cells of d51ab71 the CI run gives at tt and those corners a width error of +0.124 to +0.499 mV
+(ss_cold, low power, HYST 1), a trip shift of -0.005 to 0 mV, droop delays of 2.49 and 9.52 ns,
+releases of 3.29 and 9.51 ns at HYST 1 and 3.31 and 3.47 ns at HYST 2 and 3 (ss_hot), one crossing after every release, and no chatter at HYST 1 in the former case.
 
 | figure | min | max | unit | row |
 |---|---|---|---|---|
@@ -127,7 +129,7 @@ and 3 (ss_hot), one crossing after every release, and no chatter at HYST 1 in th
 | FLAG's crossings after the release step, HYST 1 to 3 | 1 | 1 | | hyst_release_edges (exactly 1) |
 | Extra FLAG edges, noisy 60 mV/us ramp, HYST 1, fast | 0 | 0 | | chatter_extra_edges (0) |
 | Extra FLAG edges, the same ramp at HYST 0, fast | 0 | 2 | | chatter_edges_hyst0 (printed) |
-| Extra FLAG edges, 20 mV/us ramp, 3 mV rms, HYST 1, fast (tt, ss_hot) | 0 | 0 | | chatter_extra_edges_slow (0) |
+| Extra FLAG edges, 20 mV/us ramp, 3 mV rms, HYST 1, fast (tt, ss_hot; CI run of d51ab71) | 0 | 2 | | chatter_extra_edges_slow (0; a listed miss at tt) |
 | Extra FLAG edges, seeds 7, 11, 13, 20 and 60 mV/us, 2 and 3 mV rms, HYST 1, fast (tt, ss_hot) | 0 | 4 | | make hysteresis only; misses at ss_hot |
 | Width less 20 mV * HYST at every TAP, HYST 1 to 3 (tt both modes; ss_cold, ss_hot fast) | 0.002 | 0.452 | mV | make hysteresis only |
 
@@ -144,7 +146,9 @@ about the release threshold on the way up, and moves at 1 mV/ns in between; the 
 rms, 1 ns steps) comes from one of three seeds. On the cells of 80dce3b (signoff sim at tt and
 ss_hot, fast, docs/crossings.md) HYST 1 gives 0 extra edges in all 12 cases at tt but 2, 2 and 4 in
 3 of the 12 at ss_hot, where the hand-over turns a marginal decision back (design review, finding
-21): a listed miss. Both CI cases (seed 7) read 0. Each edge of FLAG hands VTAP from one tap to
+21), and on the cells of a257b05 (compensated nodes, speed-up plate) in 4 of the 12 at
+ss_hot. In the CI run of d51ab71 the 60 mV/us case reads 0 at tt and ss_hot and the 20 mV/us,
+3 mV rms case 0 at ss_hot and 2 at tt: a listed miss (chatter_extra_edges_slow). Each edge of FLAG hands VTAP from one tap to
 another while the preamplifier is at its decision point; a dummy switch beside each of the mux's
 NMOS switches takes back most of the switch's channel charge, so on the slow ramps of the width runs
 the hand-over does not kick FLAG back at either edge, at any tap; on the noisy chatter ramps at
@@ -170,13 +174,22 @@ Delay at 50 mV overdrive, slower edge, against TAP (make taps, every tap, corner
 
 ![delay against TAP](plots/delay_tap.png)
 
-TAPTABLE
+| corner, mode | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | slowest |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, fast | 2.28 | 2.54 | 2.55 | 2.33 | 2.54 | 2.54 | 2.39 | 2.56 | 2.56 | 2.43 | 2.56 | 2.57 | 2.48 | 2.57 | 2.58 | 2.51 | 2.58 (TAP 14) |
+| ss_hot, fast | 2.97 | 3.24 | 3.24 | 3.02 | 3.23 | 3.23 | 3.06 | 3.24 | 3.23 | 3.10 | 3.23 | 3.23 | 3.14 | 3.23 | 3.24 | 3.17 | 3.24 (TAP 2) |
+| tt, low power | 7.40 | 7.63 | 7.65 | 7.51 | 7.68 | 7.69 | 7.61 | 7.75 | 7.77 | 7.71 | 7.81 | 7.84 | 7.90 | 7.96 | 8.02 | 8.07 | 8.07 (TAP 15) |
+| ss_hot, low power | 8.51 | 8.75 | 8.78 | 8.66 | 8.83 | 8.86 | 8.79 | 8.93 | 8.97 | 8.92 | 9.03 | 9.06 | 9.09 | 9.16 | 9.22 | 9.27 | 9.27 (TAP 15) |
+
+(ns; make taps on the cells of fc492f4; the other four corners are in docs/crossings.md, at most
+2.80 ns in fast mode and 9.52 ns in low power.)
 
 The rows taps_typical (every tap at tt), taps_corners (every tap at ss_hot), taps_slowest (TAP 1,
 2 and 14 at the other corners) and taps_lp (every tap in low power at tt and ss_hot) bind at 4 and
 40 ns. Each compensated node's VTAP, selected, steps within +-3 % of its settled value 1 ns after
-the rail step (node_step_error: NODESTEP), and T17's on the release step at HYST 2
-(node_step_error_release: NODEREL).
+the rail step (node_step_error: -2.28 to +0.51 % at tt and ss_hot; at ss_cold T0, T3 and T6 step 4.57, 4.07
+and 3.29 % short, an open finding), and T17's on the release step at HYST 2
+(node_step_error_release: -0.53 to +0.55 %).
 
 The rail pin carries the plates: VSENSE (and VSENSE2) sees 11.7 pF of anchor plates to the nodes
 and the 0.12 pF speed-up plate, and the string's 100 kOhm. Behind a source of 10 Ohm (the benches'
@@ -242,7 +255,7 @@ TAP 15, under a tenth of the detector's noise figure.
 
 ## Electrical characteristics
 
-Every figure below is from one sign-off run, `.ci/run` on a clean clone of commit 1f1e001, over
+Every figure below is from one sign-off run, `.ci/run` on a clean clone of commit d51ab71, over
 the six corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V 105 C;
 ff_cold 1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C; fs_hot_hi fs 1.32 V 105 C) and the points each
 row names. The table was typed by docs/tables.py from that run's spec/values.csv and the model
@@ -252,18 +265,19 @@ and flag gate as schematics.
 Where a row holds at one corner only, min and max are taken over its points (modes, samples'
 bounds). The model's noise estimate against the noise bench is traced under the noise density
 below. Channel B's rows there run at tt and their worst corner; the section Second rail gives them
-at every corner. The offset samples' draws follow the netlist's device order, so the offset moved
-with the second channel's devices (-9.72 to +10.4 mV on the one-channel cells of 94de6e8).
+at every corner. The offset samples' draws follow the netlist's device order, so the offset moves
+with the devices of the macro (-9.72 to +10.4 mV on the one-channel cells of 94de6e8, -10.5 to
++12.0 mV on the two-channel cells of 1f1e001).
 
 | figure | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|
-| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.06 | 2.56 | 3.38 | ns | extracted core |
-| Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 7.02 | 8.03 | 9.46 | ns | extracted core |
-| Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -10.5 | -10.5 to 12.0 | 12.0 | mV | extracted core |
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.06 | 2.51 | 3.17 | ns | extracted core |
+| Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 7.05 | 8.07 | 9.52 | ns | extracted core |
+| Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -9.95 | -9.95 to 9.99 | 9.99 | mV | extracted core |
 | Samples resolving 40 mV steps within 10 ns, ss -40 C 1.08 V (48 of 50) (resolve) | 1 | - | 1 |  | extracted core |
 | Fast-mode supply power, worse flag state (power_fast) | 524 | 524 | 524 | uW | extracted core |
 | Low-power supply power, worse flag state (power_lp) | 82.6 | 82.6 | 82.6 | uW | extracted core |
-| Model against transistors, fast-mode delay at 50 mV (model_delay) | 0.396 | 0.396 | 9.70 | % | model against extracted core |
+| Model against transistors, fast-mode delay at 50 mV (model_delay) | 0.431 | 0.431 | 9.19 | % | model against extracted core |
 | Current from the sensed rail at its highest level (string_current) | 11.9 | 13.2 | 14.8 | uA | extracted core |
 | Saturation margin of the pair and tail, ss -40 C 1.08 V (headroom) | 47.5 | - | 166 | mV | schematic |
 | Right flag decisions at 16 taps, both modes, tt (of 32) (function_typical) | 32 | 32 | 32 |  | extracted core |
@@ -271,98 +285,102 @@ with the second channel's devices (-9.72 to +10.4 mV on the one-channel cells of
 | Logic outputs that differ from its model (logic_bench) | 0 | 0 | 0 |  | RTL and mapped netlist |
 | Unknown logic outputs after power-up, Icarus (logic_reset) | 0 | 0 | 0 |  | RTL and mapped netlist |
 | Routing and antenna violations of the logic (flow_violations) | 0 | 0 | 0 |  | routed logic |
-| Worst slack of the logic, slow corner, 5% derate (flow_slack_slow) | 0.227 | 0.227 | 0.227 | ns | routed logic |
-| Worst slack of the logic, fast corner, 5% derate (flow_slack_fast) | 0.134 | 0.134 | 0.134 | ns | routed logic |
-| Fast-mode input noise, 1 kHz to 1 GHz, from .noise (noise) | 0.636 | 0.932 | 1.97 | mV | extracted core |
-| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.06 | 2.56 | 3.38 | ns | extracted core |
+| Worst slack of the logic, slow corner, 5% derate (flow_slack_slow) | 0.324 | 0.324 | 0.324 | ns | routed logic |
+| Worst slack of the logic, fast corner, 5% derate (flow_slack_fast) | 0.136 | 0.136 | 0.136 | ns | routed logic |
+| Fast-mode input noise, 1 kHz to 1 GHz, from .noise (noise) | 0.663 | 0.927 | 1.43 | mV | extracted core |
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.06 | 2.51 | 3.17 | ns | extracted core |
 | FLAG's crossings beyond one rise and one fall, 60 mV/us ramp with 2 mV rms seeded rail noise, HYST 1 (chatter_extra_edges) | 0 | 0 | 0 |  | extracted core |
-| The chatter run at HYST 0: FLAG's crossings beyond one rise and one fall (chatter_edges_hyst0) | 2 | 2 | 2 |  | extracted core |
-| Hysteresis width less 20*HYST mV at the rail, HYST 1 to 3, slow ramps down and up (hyst_width_error) | 0.0750 | 0.0750 to 0.376 | 0.453 | mV | extracted core |
-| Droop-edge trip at HYST 3 less the one at HYST 0, same ramp (hyst_trip_shift) | 0 | 0 to 0.00300 | 0.0140 | mV | extracted core |
-| Fast-mode droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_fast) | 2.10 | 2.10 | 2.69 | ns | extracted core |
-| Low-power droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_lp) | 7.88 | 7.88 | 9.46 | ns | extracted core |
-| Fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (hyst_release_fast) | 2.94 | 2.94 | 3.81 | ns | extracted core |
-| Low-power release delay, as hyst_release_fast, HYST 1 (hyst_release_lp) | 8.42 | 8.42 | 9.75 | ns | extracted core |
-| Fast-mode release delay, as hyst_release_fast, HYST 2 and 3 (hyst_release_fast_all) | 3.33 | 3.33 to 3.72 | 4.68 | ns | extracted core |
+| FLAG's crossings beyond one rise and one fall, 20 mV/us ramp with 3 mV rms seeded rail noise, HYST 1 (chatter_extra_edges_slow) | 0 | 2 | 2 |  | extracted core |
+| The chatter run at HYST 0: FLAG's crossings beyond one rise and one fall (chatter_edges_hyst0) | 2 | 4 | 4 |  | extracted core |
+| Hysteresis width less 20*HYST mV at the rail, HYST 1 to 3, slow ramps down and up (hyst_width_error) | 0.124 | 0.124 to 0.416 | 0.499 | mV | extracted core |
+| Droop-edge trip at HYST 3 less the one at HYST 0, same ramp (hyst_trip_shift) | -0.00500 | 0 | 0 | mV | extracted core |
+| Fast-mode droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_fast) | 2.07 | 2.07 | 2.49 | ns | extracted core |
+| Low-power droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_lp) | 7.91 | 7.91 | 9.52 | ns | extracted core |
+| Fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (hyst_release_fast) | 2.62 | 2.62 | 3.29 | ns | extracted core |
+| Low-power release delay, as hyst_release_fast, HYST 1 (hyst_release_lp) | 8.29 | 8.29 | 9.51 | ns | extracted core |
+| Fast-mode release delay, as hyst_release_fast, HYST 2 and 3 (hyst_release_fast_all) | 2.63 | 2.63 to 2.80 | 3.47 | ns | extracted core |
+| VTAP 1 ns after the release step on node T17 (HYST 2), against the node's settled level (node_step_error_release) | -0.530 | 0.545 | 0.545 | % | extracted core |
 | FLAG's crossings of vdd/2 from the release step on: exactly one (hyst_release_edges) | 1 | 1 | 1 |  | extracted core |
-| Channel B's trip while channel A's rail steps +-150 mV about its trip at 20 MHz, less the one with A still, at the rail (crosstalk_trip_shift) | -0.142 | -0.101 to -0.0970 | -0.0970 | mV | extracted core |
+| Channel B's trip while channel A's rail steps +-150 mV about its trip at 20 MHz, less the one with A still, at the rail (crosstalk_trip_shift) | -0.142 | -0.0965 to -0.0940 | -0.0940 | mV | extracted core |
 | FLAG2's crossings of vdd/2 with VSENSE2 held 5 mV above its trip while FLAG toggles at 20 MHz (crosstalk_flag2_crossings) | 0 | 0 | 0 |  | extracted core |
-| Channel B's fast-mode delay at 50 mV overdrive, TAP2 15, slower edge, channel A on and idle (b_delay_fast) | 2.62 | 2.62 | 3.48 | ns | extracted core |
-| Channel B's low-power delay at 50 mV overdrive, TAP2 15, slower edge, channel A on and idle (b_delay_lp) | 8.08 | 8.08 | 9.47 | ns | extracted core |
-| Channel B's offset with its string, mean and 3 sigma of 50 samples, tt 1.08 V (b_offset) | -8.95 | -8.95 to 8.10 | 8.10 | mV | extracted core |
+| Channel B's fast-mode delay at 50 mV overdrive, TAP2 15, slower edge, channel A on and idle (b_delay_fast) | 2.57 | 2.57 | 3.27 | ns | extracted core |
+| Channel B's low-power delay at 50 mV overdrive, TAP2 15, slower edge, channel A on and idle (b_delay_lp) | 8.12 | 8.12 | 9.53 | ns | extracted core |
+| Channel B's offset with its string, mean and 3 sigma of 50 samples, tt 1.08 V (b_offset) | -8.88 | -8.88 to 8.52 | 8.52 | mV | extracted core |
 | Channel B's right flag decisions at 16 TAP2 codes, 10 mV either side of each trip point (b_function) | 32 | 32 | 32 |  | extracted core |
-| Channel B's fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (b_hyst_release_fast) | 3.00 | 3.00 | 3.91 | ns | extracted core |
+| Channel B's fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (b_hyst_release_fast) | 2.68 | 2.68 | 3.38 | ns | extracted core |
 | FLAG2's crossings of vdd/2 from the release step on: exactly one (b_hyst_release_edges) | 1 | 1 | 1 |  | extracted core |
 | Fast-mode supply power with both channels on, worse flag state (power_fast_two) | 1040 | 1040 | 1040 | uW | extracted core |
 | Low-power supply power with both channels on, worse flag state (power_lp_two) | 159 | 159 | 159 | uW | extracted core |
 | Integrated .noise at a channel's VREF plate over sqrt(kT/C), 1 Hz to 100 GHz (vref_filter_noise) | 0.969 | 1.10 | 1.25 |  | schematic |
-| Channel B's share of VDDA current with EN2 at 0 (its decode cells left out) (en2_off_current) | 0.00209 | 0.0142 | 1.49 | uA | extracted core |
+| Channel B's share of VDDA current with EN2 at 0 (its decode cells left out) (en2_off_current) | 0.00215 | 0.0143 | 1.49 | uA | extracted core |
 | FLAG2 with EN2 at 0, VSENSE2 at 0 V, with and without IBIAS, greatest level, share of VDDA (en2_off_flag2) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
-| Channel B's fast-mode delay at 50 mV for a droop 1 us after EN2 rises (en2_settle_fast) | 2.16 | 2.16 | 2.79 | ns | extracted core |
+| Channel B's fast-mode delay at 50 mV for a droop 1 us after EN2 rises (en2_settle_fast) | 2.15 | 2.15 | 2.62 | ns | extracted core |
 | FLAG2 with EN2 at 1 and IBIAS absent, from 1 us after VDDA, least level, share of VDDA (b_noibias) | 100 | 100 | 100 | % | extracted core |
 | FLAG without IBIAS after power-up, least level, share of VDDA (modes_noibias) | 100 | 100 | 100 | % | extracted core |
 | FLAG 2 us after IBIAS starts, rail 50 mV above the trip, share of VDDA (modes_startup_flag0) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
 | FLAG 2 us after IBIAS starts, rail 50 mV below the trip, share of VDDA (modes_startup_flag1) | 100 | 100 | 100 | % | extracted core |
 | FLAG with VSENSE at 0 V, share of VDDA (modes_vsense_zero) | 100 | 100 | 100 | % | extracted core |
 | FLAG with VSENSE at vsense_max, share of VDDA (modes_vsense_max) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
-| Fast-mode delay, droop from vsense_max to 50 mV below the trip (modes_droop_fast) | 1.82 | 2.14 | 2.78 | ns | extracted core |
-| Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 6.99 | 7.92 | 9.56 | ns | extracted core |
+| Fast-mode delay, droop from vsense_max to 50 mV below the trip (modes_droop_fast) | 1.85 | 2.12 | 2.55 | ns | extracted core |
+| Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 7.07 | 8.01 | 9.70 | ns | extracted core |
 | FLAG crossings of vdd/2 while SPEED changes both ways, rail 50 mV either side of the trip (modes_speed_crossings) | 0 | 0 | 0 |  | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.87 | 2.22 to 2.90 | 4.00 | ns | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.56 | 4.00 to 5.66 | 6.83 | ns | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.82 | 2.12 to 2.94 | 3.86 | ns | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.59 | 4.04 to 5.75 | 7.05 | ns | extracted core |
 | Rail points of the clamp loop under 45 degrees of phase margin at a 0 dB crossing, or under 10 dB of gain margin where the phase reaches -180 degrees (of its bound at 10 GHz where it does not) (stability_short) | 0 | 0 | 0 |  | schematic |
 | Clamp loop gain margin, -\|T\| where the phase reaches -180 degrees (its bound at 10 GHz where it does not), worst rail point (stability_gm) | 15.4 | 16.1 to 20.2 | 22.2 | dB | schematic |
 | FLAG crossings of vdd/2 on 20 mV idle-side rail steps at the worst rail point (stability_flag_crossings) | 0 | 0 | 0 |  | schematic |
 | Saturation margin of the pair and tail, ss 105 C 1.08 V, at the trip point and 100 mV either side (headroom_hot) | 42.3 | - | 133 | mV | schematic |
 | Input-referred trip of bias, preamp and buffer, no mismatch (stage-2 ratio and buffer threshold) (balance_offset) | -0.461 | -0.228 to 0.190 | 0.421 | mV | schematic |
-| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.28 | 2.28 to 4.43 | 4.43 | ns | extracted core |
-| Fast-mode delay at 50 mV overdrive at the slowest taps, slower edge (taps_corners) | 3.71 | 4.39 to 4.43 | 5.43 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.28 | 2.28 to 2.58 | 2.58 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at every tap at the slow corner, slower edge (taps_corners) | 2.97 | - | 3.24 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at the three slowest taps of ss_hot, slower edge (taps_slowest) | 2.09 | - | 2.80 | ns | extracted core |
+| Low-power delay at 50 mV overdrive at every tap, slower edge (taps_lp) | 7.40 | 7.40 to 8.07 | 9.27 | ns | extracted core |
+| VTAP 1 ns after the rail step, each compensated trip node selected (T0, T3, ..., T15) (node_step_error) | -2.28 | 0.0321 to 0.511 | 0.511 | % | extracted core |
 | Model's input sigma of the pair (offset budget's pair share) (model_offset_pair) | 0.452 | 0.453 | 0.454 | mV | model |
-| Model delay, fast, TAP 15, 50 mV | 2.11 | 2.55 | 3.35 | ns | model |
-| Transistor delay that the model bench runs, same point | 2.06 | 2.56 | 3.38 | ns | extracted core |
+| Model delay, fast, TAP 15, 50 mV | 2.11 | 2.50 | 3.10 | ns | model |
+| Transistor delay that the model bench runs, same point | 2.06 | 2.51 | 3.17 | ns | extracted core |
 | Model offset, mean and 3 sigma, fast, TAP 15 | 9.96 | 10.4 | 11.7 | mV | model |
-| Model input noise, fast, 1 kHz to 1 GHz, from .noise | 0.619 | 0.890 | 1.81 | mV | model |
+| Model input noise, fast, 1 kHz to 1 GHz, from .noise | 0.618 | 0.887 | 1.81 | mV | model |
 
 ## Curves
 
 The long curves come from the model (droop/model.py), whose parameters are block runs of the string
 and mux, the bias, the extracted core and the buffer at each corner. At a few points the
-transistors were run as well (`make model-points`, benches/points.sp on the extracted core). The
-delay, trip, offset and noise plots were made by docs/plots.py from one `make datasheet` run on the
-tree of commit ffa8036, before the hysteresis, and not run again since (the hysteresis loop's
-provenance is under Hysteresis);
-the script and its output are committed together.
+transistors were run as well (`make model-points`, benches/points.sp on the extracted core). All
+six plots were made by docs/plots.py from one `make datasheet` run on the cells of commit fc492f4
+(model at every corner, offset at tt, hysteresis loop and transistor points), and the delay
+against TAP from `make taps` on the same cells; the script and its output are committed together.
 
 ![delay against overdrive](plots/delay_overdrive.png)
 
-In fast mode the model is within 5 % of the transistors at TAP 0 and TAP 15 at 20 and 50 mV, and
-reads 16 to 17 % low at 200 mV. At TAP 7, the slowest tap,
-it reads 20 to 27 % high at 20 and 50 mV. In low-power mode it reads 6 to 27 % high at 20 mV and
-41 to 56 % high at 50 and 200 mV, because it charges OUT2 with its small-signal capacitance (about
-40 fF, from the .ac admittance of OUT2) while the transistors slew it as if it held about 26 fF
-(an estimate from the transient of the points run at TAP 15, 50 mV, taking the load's current at
-balance). The model's low-power curves are therefore an
-upper bound, and the transistor points are the figures to use. Delays in ns at tt:
+In fast mode the model is within 1 % of the transistors at TAP 0 and TAP 15 at 50 mV and 9 % high
+at TAP 7, 10 to 22 % high at 20 mV and 14 to 19 % low at 200 mV. In low-power mode it reads 9 to
+17 % high at 20 mV and 41 to 55 % high at 50 and 200 mV, because it charges OUT2 with its
+small-signal capacitance (about 40 fF, from the .ac admittance of OUT2) while the transistors slew
+it as if it held about 26 fF (an estimate from the transient of an earlier points run at TAP 15,
+50 mV, taking the load's current at balance). The model's low-power curves are therefore an upper
+bound, and the transistor points are the figures to use. The model's string run carries the
+speed-up plate and the compensated nodes as the netlists place them. Delays in ns at tt:
 
 | mode, TAP | 20 mV transistors | 20 mV model | 50 mV transistors | 50 mV model | 200 mV transistors | 200 mV model |
 |---|---|---|---|---|---|---|
-| fast, 0 | 3.60 | 3.76 | 2.27 | 2.22 | 1.43 | 1.20 |
-| fast, 7 | 5.91 | 7.53 | 4.14 | 4.94 | 2.36 | 2.56 |
-| fast, 15 | 4.14 | 4.02 | 2.57 | 2.46 | 1.47 | 1.22 |
-| low power, 0 | 12.0 | 13.9 | 7.32 | 10.9 | 5.97 | 9.33 |
-| low power, 7 | 14.0 | 17.8 | 9.06 | 13.8 | 7.07 | 10.8 |
-| low power, 15 | 13.5 | 14.4 | 7.98 | 11.3 | 6.09 | 9.38 |
+| fast, 0 | 3.53 | 4.02 | 2.28 | 2.29 | 1.42 | 1.15 |
+| fast, 7 | 3.90 | 4.76 | 2.56 | 2.78 | 1.48 | 1.27 |
+| fast, 15 | 3.94 | 4.35 | 2.51 | 2.50 | 1.43 | 1.17 |
+| low power, 0 | 12.2 | 14.3 | 7.40 | 11.0 | 5.99 | 9.30 |
+| low power, 7 | 12.9 | 15.1 | 7.75 | 11.6 | 6.12 | 9.46 |
+| low power, 15 | 13.8 | 15.0 | 8.07 | 11.4 | 6.09 | 9.32 |
 
 ![trip point against tap](plots/trip_tap.png)
 
-The model's mean trip error stays within 1.2 mV at every tap over the six corners, and its 3 sigma
+The model's mean trip error stays within 1.3 mV at every tap over the six corners, and its 3 sigma
 spread at the rail is 6.8 to 7.5 mV at TAP 0 and 9.6 to 10.5 mV at TAP 15. The spread grows with the tap code because the ratio falls from
 0.44 at TAP 0 to 0.32 at TAP 15, which refers the same input offset to a larger rail figure.
 
 ![offset histogram](plots/offset_histogram.png)
 
 The 50 fixed-seed samples of the offset bench at tt and 1.08 V, in each mode, with the string
-included: -9.94 to +11.6 mV (mean and 3 sigma), against the specification's +-24 mV.
+included: -9.95 to +9.99 mV (mean and 3 sigma), against the specification's +-24 mV.
 
 ![noise density](plots/noise_density.png)
 
@@ -448,11 +466,12 @@ both 1.08 V, fast mode (headroom bench, rows headroom and headroom_hot).
 - The droop-edge and release hand-overs can still undo a marginal decision on a slow noisy rail:
   with HYST 1 in fast mode the chatter bench's 20 mV/us ramp with 3 mV rms of noise (seed 7)
   gives two extra FLAG edges at tt (row chatter_extra_edges_slow, a listed miss; 0 at ss_hot), and
-  the windowed sweep over three seeds, two ramps and two noise levels gives extra edges in 3 of
-  12 cases at ss_hot (docs/crossings.md). The rail's noise reverses the preamplifier's input within
+  the windowed sweep over three seeds, two ramps and two noise levels gives extra edges in 4 of
+  12 cases at ss_hot (cells of a257b05, docs/crossings.md). The rail's noise reverses the preamplifier's input within
   the loop's delay (FLAG, decode, mux, VTAP: about 2 ns) before the tap shift holds the decision.
 - FLAG2 reads 1 while channel B's mirror starts after EN2 rises, for up to 45 ns in fast mode and
   329 ns in low power (en2 bench); a clock generator that must not see it can ignore FLAG2 for
   1 us after setting EN2, the settling time its delay rows are stated at.
 - Each rail pin carries 11.8 pF of cmim plates into its string (Every trip code).
-- The fast-mode noise and the 2 ns delay are stretch rows: NOISELIMIT
+- The fast-mode noise and the 2 ns delay are stretch rows and are missed (1.43 mV and 3.17 ns at
+  ss_hot).

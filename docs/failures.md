@@ -404,8 +404,9 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Fix: none yet. Channel B's rows run at tt and their worst corner, every corner in make
   second-rail; the crosstalk bench was cut from 20 to about 6 minutes a run. Then the decode
   without SELB, the mux's PMOS halves on their own drivers (next note): 995 transistors, the
-  decode's kit cells 552, and a run of delay or function at tt about a quarter shorter. Still
-  open: ci:wall_time and ci:cpu_time in signoff/pending.
+  decode's kit cells 552, and a run of delay or function at tt about a quarter shorter. With the
+  taps rows over every code in both modes added, CI on a clean clone of d51ab71 took 2358 s and
+  13,645 s of CPU. Still open: ci:wall_time and ci:cpu_time in signoff/pending.
 
 
 ## Compensated nodes that loaded the rail pin
@@ -476,3 +477,27 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Fix: rshunt 1 TOhm (1 pA at 1 V on every node) with KLU at trtol 1: all 12 runs at tt and
   ss_cold gave four crossings, width error 0.075 to 0.452 mV and trip shift 0 to 0.015 mV, the
   runs that had ended before within 1 uV of their figures.
+
+## A bench left on the old mux ports
+- Seen: in the CI run of fc492f4 the string bench gave no value at any corner ("Too many
+  parameters for subcircuit type tap_mux"), so string_current failed.
+- Cause: the decode lost its SELB outputs and the mux its SELB ports, and benches/string.sp, which
+  places the mux alone with its select lines tied, still tied 19 SELB lines.
+- Fix: benches/string.sp ties SEL only; every deck that names tap_mux or tap_decode was searched
+  for the old ports.
+
+## The noise bench's operating point at ss_cold
+- Seen: in the same CI run the noise bench found no operating point at ss_cold (gmin and source
+  stepping failed; noise is a stretch row, so it printed no figure there).
+- Cause: not traced to a device; the same cells converge at the other corners, and hyst_width had
+  met the same solver stop with the decode without SELB.
+- Fix: 1 TOhm from every node to ground in that bench (rshunt, about 1 pA at 1 V), as hyst_width
+  has: ss_cold gives 0.819 mV and tt 0.927 mV (signoff sim, noise bench).
+
+## The slow noisy chatter case at tt after the decode change
+- Seen: chatter_extra_edges_slow (seed 7, 20 mV/us, 3 mV rms, HYST 1, fast) read 0 at tt on the
+  cells of 80dce3b and 2 on those of fc492f4 (CI run), 0 at ss_hot on both.
+- Cause: the decision at the release is marginal on this ramp, and the rail's noise can reverse
+  the preamplifier's input within the hysteresis loop's delay (design review, finding 21); which
+  seed and corner it catches moves with every change of the loop's timing.
+- Fix: none yet; a listed miss in signoff/pending.
