@@ -170,7 +170,7 @@ Before and after the compensated nodes and the speed-up plate (CI runs of 1f1e00
 TAP 15 at ss_hot 3.38 and 3.17 ns, the slowest tap at ss_hot 5.43 ns (TAP 7) and 3.24 ns (TAP 2);
 offset -10.5 to +12.0 and -9.95 to +9.99 mV (the sample draws follow the netlist's device order,
 which changed with the decode); noise 1.97 and 1.43 mV at ss_hot (a stretch row; the noise bench now has 1 TOhm shunts for its
-operating point at ss_cold); headroom 47.5 and 42.3 mV both times (the
+operating point at ss_cold); headroom 47.5 mV at ss_cold and 42.3 mV at ss_hot both times (the
 pair is unchanged); string current 14.8 uA both times (the string's resistors are unchanged);
 power 524 and 82.6 uW both times (the plates draw no VDDA current).
 
@@ -182,7 +182,7 @@ to its end, its faults check 757 s (signoff runs each fault's rows on two cores,
 fault's 100 runs set the length); the build, tests and layout measurement the rest. The CI run of
 1f1e001 took 3044 s and 17,546 s: the decode without SELB outputs (995 transistors in the macro
 against 1,299) shortened every detector run by a fifth to two fifths, while the taps rows over
-every code in both modes added 76 runs. The benches' lengths in the spec check (seconds: each run's
+every code in both modes raised the taps bench from 31 runs to 76. The benches' lengths in the spec check (seconds: each run's
 time from start to end, eight at once, summed over the bench's runs; 11,717 s in all):
 
 | bench | runs in CI | data rows per run (transient steps; sweep points of .dc, .ac and .noise; summed over a run's analyses) | run time summed (s) |
