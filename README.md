@@ -220,9 +220,10 @@ wide-line spacing violation (droop.layout_rules, `make layout-rules`). The plant
 mirror_side (stage 1 inverted, in schematic and layout) fails function_typical, and
 core_without_ties fails the LU.b measurement (faults checks). Outside CI (docs/crossings.md):
 `make taps` on the cells of fc492f4 meets 4 ns at every tap and corner in fast mode (at most
-3.24 ns) and 40 ns in low power (at most 9.52 ns); `make second-rail` and `make crossings` on the
-cells of ad92d20 (before the compensated nodes): every row of the second rail at all six corners
-in both modes; at the nine crossings delay_fast at most 3.40 ns and delay_lp 9.53 ns (ss 1.08 V
+3.24 ns) and 40 ns in low power (at most 9.52 ns); `make second-rail` on the cells of 837a618
+meets every row of the second rail at all six corners in both modes (b_delay_fast at most 3.27 ns,
+b_hyst_release_fast 3.38 ns); `make crossings` on the cells of ad92d20 (before the compensated
+nodes): at the nine crossings delay_fast at most 3.40 ns and delay_lp 9.53 ns (ss 1.08 V
 105 C, bcs passives), channel B's delay 3.50 and 9.63 ns there, power_fast 599 uW, power_lp
 94.9 uW, headroom at least 31.1 mV, function 32 of 32 everywhere, string current at most 14.5 uA,
 channel B's off current at most 1.49 uA; balance_offset misses at sf 1.32 V 105 C, fast

@@ -379,6 +379,17 @@ delays are at most 2.80 ns. Between the nodes VTAP's step is later still at 1 ns
 
 ## Second rail
 
+`make second-rail` was run again on the cells and benches of commit 837a618 (the compensated
+nodes, the speed-up plate and the decode without SELB; build/second_rail): every row of channel B
+is met at all six corners in both modes. Worst figures: b_delay_fast 3.27 ns (ss_hot),
+b_delay_lp 9.53 ns (fs_hot_hi), b_hyst_release_fast 3.38 ns (ss_hot), b_hyst_release_edges 1 in
+all 36 runs, b_function 32 of 32 in all 12 runs, power_fast_two 1198 uW (ff_cold) and
+power_lp_two 182 uW (fs_hot_hi, against 200 uW; the rows hold at tt), en2_off_current 1.49 uA
+(ff_hot_lo), en2_off_flag2 under 0.001 %, en2_settle_fast 2.62 ns (ss_hot), b_noibias 100 %,
+crosstalk_trip_shift -0.058 to -0.1425 mV (ss_cold, fast) with no FLAG2 crossing,
+vref_filter_noise 0.969 to 1.25, b_offset -8.88 to +9.43 mV (mean and 3 sigma of 50 samples, tt
+1.08 V, both modes). The table and notes below are of the earlier run on ad92d20.
+
 `make second-rail` on the cells and benches of commit ad92d20 runs channel B's rows at the six
 corners of signoff/droop.toml, each row in its own modes, and channel B's offset (50 samples at
 tt, 1.08 V) in both modes. Channel B is judged on the extracted core, its string, mux, mirror,
