@@ -222,10 +222,10 @@ core_without_ties fails the LU.b measurement (faults checks). Outside CI (docs/c
 `make taps` on the cells of fc492f4 meets 4 ns at every tap and corner in fast mode (at most
 3.24 ns) and 40 ns in low power (at most 9.52 ns); `make second-rail` on the cells of 837a618
 meets every row of the second rail at all six corners in both modes (b_delay_fast at most 3.27 ns,
-b_hyst_release_fast 3.38 ns); `make crossings` on the cells of ad92d20 (before the compensated
-nodes): at the nine crossings delay_fast at most 3.40 ns and delay_lp 9.53 ns (ss 1.08 V
-105 C, bcs passives), channel B's delay 3.50 and 9.63 ns there, power_fast 599 uW, power_lp
-94.9 uW, headroom at least 31.1 mV, function 32 of 32 everywhere, string current at most 14.5 uA,
+b_hyst_release_fast 3.38 ns); `make crossings` on the cells of c324c40: at the nine
+crossings delay_fast at most 3.25 ns and delay_lp 9.52 ns (ss 1.08 V 105 C with bcs passives, and
+fs 1.32 V 105 C), channel B's delay 3.35 and 9.53 ns there, power_fast 599 uW, power_lp 94.8 uW,
+headroom at least 31.1 mV, function 32 of 32 everywhere, string current at most 14.5 uA,
 channel B's off current at most 1.49 uA; balance_offset misses at sf 1.32 V 105 C, fast
 (-0.61 mV, listed in signoff/pending). `make hysteresis` (cells of c0a7f6a) and `make mismatch`
 (cells of 94de6e8: 3.86 ns mean and 3 sigma over 20 samples at ss_hot) have not been run on the

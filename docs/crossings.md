@@ -29,6 +29,15 @@ drivers) gave 2.80 and 9.40 ns (fast, low power) with bcs, 2.79 and 9.30 ns
 typical and 2.78 and 9.21 ns with wcs, so the slowest set was kept; ff_hot_lo takes the fast
 passives of ff_cold.
 
+`make crossings` was run again on the cells and benches of commit c324c40 (the compensated nodes,
+the speed-up plate, the IBIAS plate behind 20 kOhm and the decode without SELB; build/crossings).
+At the nine crossings: delay_fast at most 3.25 ns and delay_lp 9.52 ns (ss_hot_bcs, fs_hot_hi),
+channel B's delay 3.35 and 9.53 ns there, power_fast at most 599 uW and power_lp 94.8 uW,
+headroom at least 31.1 mV (sf_hot_hi, fast), function 32 of 32 everywhere, string current at
+most 14.5 uA, channel B's off current at most 1.49 uA, the trip without mismatch -1.87 to
++1.63 mV at the rail, and balance_offset -0.609 mV at sf_hot_hi, fast, against +-0.5 mV (the
+listed miss, as before). The tables below are of the earlier run.
+
 The runs below are on the cells and benches of commit ad92d20: two channels, each channel's VREF
 filter, 2 pF on the IBIAS line and the decode mapped a channel at a time, with channel B off
 (EN2 at 0) in the detector benches and on in b_delay and en2_current. The runs before them were
