@@ -320,7 +320,12 @@ SELB outputs) the same HYST 1 sweep at ss_hot (signoff sim, four runs at once, b
 3 mV rms, and seeds 7 and 13 at 60 mV/us and 3 mV rms; 0 in the other eight. The misses moved
 between cases with the string's change rather than going away. On the cells of fc492f4 and
 d51ab71 the CI runs give chatter_extra_edges 0 at tt and ss_hot and chatter_extra_edges_slow 2 at
-tt and 0 at ss_hot. The tt and other corners of the sweep were not run on these cells.
+tt and 0 at ss_hot. At the other four corners (ss_cold, ff_cold, ff_hot_lo, fs_hot_hi) on the
+cells of 84a208a both CI cases read 0 (signoff sim chatter, HYST 1, fast), and hyst_delay at HYST 1
+to 3 in both modes gives one FLAG crossing after every release in all 24 runs, fast releases of at
+most 3.06 ns (fs_hot_hi, HYST 3) and T17's step error -1.23 to +0.16 % at HYST 2. The rest of the
+sweep (seeds 11 and 13, the other ramps and rms) was not run at those corners or at tt on these
+cells.
 
 ### Every tap
 
