@@ -17,16 +17,20 @@ XVF VREF VREFA VSS vref_filter
 * preamp and buffer: VTAP on the diode-side gate, VREF on the OUT1 side
 XCORE VDDA VSS VTAP VREFA VBP VBP2 FLAG core
 
-* SPEED-UP PLATE, 123 fF from the rail to VTAP: VTAP reaches its tap through the
-* selected switch (about 0.3 ns with the pair's gate at ss_hot), and this plate
-* hands it part of its step at once: 16 % of the rail step against the tap's 30
-* to 44 %, under the 175 fF at which VTAP would pass its tap's level at T17 (the
-* plate's charge then exceeds what the pair's gate needs). TAP 15 at ss_hot:
-* 3.46 ns without it, 3.38 with 41 fF, 3.28 with 79 fF, 3.16 ns with 123 fF;
-* modes_settle_fast 4.17, 4.07, 3.96 and 3.82 ns; VTAP 1 ns after the release
-* step on T17 -3.10 % with 79 fF, -0.31 % with 123 fF (taps, modes_speed and
-* hyst_delay benches). MINUS (bottom plate) on the rail.
-XCPE VTAP VSENSE cap_cmim w=9u l=9u
+* SPEED-UP PLATE, about 150 fF from the rail to VTAP: VTAP reaches its tap
+* through the selected switch (about 0.3 ns with the pair's gate at ss_hot), and
+* this plate hands it part of its step at once: about 19 % of the rail step
+* against the tap's 30 to 44 %, under the 175 fF at which VTAP would pass its
+* tap's level at T17 (the plate's charge then exceeds what the pair's gate
+* needs). TAP 15 at ss_hot: 3.46 ns without it, 3.38 with 41 fF, 3.28 with 79
+* fF, 3.16 ns with 123 fF; modes_settle_fast 4.17, 4.07, 3.96 and 3.82 ns;
+* VTAP 1 ns after the release step on T17 -3.10 % with 79 fF, -0.31 % with 123
+* fF (taps, modes_speed and hyst_delay benches). 10 x 10 um since the core's
+* decision kick (cells/preamp.sp) added wiring on OUT1: with the kick, TAP 15's
+* slower edge at ss_hot read 3.32 ns with 9 x 9 um and 3.23 ns with 10 x 10 um,
+* VTAP's step error there +1.89 %, and modes_settle_fast 3.955 ns (delay and
+* modes_speed benches). MINUS (bottom plate) on the rail.
+XCPE VTAP VSENSE cap_cmim w=10u l=10u
 
 * DECODE
 * one-hot select of each channel's TAP, or of TAP + HYST while its flag is 1, and
@@ -47,7 +51,7 @@ XBIAS VDDA VSS IBIAS ON2 ON2B FAST2 FAST2B VBP VBP2 bias2
 XVF VREF VREFC VSS vref_filter
 XCORE VDDA VSS VTAP VREFC VBP VBP2 FLAGC core
 * speed-up plate, as channel A's
-XCPE VTAP VSENSE2 cap_cmim w=9u l=9u
+XCPE VTAP VSENSE2 cap_cmim w=10u l=10u
 
 * FLAG2 held at 0 while EN2 is 0, when the core rests at 1 without bias
 XGATE VDDA VSS FLAGC ON2 FLAG2 flag_gate

@@ -19,13 +19,13 @@ the largest selected load to AC ground at bcs, by nodal analysis of the plates.
 CMIM LEDGER, plate area (um2) and typical capacitance, from the committed netlists:
   a channel's string (this script)      38,979   58.5 pF  20 plates: 7 anchors, 6 sections
   a channel's VREF filter (vref_filter) 13,456   20.2 pF  4 plates
-  a channel's speed-up plate             81      0.12 pF  droop_detector, rail to VTAP
+  a channel's speed-up plate            100      0.15 pF  droop_detector, rail to VTAP
   channel A's bias (bias: VBP, VBP2, IBIAS)  2,329   3.5 pF
   channel B's bias (bias2: VBP, VBP2)       997   1.5 pF
-  the macro, two channels               108,358  163 pF   62 % of the 174,800 um2 of MIM that
+  the macro, two channels               108,396  163 pF   62 % of the 174,800 um2 of MIM that
                                                           the kit recommends for a whole chip
-With the two cores (9,550 um2), the muxes, the decode (about 40 x 80 um) and the bias devices
-beside the plates (the rppd rows sit under them), about 0.123 mm2 before MIM clearances, straps
+With the two cores (11,710 um2), the muxes, the decode (about 40 x 80 um) and the bias devices
+beside the plates (the rppd rows sit under them), about 0.125 mm2 before MIM clearances, straps
 and routing, against the macro's 0.15 mm2 target.
 
 Standard library only; the output depends on nothing but the constants here.
