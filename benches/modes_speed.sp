@@ -19,7 +19,9 @@
 VSRC  RAIL 0 1.15
 VTS   TSET 0 {tsettle}
 * steps by truncation error at trtol 1, as in step.inc: the settling run at most 0.5 ns,
-* the hold runs (levels and crossings over 2 us) at most 5 ns
+* the hold runs (levels and crossings over 2 us) at most 20 ns. The settling run keeps 0.5 ns:
+* its low-power edge, 20 ns after SPEED changes, read 8 ps later at 1 ns and 25 ps at 2 ns
+* (tt, fast first)
 .option trtol=1
 
 .control
@@ -69,7 +71,9 @@ set tqb = "$&tqb"
 set tqe = "$&tqe"
 
 alter @vsrc[dc] = 1.15
-tran 0.2n $tend 0 5n
+* at most 20 ns (5 ns before): tt and ss_hot, both modes, gave the same crossings (0) and
+* excursion_pct (0.001 and 0.00083 %), 2,020 steps against 2,590 a run
+tran 0.2n $tend 0 20n
 meas tran h1_sa FIND v(speed) AT=$tqa
 meas tran h1_sb FIND v(speed) AT=$tqb
 meas tran h1_se FIND v(speed) AT=$tqe
@@ -88,7 +92,8 @@ if (abs(h1_sa - $spd0) < $lo) & (abs(h1_sb - $spd1) < $lo) & (abs(h1_se - $spd0)
 end
 
 alter @vsrc[dc] = 1.05
-tran 0.2n $tend 0 5n
+* at most 20 ns (5 ns before), as run 1
+tran 0.2n $tend 0 20n
 meas tran h2_sa FIND v(speed) AT=$tqa
 meas tran h2_sb FIND v(speed) AT=$tqb
 meas tran h2_se FIND v(speed) AT=$tqe
