@@ -19,8 +19,8 @@
 .include $ROOT/benches/tap15.inc
 
 VSRC  RAIL 0 {vsense_max}
-* steps by truncation error at trtol 1, as in step.inc: the droop run at most 0.5 ns, the others
-* (levels at the ends of holds) at most 5 ns
+* steps by truncation error at trtol 1, as in step.inc: the droop run at most 2 ns, the others
+* (levels at the ends of holds) at most 20 ns
 * At ss_cold the operating point of run 4 (VDDA and IBIAS at 0, the rail at 1.15 V)
 * converges only by ngspice's transient fallback, with KLU and with Sparse alike (signoff
 * notes it): every node is unpowered there, and the fallback ramps the rail's source from 0
@@ -56,7 +56,9 @@ set t1 = "$&t1"
 set t1e = "$&t1e"
 set tend = "$&tend"
 alter @vsrc[pwl] = [ 0 $vmax $t1 $vmax $t1e 1.05 ]
-tran 20p $tend 0 0.5n
+* at most 2 ns (0.5 ns before): tt and ss_hot, both modes, gave droop_ns within 4 ps (2.1231 to
+* 2.1221 ns at tt, fast; 9.2405 to 9.2366 ns at ss_hot, low power), 190 steps against 404
+tran 20p $tend 0 2n
 let mid = ($vmax + 1.05)/2
 set mid = "$&mid"
 meas tran r1_tpd TRIG v(vsense) VAL=$mid FALL=1 TARG v(flag) VAL=$half RISE=1
@@ -90,7 +92,9 @@ set t2 = "$&t2"
 set t2e = "$&t2e"
 set tend = "$&tend"
 alter @vsrc[pwl] = [ 0 $vmax $t1 $vmax $t1e 0 $t2 0 $t2e $vmax ]
-tran 0.1n $tend 0 5n
+* at most 20 ns (5 ns before): tt and ss_hot, both modes, gave the same FLAG levels (within
+* 1e-11 %), 2,250 steps against 3,630 in runs 2 to 5 at tt, fast
+tran 0.1n $tend 0 20n
 let tq = $t1 - 1n
 meas tran r2_top FIND v(flag) AT=$&tq
 let tq = $t2 - 1n
@@ -115,7 +119,8 @@ alter @vdd[pwl] = [ 0 0 100n $vddv ]
 alter @vsin[pwl] = [ 0 0 100n $sinv ]
 alter @vsrc[pwl] = [ 0 $vmax 1 $vmax ]
 alter @ib[dc] = 0
-tran 1n 4u 0 5n
+* at most 20 ns (5 ns before), as run 2
+tran 1n 4u 0 20n
 meas tran r3_min MIN v(flag) FROM=1.1u TO=4u
 meas tran r3_ib MAX v(ibias) FROM=0 TO=4u
 meas tran r3_vdd0 FIND v(vdda) AT=0
@@ -156,7 +161,8 @@ set tend = "$&tend"
 alter @ib[pwl] = [ 0 0 $tib 0 $tibe $ibv ]
 
 alter @vsrc[pwl] = [ 0 1.15 1 1.15 ]
-tran 1n $tend 0 5n
+* at most 20 ns (5 ns before), as run 2
+tran 1n $tend 0 20n
 let tq = $tib - 10n
 meas tran r4_ib0 FIND v(ibias) AT=$&tq
 meas tran r4_vdd0 FIND v(vdda) AT=0
@@ -187,7 +193,8 @@ foreach f $figs
 end
 
 alter @vsrc[pwl] = [ 0 1.05 1 1.05 ]
-tran 1n $tend 0 5n
+* at most 20 ns (5 ns before), as run 2
+tran 1n $tend 0 20n
 let tq = $tib - 10n
 meas tran r5_ib0 FIND v(ibias) AT=$&tq
 meas tran r5_vdd0 FIND v(vdda) AT=0
