@@ -14,6 +14,8 @@
 .include $ROOT/benches/tap15_b.inc
 VRAILA RAILA 0 1.20
 VSRC   RAIL  0 {vsense_max}
+* steps by truncation error at trtol 1: the power-up runs (levels over 3 and 4 us) at most 20 ns,
+* the EN2 run (a delay) at most 2 ns
 .option trtol=1
 
 .control
@@ -41,7 +43,9 @@ alter @vsin[pwl] = [ 0 0 100n $sinv ]
 alter @vraila[pwl] = [ 0 0 100n 1.20 ]
 alter @ve2in[pwl] = [ 0 0 100n $vddv ]
 alter @vsrc[pwl] = [ 0 0 1 0 ]
-tran 1n 3u 0 5n
+* at most 20 ns (5 ns before): tt and ss_hot, both modes, gave the same off_flag2_pct and
+* noibias_flag2_pct (5.3e-6 and 100 % at tt), 1,560 steps against 2,980 in runs 1 to 3 at tt, fast
+tran 1n 3u 0 20n
 meas tran r1_max MAX v(flag) FROM=1.1u TO=3u
 meas tran r1_vdd FIND v(vdda) AT=1.1u
 meas tran r1_en2 MAX v(en2) FROM=1.1u TO=3u
@@ -49,7 +53,8 @@ let r1_ok = (r1_vdd gt 0.99*$vddv) and (r1_en2 lt $lo)
 set r1_ok = "$&r1_ok"
 set r1_max = "$&r1_max"
 alter @ib[dc] = 0
-tran 1n 3u 0 5n
+* at most 20 ns (5 ns before), as run 1
+tran 1n 3u 0 20n
 meas tran r2_max MAX v(flag) FROM=1.1u TO=3u
 meas tran r2_vdd FIND v(vdda) AT=1.1u
 meas tran r2_en2 MAX v(en2) FROM=1.1u TO=3u
@@ -71,7 +76,8 @@ end
 * RUN 3: EN2 AT 1, IBIAS ABSENT FROM POWER-UP
 alter @ve2in[pwl] = [ 0 0 1 0 ]
 alter @vsrc[pwl] = [ 0 $vmax 1 $vmax ]
-tran 1n 4u 0 5n
+* at most 20 ns (5 ns before), as run 1
+tran 1n 4u 0 20n
 meas tran r3_min MIN v(flag) FROM=1.1u TO=4u
 meas tran r3_vdd FIND v(vdda) AT=1.1u
 meas tran r3_en2 MIN v(en2) FROM=1.1u TO=4u
@@ -109,7 +115,9 @@ alter @vraila[pwl] = [ 0 1.20 1 1.20 ]
 alter @ib[dc] = $ibv
 alter @ve2in[pwl] = [ 0 $vddv $te $vddv $tee 0 ]
 alter @vsrc[pwl] = [ 0 1.20 $t1 1.20 $t1e 1.05 ]
-tran 20p $tend 0 0.5n
+* at most 2 ns (0.5 ns before): tt and ss_hot, both modes, gave settle_ns within 2.3 ps (2.1524
+* ns at tt, fast, and 2.6237 ns at ss_hot, fast, within 0.1 ps), 1,015 steps against 2,925
+tran 20p $tend 0 2n
 let tq = $t1 - 1n
 meas tran r4_pre FIND v(flag) AT=$&tq
 let tq = $tend - 1n
