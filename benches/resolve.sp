@@ -11,9 +11,11 @@
 VSRC  RAIL 0 PWL(0 {vtrip+0.1} {t1} {vtrip+0.1} {t1+0.1n} {vtrip-0.04}
 +     {t1+0.5*tw} {vtrip-0.04} {t1+0.75*tw} {vtrip-0.1} {t2} {vtrip-0.1} {t2+0.1n} {vtrip+0.04})
 
-* steps as in step.inc: truncation error at trtol 1, at most 0.5 ns
+* steps as in step.inc: truncation error at trtol 1, at most 2 ns
 .option method=gear reltol=1e-4 trtol=1
-.tran 20p {t2+tw} 0 0.5n
+* at most 2 ns (0.5 ns before): the row's 50 samples at ss_cold all resolved again, their
+* delays within 0.7 ps; 322 steps against 630 a sample
+.tran 20p {t2+tw} 0 2n
 
 .meas tran vdda  FIND v(vdda) AT=1n
 .meas tran f0    FIND v(flag) AT={t1-1n}

@@ -501,3 +501,25 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   the preamplifier's input within the hysteresis loop's delay (design review, finding 21); which
   seed and corner it catches moves with every change of the loop's timing.
 - Fix: none yet; a listed miss in signoff/pending.
+
+## CI's CPU aim and the benches' largest steps
+- Seen: CI's sign-off took 13,771 s of CPU against the 12,000 s aimed at. The taps bench, 76
+  runs, stepped 636 times over 220 ns at tt, fast, and 1,820 times over 820 ns in low power: its
+  holds at the 0.5 ns largest step. modes, modes_speed and en2 held their power-up and level runs
+  at 5 ns over 2 to 4 us, en2 its 1 us EN2 wait at 0.5 ns.
+- Cause: the largest step, not the truncation error, set the step count on the holds: at trtol 1
+  the edges are stepped finely whatever the largest step (0.5, 1, 2 and 5 ns read TAP 15's fast
+  delay at tt within 0.07 ps).
+- Attempts: hyst_width at 10 ns instead of 5 ns collapsed at the release again (timestep too
+  small at 8.11 us, node vref, ss_cold, low power, HYST 1; "Width bench's step collapsing at the
+  release"). modes_speed's settling run at 1 and 2 ns read its low-power delay 8 and 25 ps later
+  at tt. function at 20 ns took 3,103 steps against 3,191: its edges set its steps. crosstalk at
+  2 ns instead of 1 ns gave the same figures with 13 % fewer steps but no shorter run: channel
+  A's 60 edges set its time. All four kept as they were.
+- Fix: the delay runs (step.inc, so delay, b_delay, taps, hyst_delay and b_hyst_delay; resolve;
+  the droop runs of modes and en2) at most 2 ns, the level runs of modes, modes_speed and en2 at
+  most 20 ns. At tt and each bench's nearest corner: fast delays within 1.4 ps, low-power ones
+  within 10 ps, step errors within 0.06 %, counts and levels unchanged.
+- Also seen: the delays carry the solver's step. A 0.1 ns largest step reads TAP 14's low-power
+  delay at ss_hot 51 ps longer than 0.5 ns (9.270 against 9.219 ns) and TAP 0's fast delay 3.5
+  ps longer (2.969 against 2.965 ns); VTAP's step error at TAP 0 moves 0.03 % between steps.
