@@ -17,8 +17,9 @@
 * 60/3, 20/2 and 20/3 (2.77 us at 60 mV/us from 30 mV beyond both
 * thresholds, the former span).
 * flag_edges counts FLAG's crossings of vdd/2; extra_edges is that count less
-* one rise and one fall (negative if FLAG never rose and fell), or 1000 if
-* the seed has no waveform or the run outlasts the noise.
+* one rise and one fall, or 1000 if FLAG did not rise and fall at least once,
+* if the run stopped before its end, or if the seed has no waveform or the
+* run outlasts the noise: a run that cannot be read never passes.
 .include $ROOT/benches/hyst15.inc
 .include $ROOT/benches/chatter_noise.inc
 
@@ -40,8 +41,13 @@ VRAMP RAMP 0 PWL(0 {vrel+win} {t0} {vrel+win} {ta} {vtrip+win} {tb} {vtrip-win}
 
 * 1 if the seed has a waveform and the run fits in it
 VOK OK 0 {seed_known*(tend <= noise_ns*1e-9)}
+* the run's intended end, to tell a stopped run
+VTEND TENDV 0 {tend}
 
-.option method=gear reltol=1e-4
+* rshunt: 1 TOhm from every node to ground (about 1 pA at 1 V), as in hyst_width:
+* without it one run (ff_hot_lo, seed 11, 60 mV/us, 2 mV rms, HYST 1) stopped at
+* 565 ns on "timestep too small" at node vref (docs/failures.md)
+.option method=gear reltol=1e-4 rshunt=1e12
 .tran 0.1n {tend} 0 0.5n
 
 .control
@@ -52,6 +58,15 @@ let flag_edges = floor(mean(abs(up[1,np-1] - up[0,np-2]))*(np-1) + 0.5)
 let extra_edges = flag_edges - 2
 if v(ok)[0] ne 1
   echo chatter: no noise waveform for this seed or run length
+  let extra_edges = 1000
+end
+if flag_edges < 2
+  echo chatter: FLAG did not rise and fall
+  let extra_edges = 1000
+end
+let tlast = time[np-1]
+if tlast < 0.999*v(tendv)[0]
+  echo chatter: the run stopped before its end
   let extra_edges = 1000
 end
 print flag_edges

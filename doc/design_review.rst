@@ -8,7 +8,7 @@ to 8, R13 to R19), and building the model, the logic and the faults gave finding
 the landed design was run and the plan for hysteresis, a second rail and the whole macro was read
 (R20 to R25), and building the hysteresis gave findings 14 to 16, the second rail findings 17
 to 20, and widening the chatter bench finding 21. A fourth reading of the plan for every trip
-code gave R26 to R30, and building it findings 22 to 25.
+code gave R26 to R30, and building it findings 22 to 25; the fix of finding 21 gave finding 26.
 
 Severity:
 
@@ -598,9 +598,15 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        (seed 13). With seed 11 a 1 ns noise dip brings FLAG to 0.60 V and back before the
        decode (about 2 ns round the loop) has moved VTAP at all (docs/failures.md).
      - high
-     - None yet in the circuit (core, decode and mux). The bench takes {seed}, {ramp} and {rms} and
-       ramps at its rate only through +-5 rms about the live threshold, so a 20 mV/us run costs
-       about 340 s.
+     - A decision kick in the core (cells/preamp.sp): for a few ns after each FLAG edge a stack
+       of two small devices, gated by FLAG and by FLAG inverted late through a slow inverter,
+       pushes OUT1 the way the decision went (11 to 35 uA down, 9 to 25 uA up), so the decision
+       holds until the decode has handed VTAP to T[TAP + HYST]; at rest no current flows. The
+       speed-up plate grew to 10 x 10 um to pay for the kick's OUT1 wiring. Three attempts
+       before it (a capacitor from the buffer to OUT1, slow turn-off of the mux's switches, the
+       decode with FLAG entering last) are in docs/failures.md. The bench takes {seed},
+       {ramp} and {rms} and ramps at its rate only through +-5 rms about the live threshold, so
+       a 20 mV/us run costs about 340 s.
      - chatter (rows chatter_extra_edges and chatter_extra_edges_slow in CI at tt and ss_hot,
        seed 7); the three seeds, both ramps and both rms at every corner in ``make
        hysteresis``.
@@ -612,7 +618,9 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        FLAG fell slowly with VTAP 0.9 mV above VREF, the noise took VTAP 1.6 mV below VREF
        while FLAG was at 0.2 V, and the hand-over to T15 came after the preamplifier had turned;
        the levers left are a buffer with its own hysteresis (the core drawn again) and the
-       decode taking FLAG from an earlier node.
+       decode taking FLAG from an earlier node. Fixed with the decision kick (cells of
+       edf8772): the CI cases at tt and all 12 noise cases at ss_hot give 0 extra edges (signoff
+       sim, chatter); the other corners are in docs/crossings.md.
 
    * - 22
      - Compensated nodes load the rail pin. Seven nodes anchored only to VSENSE and VSS put
@@ -656,5 +664,24 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
      - medium
      - None yet. The levers are a larger speed-up plate (up to the 175 fF at which VTAP would
        pass its tap's level) or a wider switch, each to be weighed against the hand-over kicks.
+       The plate at 10 x 10 um (about 150 fF, taken for the decision kick, finding 21) brings
+       ss_cold to -3.31, -2.54 and -1.58 % at T0, T3 and T6; at 10.4 x 10.4 um (about 164 fF)
+       T0 reads -2.74 % at ss_cold but T15 +2.64 % at ss_hot and T17 +2.70 % on the release at
+       HYST 2 (taps and hyst_delay benches, cells of edf8772 with the plate changed): one plate
+       cannot serve T0, whose tap step is the largest share of the rail's, and T15 and T17,
+       where it overshoots. Kept at 10 x 10 um.
      - ``make taps`` (every corner); the row's corners would add ss_cold once it is met.
-     - Open.
+     - Open: -3.31 % at T0, ss_cold (taps bench, cells of edf8772); within +-3 % at T3 to T15
+       there and at every node at the other five corners (-1.53 to +1.89 %).
+   * - 26
+     - The extraction gives a device whose source and drain are one net that net's whole junction
+       area. A 1 x 1 um NMOS with its channel on OUT1 (a first form of the decision kick) came out
+       with 27 um2 and 240 um of source junction, OUT1's n-well tie, and the fast delays at ss_hot
+       grew 0.39 and 0.51 ns, most of it that junction (half the device gave 0.32 and 0.49 ns); a PMOS with its channel on the buffer's first inverter drew 8 um2. The
+       drawn core's dummies already carry such areas on VSS and VCS, where source, drain and
+       body are one net and the junction carries no voltage.
+     - medium
+     - No device in the core has source and drain on a signal net: the kick's devices are
+       stacks, each terminal on its own net.
+     - The extracted core's netlist (signoff core.toml, pex), delay bench at ss_hot.
+     - Fixed (cells of edf8772).

@@ -29,7 +29,7 @@ is docs/datasheet.md. What is not met is listed in signoff/pending, which CI pri
 VSENSE -> tap_string --T[18:0]--> tap_mux --VTAP--> preamp.INT (diode-side gate)
    |      (rppd units; seven      ^ SEL   ^          preamp.INR (output-side gate) <-- VREFA
    |       compensated nodes)     |       |          preamp --OUT2--> buffer (2 inverters) --+--> FLAG, 50 fF
-   +---- 123 fF speed-up plate -----------+
+   +---- 150 fF speed-up plate -----------+
 TAP[3:0], HYST[1:0], SPEED ---> tap_decode <---------------------------------------------+
 TAP2[3:0], EN2 --------------->   |  |  ^ FLAG2
                                   |  |  +------------------------------------------------+
@@ -49,10 +49,14 @@ FLAG2. Seven taps of each string (T0, T3, T6, T9, T12, T15 and T17) are compensa
 cmim from the node to the rail and to VSS at its ratio, and a 4.5 pF plate to each neighbouring
 node, sized so that each node holds 20 times VTAP's largest load at bcs (cells/tap_string.py).
 A rail step moves them at once by their ratios, and every other tap reaches VTAP through at most
-0.69 kOhm of string, so every trip code meets the fast-mode delay; a 123 fF plate from the rail to
-VTAP hands VTAP part of its step before the selected switch does. Each switch of the mux turns on fast and off slowly, so the tap that takes over holds VTAP
-while the old one lets go. Each channel's 20 pF of VREF decoupling sits behind its own 5 kOhm
-from the pin, so one channel's decision kick reaches the other through two RC sections.
+0.69 kOhm of string, so every trip code meets the fast-mode delay; a 150 fF plate from the rail to
+VTAP hands VTAP part of its step before the selected switch does. Each switch of the mux has a
+dummy on VTAP, gated one inverter earlier, that takes back the switch's channel charge at each
+edge. For a few ns after each FLAG edge the core pushes a small current into stage 1's output the
+way the decision went (the decision kick, cells/preamp.sp), so that a marginal decision holds
+until the decode has handed VTAP to its hysteresis tap; at rest it draws nothing. Each channel's
+20 pF of VREF decoupling sits behind its own 5 kOhm from the pin, so one channel's decision kick
+reaches the other through two RC sections.
 
 ## Results
 
@@ -215,7 +219,7 @@ time from start to end, eight at once, summed over the bench's runs; 11,717 s in
 | model, logic, flow | 6, 1, 1 | (commands: block runs and the transistor delay at each corner; Icarus; ORFS) | not in the sum |
 
 The drawn core (signoff/core.toml, same run): DRC with the kit's deck clean, LVS matched,
-63.14 x 75.64 um (4776 um2); LU.b worst distance from a tie 11.28 um (limit 20 um) and no
+70.67 x 82.84 um (5854 um2); LU.b worst distance from a tie 11.28 um (limit 20 um) and no
 wide-line spacing violation (droop.layout_rules, `make layout-rules`). The planted faults:
 mirror_side (stage 1 inverted, in schematic and layout) fails function_typical, and
 core_without_ties fails the LU.b measurement (faults checks). Outside CI (docs/crossings.md):

@@ -17,7 +17,7 @@ transistor is sized from gm/ID tables made from ngspice sweeps of the kit's devi
 VSENSE -> tap_string --T[18:0]--> tap_mux --VTAP--> preamp INT (diode side)
    |      (rppd, seven            ^ SEL   ^          preamp INR (output side) <-- VREFA
    |       compensated nodes)     |       |          preamp --OUT2--> buffer --+--> FLAG (50 fF)
-   +---- 123 fF speed-up plate -----------+
+   +---- 150 fF speed-up plate -----------+
 TAP[3:0], HYST[1:0], SPEED ----> tap_decode <--------------------------------+
 TAP2[3:0], EN2 --------------->    |  |   ^ FLAG2
                                    |  |   +--------------------------------------------+
@@ -32,8 +32,12 @@ The preamplifier's first stage is a PMOS pair (ABBA) on an NMOS mirror (ABBA). V
 diode side so that stage 1's swing couples into the decoupled VREF and not into the tap. Stage 2 is
 an NMOS common source on a PMOS current-source load with its own bias diode, left uncompensated.
 A PMOS clamp from OUT1 to the mirror diode, gated by OUT2, keeps the pair saturated while the rail
-is far from the trip point. The preamplifier and buffer (the core) are drawn by script from the
-kit's PCells and occupy 63.1 x 75.6 um.
+is far from the trip point. For a few ns after each FLAG edge a decision kick, two stacks of small
+devices gated by FLAG and by FLAG inverted through a slow inverter, pushes stage 1's output the way
+the decision went, so that a marginal decision on a noisy rail holds until the decode has moved
+VTAP to its hysteresis tap; at rest one device of each stack is off and the trip does not move.
+The preamplifier and buffer (the core) are drawn by script from the kit's PCells and occupy
+70.7 x 82.8 um.
 
 ![core layout](core_layout.png)
 
@@ -167,8 +171,9 @@ the rail and to VSS at its ratio (the anchor) and a 4.5 pF plate to each neighbo
 by nodal analysis so that each node holds 20 times VTAP's largest load (411 fF) to AC ground at
 bcs (cells/tap_string.py). A rail step moves every node at once by its ratio, so a tap between two
 nodes reaches VTAP through at most 0.69 kOhm of string (T1 and T2), and the release taps T16 and
-T18 through 0.28 and 0.52 kOhm. A 123 fF plate from the rail to VTAP hands VTAP 16 % of the rail
-step before the selected switch does (under the 175 fF at which VTAP would pass its tap's level).
+T18 through 0.28 and 0.52 kOhm. A plate of about 150 fF (cap_cmim 10 x 10 um) from the rail to VTAP
+hands VTAP about 19 % of the rail step before the selected switch does (under the 175 fF at which
+VTAP would pass its tap's level).
 
 Delay at 50 mV overdrive, slower edge, against TAP (make taps, every tap, corner and mode):
 
@@ -197,10 +202,10 @@ rail) the pin's time constant is under 0.12 ns (10 Ohm times 11.7 pF, an estimat
 above are timed from the pin.
 
 cmim of the macro (plates, typical): each string 39,000 um2 (58.5 pF), each VREF filter 13,456 um2
-(20.2 pF), each speed-up plate 81 um2, bias 2,329 um2 and bias2 997 um2: 108,400 um2 and 163 pF in
+(20.2 pF), each speed-up plate 100 um2, bias 2,329 um2 and bias2 997 um2: 108,400 um2 and 163 pF in
 all, 62 % of the 174,800 um2 of MIM that the kit recommends for a whole chip. With the cores,
 muxes, decode and bias devices beside the plates (the rppd rows sit under them) the macro's
-estimate is about 0.123 mm2 before MIM clearances, straps and routing, against its 0.15 mm2
+estimate is about 0.125 mm2 before MIM clearances, straps and routing, against its 0.15 mm2
 target; it is not drawn yet.
 
 ## Second rail

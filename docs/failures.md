@@ -499,8 +499,43 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   cells of 80dce3b and 2 on those of fc492f4 (CI run), 0 at ss_hot on both.
 - Cause: the decision at the release is marginal on this ramp, and the rail's noise can reverse
   the preamplifier's input within the hysteresis loop's delay (design review, finding 21); which
-  seed and corner it catches moves with every change of the loop's timing.
-- Fix: none yet; a listed miss in signoff/pending.
+  seed and corner it catches moves with every change of the loop's timing. Read at tt with the
+  nodes saved (cells of d51ab71): a noise dip 4 ns earlier brought OUT2 up to the buffer's
+  threshold just as VTAP came back 1 mV above VREF; OUT2 hovered at 0.62 to 0.67 V, FLAG made a
+  0.68 V runt, the decode half followed it (SEL15 fell for 0.4 ns, SEL16 never rose) and VTAP
+  floated +2.8 then -3.8 mV. At ss_hot (seed 13, 20 mV/us, 2 mV rms) FLAG fell to 0.22 V at the
+  release and a 6 mV dip of the rail turned the preamplifier back 1.1 ns before the decode had
+  moved VTAP.
+- Fix: see "A marginal decision turned back inside the hysteresis loop" below.
+
+## A marginal decision turned back inside the hysteresis loop
+- Seen: chatter at HYST 1 on the windowed ramps: 2 extra edges at tt (seed 7, 20 mV/us, 3 mV
+  rms) and in 4 of the 12 noise cases of make hysteresis at ss_hot.
+- Cause: the hysteresis acts only when the decode has handed VTAP to T[TAP + HYST]. The decode
+  alone at ss_hot (FLAG from a two-inverter buffer into 50 fF, every TAP and HYST 1 to 3)
+  drops the old select 0.67 to 1.05 ns after FLAG's 50 % point and raises the new one 0.05 to
+  0.49 ns later, with no other select above 25 mV; the rail's noise (1 ns corners) can reverse a
+  marginal decision inside that time.
+- Attempts: (1) a capacitor from the buffer's first inverter (it falls as FLAG rises) to OUT1,
+  a MOS channel of 1 um by 1 um: 0 extra edges in the tt case, but the extraction gave the NMOS,
+  whose source and drain are both OUT1, 27 um2 of junction (OUT1's n-well tie, design review
+  finding 26); as a PMOS with its gate on OUT1, 0.5 by 0.5 um, the fast delay at ss_hot grew 0.10
+  ns, modes_settle_fast read 3.996 ns, and the ss_hot sweep still missed in 5 of its 12 cases:
+  the capacitor loads OUT1 at rest. (2) Slow turn-off of the mux's switches (the second gate
+  inverter's NMOS 0.15/1 um), so that the old tap stays on until the new one is on: the switch
+  overlap came, but the PMOS half and the dummy, on SN, turned at once and kicked VTAP 4 mV up at
+  the droop edge; seed 13 at ss_hot and seed 7 at tt still gave 2 extra edges. (3) The decode
+  with FLAG entering last (the static sum TAP + HYST, a 2:1 select a bit on FLAG, then the
+  one-hot decode): at ss_hot, TAP 15, HYST 1, the new select rose 0.62 ns after the old one fell,
+  against 0.34 ns, because the index's top bit fans out to 11 gates behind a buffer. All three
+  reverted.
+- Fix: a decision kick in the core (cells/preamp.sp): for a few ns after each FLAG edge a stack
+  of two small devices pushes OUT1 the way the decision went (11 to 35 uA down, 9 to 25 uA up),
+  gated by FLAG and by FLAG inverted late through a slow inverter, so no current flows at rest and
+  the trip does not move. Its OUT1 wiring cost 0.06 ns on TAP 15's slower edge at ss_hot; the
+  speed-up plate went from 9 x 9 um to 10 x 10 um to pay for it (3.23 ns, modes_settle_fast
+  3.955 ns at ss_hot). chatter at HYST 1: the CI cases at tt and all 12 noise cases at ss_hot
+  give 0 extra edges.
 
 ## CI's CPU aim and the benches' largest steps
 - Seen: CI's sign-off took 13,771 s of CPU against the 12,000 s aimed at. The taps bench, 76
@@ -523,3 +558,14 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Also seen: the delays carry the solver's step. A 0.1 ns largest step reads TAP 14's low-power
   delay at ss_hot 51 ps longer than 0.5 ns (9.270 against 9.219 ns) and TAP 0's fast delay 3.5
   ps longer (2.969 against 2.965 ns); VTAP's step error at TAP 0 moves 0.03 % between steps.
+
+## A chatter run that stopped and read as met
+- Seen: in the sweep of the decision kick's cells (edf8772) at ff_hot_lo, seed 11, 60 mV/us,
+  2 mV rms, HYST 1, the transient stopped at 565 ns on "timestep too small" at node vref, and the
+  bench printed flag_edges 1 and extra_edges -1, which the row's "at most 0" would take as met.
+- Cause: ngspice's step collapsed as in the width bench ("Width bench's step collapsing at the
+  release"); and the bench counted FLAG's crossings over whatever part of the run there was, with
+  a negative count meaning only that FLAG had not risen and fallen.
+- Fix: rshunt 1 TOhm in the chatter bench, as in hyst_width (the same case then ran through: 0
+  extra edges); and extra_edges reads 1000 when FLAG does not rise and fall at least once or the
+  run ends before its stop time, so a run that cannot be read fails.
