@@ -54,8 +54,8 @@ mismatch:
 # ss_hot in fast mode, where the mux's hand-over kick turned FLAG back; and last the chatter rows
 # widened to every noise seed of chatter_noise.inc, 20 and 60 mV/us and 2 and 3 mV rms, at HYST 0
 # (counts for reference; that verdict is not the target's) and at HYST 1, where
-# chatter_extra_edges must hold at every point (it does at HYST 1 on the cells of edf8772, with
-# the core's decision kick). Recorded in docs/crossings.md.
+# chatter_extra_edges must hold at every point. At HYST 1 it misses at ss_hot (listed in
+# docs/crossings.md), so the target ends with that miss. Recorded in docs/crossings.md.
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot_lo,fs_hot_hi
 CHATTER = --at seed=7,11,13 --at ramp=20,60 --at rms=2,3 --at fast=1
 hysteresis: layout

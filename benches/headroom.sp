@@ -14,7 +14,7 @@ VINT  INT 0 0.35
 VINR  INR 0 0.35
 VS    VSM 0 {vsense_max}
 XB    VDDA 0 IBIAS FAST FASTB VBP VBP2 bias
-XP    VDDA 0 INT INR VBP VBP2 OUT2 OUT2 0 preamp
+XP    VDDA 0 INT INR VBP VBP2 OUT2 OUT2 preamp
 
 .control
 * each sweep point is an operating point; the saved PSP outputs are vectors over it.

@@ -55,7 +55,7 @@ VINT   INT 0 0.35
 VINR   INR 0 0.35
 VS     VSM 0 {vsense_max}
 XB     VDDAS 0 IBIAS2 FASTS FASTBS VBPS VBP2S bias
-XP     VDDAS 0 INT INR VBPS VBP2S CG OUT2 FLAGS preamp
+XP     VDDAS 0 INT INR VBPS VBP2S CG OUT2 preamp
 XBUF   VDDAS 0 OUT2 FLAGS buffer
 * OUT2's wiring in the drawn core (capacitance extraction of layout/core.py)
 CWOUT2 OUT2 0 14f

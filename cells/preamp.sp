@@ -1,5 +1,5 @@
 * preamp: PMOS pair, NMOS mirror load, short-L NMOS second stage
-.subckt preamp VDDA VSS INT INR VBP VBP2 CG OUT2 FL
+.subckt preamp VDDA VSS INT INR VBP VBP2 CG OUT2
 
 * TAIL
 * 8 units of 40 uA (320 uA fast, 40 uA low power), gm/ID 19 and L 1 um so that
@@ -50,34 +50,6 @@ XMN2  OUT2 OUT1 VSS  VSS  sg13_lv_nmos w=4.6u l=1u ng=1
 * on OUT2 where two 98 um tail units left 128 fF.
 XMP2A OUT2 VBP2 VDDA VDDA sg13_lv_pmos w=3.62u l=0.5u ng=1
 XMP2B OUT2 VBP2 VDDA VDDA sg13_lv_pmos w=3.62u l=0.5u ng=1
-
-* DECISION KICK
-* For a few ns after each FLAG edge a small current pushes OUT1 the way the
-* decision went, so that a marginal decision holds until the decode has handed
-* VTAP to its hysteresis tap (FLAG to the new tap's select takes 0.7 to 1.3 ns
-* at ss_hot, and the old select falls up to 0.5 ns before the new one rises).
-* Without it the rail's noise turned a marginal decision back inside that
-* loop: FLAG made a 0.68 V runt at tt, or fell again at ss_hot (chatter, HYST
-* 1, 20 mV/us: 2 extra edges at tt with 3 mV rms, and in 4 to 5 of the 12
-* noise cases of make hysteresis at ss_hot). FL is FLAG; KD is FLAG inverted
-* and late, from the slow inverter XMKI/XMKJ. After FLAG rises, XMKA (on FL)
-* and XMKB (on KD, still high) pull OUT1 down until KD falls, about 3 ns at
-* ss_hot; after FLAG falls, XMKC and XMKE pull it up until KD rises. With
-* OUT1 at 0.4 V a stack passes 11 to 35 uA down and 9 to 25 uA up (ss_hot to
-* ff_cold; op of the two stacks alone): against the pair's 2.2 mS in fast mode
-* that holds 4 to 16 mV of reversal at VTAP. At rest one device of each stack
-* is off: no current flows and the trip does not move.
-* XMKA and XMKC are narrow because their drains load OUT1; the kick's current
-* is set by the 1 um devices below them. XMKI's 2 um sets the window. A
-* capacitor from the buffer's first inverter to OUT1 held the decision too, but
-* loaded OUT1 at rest: with 2.5 fF the fast delay at ss_hot grew 0.10 ns
-* (delay bench) and modes_settle_fast reached 3.996 ns.
-XMKI  KD   FL   VSS  VSS  sg13_lv_nmos w=0.15u l=2u ng=1
-XMKJ  KD   FL   VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1
-XMKA  OUT1 FL   KN   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMKB  KN   KD   VSS  VSS  sg13_lv_nmos w=0.3u l=1u ng=1
-XMKC  OUT1 FL   KP   VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMKE  KP   KD   VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1
 
 * LEAKERS
 * Symmetric pull-downs on both stage-1 drains and a pull-up on OUT2, so FLAG

@@ -24,8 +24,8 @@ CMIM LEDGER, plate area (um2) and typical capacitance, from the committed netlis
   channel B's bias (bias2: VBP, VBP2)       997   1.5 pF
   the macro, two channels               108,396  163 pF   62 % of the 174,800 um2 of MIM that
                                                           the kit recommends for a whole chip
-With the two cores (11,710 um2), the muxes, the decode (about 40 x 80 um) and the bias devices
-beside the plates (the rppd rows sit under them), about 0.125 mm2 before MIM clearances, straps
+With the two cores (9,550 um2), the muxes, the decode (about 40 x 80 um) and the bias devices
+beside the plates (the rppd rows sit under them), about 0.123 mm2 before MIM clearances, straps
 and routing, against the macro's 0.15 mm2 target.
 
 Standard library only; the output depends on nothing but the constants here.

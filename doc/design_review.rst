@@ -598,15 +598,17 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        (seed 13). With seed 11 a 1 ns noise dip brings FLAG to 0.60 V and back before the
        decode (about 2 ns round the loop) has moved VTAP at all (docs/failures.md).
      - high
-     - A decision kick in the core (cells/preamp.sp): for a few ns after each FLAG edge a stack
-       of two small devices, gated by FLAG and by FLAG inverted late through a slow inverter,
-       pushes OUT1 the way the decision went (11 to 35 uA down, 9 to 25 uA up), so the decision
-       holds until the decode has handed VTAP to T[TAP + HYST]; at rest no current flows. The
-       speed-up plate grew to 10 x 10 um to pay for the kick's OUT1 wiring. Three attempts
-       before it (a capacitor from the buffer to OUT1, slow turn-off of the mux's switches, the
-       decode with FLAG entering last) are in docs/failures.md. The bench takes {seed},
-       {ramp} and {rms} and ramps at its rate only through +-5 rms about the live threshold, so
-       a 20 mV/us run costs about 340 s.
+     - None kept in the circuit. Four attempts, in docs/failures.md: a capacitor from the buffer to
+       OUT1, slow turn-off of the mux's switches, the decode with FLAG entering last, and a
+       decision kick in the core (for a few ns after each FLAG edge two stacks gated by FLAG and
+       by FLAG inverted through a slow inverter pushed OUT1 the way the decision went). The kick
+       held every noise case, but at DC the slow inverter's output is FLAG inverted, so near
+       FLAG's midpoint both stacks conduct: the benches that place the trip by a DC sweep met a
+       current into OUT1 there, and the noise bench's operating point did not converge (the CI
+       run of a0069f2 was stopped after 27 minutes on it). It was reverted; a window taken from
+       a coupling capacitor, which draws nothing at DC, is the lever left. The bench takes
+       {seed}, {ramp} and {rms} and ramps at its rate only through +-5 rms about the live
+       threshold, so a 20 mV/us run costs about 340 s.
      - chatter (rows chatter_extra_edges and chatter_extra_edges_slow in CI at tt and ss_hot,
        seed 7); the three seeds, both ramps and both rms at every corner in ``make
        hysteresis``.
@@ -618,9 +620,10 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        FLAG fell slowly with VTAP 0.9 mV above VREF, the noise took VTAP 1.6 mV below VREF
        while FLAG was at 0.2 V, and the hand-over to T15 came after the preamplifier had turned;
        the levers left are a buffer with its own hysteresis (the core drawn again) and the
-       decode taking FLAG from an earlier node. Fixed with the decision kick (cells of
-       edf8772): the CI cases at tt and all 12 noise cases at ss_hot give 0 extra edges (signoff
-       sim, chatter); the other corners are in docs/crossings.md.
+       decode taking FLAG from an earlier node. With the decision kick (cells of edf8772,
+       reverted) HYST 1 gave 0 extra edges in all 72 cases of the sweep at the six corners
+       (docs/crossings.md), which shows the loop's delay to be the cause; still open on the
+       landed cells.
 
    * - 22
      - Compensated nodes load the rail pin. Seven nodes anchored only to VSENSE and VSS put
@@ -664,15 +667,16 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
      - medium
      - None yet. The levers are a larger speed-up plate (up to the 175 fF at which VTAP would
        pass its tap's level) or a wider switch, each to be weighed against the hand-over kicks.
-       The plate at 10 x 10 um (about 150 fF, taken for the decision kick, finding 21) brings
-       ss_cold to -3.31, -2.54 and -1.58 % at T0, T3 and T6; at 10.4 x 10.4 um (about 164 fF)
+       The plate at 10 x 10 um (about 150 fF) brings ss_cold to -3.29, -2.54 and -1.57 % at
+       T0, T3 and T6 (taps bench, cells of a0069f2 without the kick); at 10.4 x 10.4 um (about 164 fF)
        T0 reads -2.74 % at ss_cold but T15 +2.64 % at ss_hot and T17 +2.70 % on the release at
        HYST 2 (taps and hyst_delay benches, cells of edf8772 with the plate changed): one plate
        cannot serve T0, whose tap step is the largest share of the rail's, and T15 and T17,
        where it overshoots. Kept at 10 x 10 um.
      - ``make taps`` (every corner); the row's corners would add ss_cold once it is met.
-     - Open: -3.31 % at T0, ss_cold (taps bench, cells of edf8772); within +-3 % at T3 to T15
-       there and at every node at the other five corners (-1.53 to +1.89 %).
+     - Open: -3.29 % at T0, ss_cold; within +-3 % at T3 to T6 there, and at every node at the
+       other five corners (-1.53 to +1.89 %, taps bench on the cells of edf8772, whose kick acted
+       only after FLAG moved, after the 1 ns point).
    * - 26
      - The extraction gives a device whose source and drain are one net that net's whole junction
        area. A 1 x 1 um NMOS with its channel on OUT1 (a first form of the decision kick) came out
@@ -681,7 +685,7 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        drawn core's dummies already carry such areas on VSS and VCS, where source, drain and
        body are one net and the junction carries no voltage.
      - medium
-     - No device in the core has source and drain on a signal net: the kick's devices are
-       stacks, each terminal on its own net.
+     - No device in the core has source and drain on one signal net (the kick's later form used
+       stacks, each terminal on its own net, and was reverted for finding 21's reason).
      - The extracted core's netlist (signoff core.toml, pex), delay bench at ss_hot.
-     - Fixed (cells of edf8772).
+     - Closed: no such device in the landed core.

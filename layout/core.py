@@ -72,11 +72,7 @@ ROWS = [  # bottom to top; a flipped row has its gates above and its drains and 
         mos("XPRE.XMN2", "nmos", "4.6u", "1u", 1, "OUT2", "OUT1", "VSS"),
         mos("XPRE.XMKO", "nmos", "0.15u", "10u", 1, "VSS", "VDDA", "OUT1"), PTAP,  # OUT1 on the left head
         mos("XBUF.XMN1", "nmos", "0.5u", "0.13u", 1, "MID", "OUT2", "VSS"),
-        mos("XBUF.XMN2", "nmos", "1.5u", "0.13u", 1, "FLAG", "MID", "VSS"), PTAP,
-        # decision kick beyond the buffer, which keeps its place and MID its wiring
-        mos("XPRE.XMKI", "nmos", "0.15u", "2u", 1, "KD", "FLAG", "VSS"),
-        mos("XPRE.XMKA", "nmos", "0.3u", "0.13u", 1, "OUT1", "FLAG", "KN"),
-        mos("XPRE.XMKB", "nmos", "0.3u", "1u", 1, "KN", "KD", "VSS"), PTAP]),
+        mos("XBUF.XMN2", "nmos", "1.5u", "0.13u", 1, "FLAG", "MID", "VSS"), PTAP]),
     (True, [  # pair ABBA over the load (well on VCS), clamp (well on OUT1), stage-2 load, buffer PMOS, leaker
         gap(PAIR_SHIFT), NTAP_VCS, dummy("pmos", "48u", "0.5u", 4, "VCS"), pair("XMPA1", "D", "INT"),
         pair("XMPB1", "OUT1", "INR"), pair("XMPB2", "OUT1", "INR"), pair("XMPA2", "D", "INT"),
@@ -86,10 +82,7 @@ ROWS = [  # bottom to top; a flipped row has its gates above and its drains and 
         mos("XPRE.XMP2B", "pmos", "3.62u", "0.5u", 1, "OUT2", "VBP2", "VDDA"),
         mos("XBUF.XMP1", "pmos", "2u", "0.13u", 1, "MID", "OUT2", "VDDA"),
         mos("XBUF.XMP2", "pmos", "3u", "0.13u", 1, "FLAG", "MID", "VDDA"), NTAP_VDDA,
-        mos("XPRE.XMKU", "pmos", "0.2u", "5u", 1, "OUT2", "VSS", "VDDA"), NTAP_VDDA,
-        mos("XPRE.XMKJ", "pmos", "0.15u", "0.5u", 1, "KD", "FLAG", "VDDA"),  # decision kick
-        mos("XPRE.XMKC", "pmos", "0.6u", "0.13u", 1, "OUT1", "FLAG", "KP"),
-        mos("XPRE.XMKE", "pmos", "0.6u", "1u", 1, "KP", "KD", "VDDA"), NTAP_VDDA]),
+        mos("XPRE.XMKU", "pmos", "0.2u", "5u", 1, "OUT2", "VSS", "VDDA"), NTAP_VDDA]),
     (False, [NTAP_VDDA, tail(1), tail(2), NTAP_VDDA, tail(3), tail(4), NTAP_VDDA]),
     (True, [NTAP_VDDA, tail(5), tail(6), NTAP_VDDA, tail(7), tail(8), NTAP_VDDA]),
 ]

@@ -10,7 +10,7 @@ from droop import gmid, size
 
 REPO = Path(__file__).resolve().parents[1]
 TABLES = REPO / gmid.DEFAULT_ROOT
-MOS_IN_CELLS = 289  # bias 57, bias2 60, preamp 29, buffer 4, flag_gate 6, tap_mux 133, core 0
+MOS_IN_CELLS = 283  # bias 57, bias2 60, preamp 23, buffer 4, flag_gate 6, tap_mux 133, core 0
 
 
 @pytest.fixture(scope="module")

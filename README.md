@@ -52,11 +52,8 @@ A rail step moves them at once by their ratios, and every other tap reaches VTAP
 0.69 kOhm of string, so every trip code meets the fast-mode delay; a 150 fF plate from the rail to
 VTAP hands VTAP part of its step before the selected switch does. Each switch of the mux has a
 dummy on VTAP, gated one inverter earlier, that takes back the switch's channel charge at each
-edge. For a few ns after each FLAG edge the core pushes a small current into stage 1's output the
-way the decision went (the decision kick, cells/preamp.sp), so that a marginal decision holds
-until the decode has handed VTAP to its hysteresis tap; at rest it draws nothing. Each channel's
-20 pF of VREF decoupling sits behind its own 5 kOhm from the pin, so one channel's decision kick
-reaches the other through two RC sections.
+edge. Each channel's 20 pF of VREF decoupling sits behind its own 5 kOhm from the pin, so one
+channel's decision kick reaches the other through two RC sections.
 
 ## Results
 
@@ -219,7 +216,7 @@ time from start to end, eight at once, summed over the bench's runs; 11,717 s in
 | model, logic, flow | 6, 1, 1 | (commands: block runs and the transistor delay at each corner; Icarus; ORFS) | not in the sum |
 
 The drawn core (signoff/core.toml, same run): DRC with the kit's deck clean, LVS matched,
-70.67 x 82.84 um (5854 um2); LU.b worst distance from a tie 11.28 um (limit 20 um) and no
+63.14 x 75.64 um (4776 um2); LU.b worst distance from a tie 11.28 um (limit 20 um) and no
 wide-line spacing violation (droop.layout_rules, `make layout-rules`). The planted faults:
 mirror_side (stage 1 inverted, in schematic and layout) fails function_typical, and
 core_without_ties fails the LU.b measurement (faults checks). Outside CI (docs/crossings.md):

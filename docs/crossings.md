@@ -329,7 +329,8 @@ cells.
 
 #### With the decision kick
 
-On the cells of edf8772 (the core's decision kick and the 10 x 10 um speed-up plate) the HYST 1
+On the cells of edf8772 (the core's decision kick and the 10 x 10 um speed-up plate; the kick
+was reverted because its stacks conduct at DC near FLAG's midpoint, docs/failures.md) the HYST 1
 sweep of `make hysteresis` was run at all six corners, fast mode (signoff sim chatter with
 `--at seed=7,11,13 --at ramp=20,60 --at rms=2,3 --at fast=1 --at hyst=1`, six runs at once;
 build/me/w6sweep for ss_hot, build/me/w6sweep5 for the other five). FLAG's extra edges:
@@ -349,7 +350,7 @@ build/me/w6sweep for ss_hot, build/me/w6sweep5 for the other five). FLAG's extra
 | 13 | 20 mV/us | 2 mV | 0 | 0 | 0 | 0 | 0 | 0 |
 | 13 | 20 mV/us | 3 mV | 0 | 0 | 0 | 0 | 0 | 0 |
 
-chatter_extra_edges holds at every point: 0 in all 72 cases. One run, ff_hot_lo with seed 11 at
+chatter_extra_edges held at every point with the kick: 0 in all 72 cases. One run, ff_hot_lo with seed 11 at
 60 mV/us and 2 mV rms, stopped at 565 ns on "timestep too small" (node vref) and printed -1; with
 the bench's rshunt of 1 TOhm it ran through with 0 (docs/failures.md, a chatter run that stopped
 and read as met). The other 71 ran on the bench as it was before rshunt; HYST 0 and low power

@@ -32,12 +32,8 @@ The preamplifier's first stage is a PMOS pair (ABBA) on an NMOS mirror (ABBA). V
 diode side so that stage 1's swing couples into the decoupled VREF and not into the tap. Stage 2 is
 an NMOS common source on a PMOS current-source load with its own bias diode, left uncompensated.
 A PMOS clamp from OUT1 to the mirror diode, gated by OUT2, keeps the pair saturated while the rail
-is far from the trip point. For a few ns after each FLAG edge a decision kick, two stacks of small
-devices gated by FLAG and by FLAG inverted through a slow inverter, pushes stage 1's output the way
-the decision went, so that a marginal decision on a noisy rail holds until the decode has moved
-VTAP to its hysteresis tap; at rest one device of each stack is off and the trip does not move.
-The preamplifier and buffer (the core) are drawn by script from the kit's PCells and occupy
-70.7 x 82.8 um.
+is far from the trip point. The preamplifier and buffer (the core) are drawn by script from the
+kit's PCells and occupy 63.1 x 75.6 um.
 
 ![core layout](core_layout.png)
 
@@ -205,7 +201,7 @@ cmim of the macro (plates, typical): each string 39,000 um2 (58.5 pF), each VREF
 (20.2 pF), each speed-up plate 100 um2, bias 2,329 um2 and bias2 997 um2: 108,400 um2 and 163 pF in
 all, 62 % of the 174,800 um2 of MIM that the kit recommends for a whole chip. With the cores,
 muxes, decode and bias devices beside the plates (the rppd rows sit under them) the macro's
-estimate is about 0.125 mm2 before MIM clearances, straps and routing, against its 0.15 mm2
+estimate is about 0.123 mm2 before MIM clearances, straps and routing, against its 0.15 mm2
 target; it is not drawn yet.
 
 ## Second rail

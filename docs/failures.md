@@ -528,14 +528,19 @@ Each failure met while designing, with its cause and its fix. Figures name the r
   with FLAG entering last (the static sum TAP + HYST, a 2:1 select a bit on FLAG, then the
   one-hot decode): at ss_hot, TAP 15, HYST 1, the new select rose 0.62 ns after the old one fell,
   against 0.34 ns, because the index's top bit fans out to 11 gates behind a buffer. All three
-  reverted.
-- Fix: a decision kick in the core (cells/preamp.sp): for a few ns after each FLAG edge a stack
-  of two small devices pushes OUT1 the way the decision went (11 to 35 uA down, 9 to 25 uA up),
-  gated by FLAG and by FLAG inverted late through a slow inverter, so no current flows at rest and
-  the trip does not move. Its OUT1 wiring cost 0.06 ns on TAP 15's slower edge at ss_hot; the
-  speed-up plate went from 9 x 9 um to 10 x 10 um to pay for it (3.23 ns, modes_settle_fast
-  3.955 ns at ss_hot). chatter at HYST 1: the CI cases at tt and all 12 noise cases at ss_hot
-  give 0 extra edges.
+  reverted. (4) A decision kick in the core: for a few ns after each FLAG edge a stack of two
+  small devices pushed OUT1 the way the decision went (11 to 35 uA down, 9 to 25 uA up), gated by
+  FLAG and by KD, FLAG inverted late through a slow inverter, with the speed-up plate grown to
+  10 x 10 um to pay for its OUT1 wiring. HYST 1 gave 0 extra edges in all 72 cases of the sweep
+  at the six corners (cells of edf8772). But at DC KD is simply FLAG inverted, so near FLAG's
+  midpoint both stacks conduct and push a current into OUT1 exactly where the DC benches place
+  the trip: in the CI run of a0069f2 the noise bench's operating point found no solution by gmin
+  or source stepping and its five runs were still in the transient fallback after 27 minutes,
+  when the run was stopped. Reverted.
+- Fix: none kept; chatter_extra_edges_slow stays on signoff/pending. The lever left is a kick
+  whose window comes from a coupling capacitor onto a node held at its rail by a weak device, so
+  that no stack conducts at DC. The 10 x 10 um plate was kept for its own sake (design review,
+  finding 25).
 
 ## CI's CPU aim and the benches' largest steps
 - Seen: CI's sign-off took 13,771 s of CPU against the 12,000 s aimed at. The taps bench, 76
