@@ -57,14 +57,14 @@ channel's decision kick reaches the other through two RC sections.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit d51ab71 with an
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 2e829e7 with an
 empty HOME, which runs `signoff run signoff/core.toml` and `signoff run signoff/droop.toml`; the
 tables are typed from that run's build/signoff/droop/spec/table.md and values.csv and
 build/signoff/core/spec/table.md. Worst over the corners of signoff/droop.toml (tt 1.2 V 25 C;
 ss_cold 1.08 V -40 C; ss_hot 1.08 V 105 C; ff_cold 1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C;
 fs_hot_hi fs 1.32 V 105 C, the last two with bcs passives) unless a row names its corner. Its last
 lines were SIGNOFF PASS for core and SIGNOFF OPEN for droop, where only the listed misses
-chatter_extra_edges_slow and pair_ninth_offset fail (signoff/pending).
+chatter_extra_edges_slow and pair_ninth_offset fail (signoff/pending); rc 0.
 
 Which figures are extracted: the benches on the detector (delay, offset, resolve, power, string,
 function, noise, modes, modes_speed, taps, hyst_width, hyst_delay, chatter and channel B's
@@ -77,7 +77,7 @@ alone. The model bench's block runs use the extracted core for the stage runs an
 of string, mux, bias, VREF filter and buffer, and its transistor delay runs on the same netlists as
 the delay bench. The run's planted faults mirror_side (function_typical 0 of 32),
 tap_bits_swapped (logic_bench 49,152), hyst_subtracts (46,080), tap2_from_tap (b_function 17 of
-32, logic_bench 92,160), node_plate_left_out (node_step_error -22.0 % at TAP 9, tt) and
+32, logic_bench 92,160), node_plate_left_out (node_step_error -21.3 % at TAP 9, tt) and
 pair_ninth_model (model_offset_pair 1.35 mV) were caught, and pair_ninth_offset (offset -18.44 to
 +18.32 mV) is the listed miss in signoff/pending (doc/design_review.rst, R12). The datasheet
 (docs/datasheet.md) gives every row's least, typical and greatest figure. Channel B is off (EN2 at
@@ -85,8 +85,8 @@ pair_ninth_model (model_offset_pair 1.35 mV) were caught, and pair_ninth_offset 
 
 | row | limit | figure | where, bench | status |
 |---|---|---|---|---|
-| delay_fast | <= 4 ns | 3.17 ns (2.06 ns at the fastest corner) | ss_hot, delay | met |
-| delay_lp | <= 40 ns | 9.52 ns | fs_hot_hi, delay | met |
+| delay_fast | <= 4 ns | 3.07 ns (2.03 ns at the fastest corner) | ss_hot, delay | met |
+| delay_lp | <= 40 ns | 9.44 ns | fs_hot_hi, delay | met |
 | offset | +-24 mV | -9.95 to +9.99 mV (mean and 3 sigma, 50 samples) | tt 1.08 V, both modes, offset | met |
 | resolve | >= 0.96 | 1 (50 of 50 samples) | ss_cold, fast, resolve | met |
 | power_fast | <= 800 uW | 524 uW | tt, power | met |
@@ -95,11 +95,11 @@ pair_ninth_model (model_offset_pair 1.35 mV) were caught, and pair_ninth_offset 
 | headroom | >= 0 mV | 47.5 mV | ss_cold, fast, headroom (schematic) | met |
 | function_typical | >= 32 | 32 in both modes | tt, function | met |
 | function_corners | >= 32 | 32 at every corner | function | met |
-| model_delay | <= 15 % | 9.19 % (0.431 % at the best corner) | ss_cold, fast, TAP 15, model | met |
+| model_delay | <= 15 % | 6.39 % (1.04 % at the best corner) | ss_cold, fast, TAP 15, model | met |
 | logic_bench, logic_reset | 0 | 0, 0 (16,384 codes; 25 power-up codes on two netlists) | logic | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | 0, 0.324 ns, 0.136 ns (hold) | flow | met |
-| noise (stretch) | <= 1 mV | 1.43 mV (0.663 at the best corner) | ss_hot, noise | missed, gates nothing |
-| delay_fast_stretch (stretch) | <= 2 ns | 3.17 ns | ss_hot, delay | missed, gates nothing |
+| noise (stretch) | <= 1 mV | 1.29 mV (0.649 at the best corner) | ss_hot, noise | missed, gates nothing |
+| delay_fast_stretch (stretch) | <= 2 ns | 3.07 ns | ss_hot, delay | missed, gates nothing |
 
 The project's own rows (signoff/droop.toml; limits from the specification's where it has one):
 
@@ -108,21 +108,21 @@ The project's own rows (signoff/droop.toml; limits from the specification's wher
 | modes_noibias | FLAG >= 90 % of VDDA | 100 % (least level from 1 us after VDDA is up) | every corner, both modes, modes | met |
 | modes_startup_flag0, _flag1 | <= 10 %, >= 90 % | < 0.01 %, 100 % | IBIAS starting 1 us after VDDA, modes | met |
 | modes_vsense_zero, _vsense_max | >= 90 %, <= 10 % | 100 %, < 0.01 % | modes | met |
-| modes_droop_fast | <= 4 ns | 2.55 ns | ss_hot, droop from vsense_max, modes | met |
-| modes_droop_lp | <= 40 ns | 9.70 ns | fs_hot_hi, modes | met |
+| modes_droop_fast | <= 4 ns | 2.41 ns | ss_hot, droop from vsense_max, modes | met |
+| modes_droop_lp | <= 40 ns | 9.57 ns | fs_hot_hi, modes | met |
 | modes_speed_crossings | 0 | 0 | SPEED both ways, rail 50 mV either side, modes_speed | met |
-| modes_settle_fast | <= 4 ns | 3.86 ns (4.00 ns on 1f1e001) | ss_hot, 20 ns after SPEED goes to 1, modes_speed | met |
-| modes_settle_lp | <= 40 ns | 7.05 ns | ff_hot_lo, 20 ns after SPEED goes to 0, modes_speed | met |
+| modes_settle_fast | <= 4 ns | 3.76 ns (3.86 ns on d51ab71, 4.00 ns on 1f1e001) | ss_hot, 20 ns after SPEED goes to 1, modes_speed | met |
+| modes_settle_lp | <= 40 ns | 6.96 ns | ff_hot_lo, 20 ns after SPEED goes to 0, modes_speed | met |
 | stability_short | 0 points | 0 | every corner, both modes, stability (schematic) | met |
 | stability_gm | >= 10 dB | 15.4 dB (where the phase reaches -180 degrees, rail 1.32 V) | ff_hot_lo, fast, stability (schematic) | met |
 | stability_flag_crossings | 0 | 0 | worst rail point, stability (schematic) | met |
 | headroom_hot | >= 0 mV | 42.3 mV | ss_hot, fast, headroom (schematic) | met |
 | balance_offset | +-0.5 mV | -0.461 to +0.421 mV | ff_hot_lo fast, ff_cold low power, balance (schematic) | met |
-| taps_typical | <= 4 ns | 2.58 ns (TAP 14; 2.28 ns at TAP 0) | tt, fast, every tap, taps | met |
-| taps_corners | <= 4 ns | 3.24 ns (TAP 2; 2.97 ns at TAP 0) | ss_hot, fast, every tap, taps | met |
-| taps_slowest | <= 4 ns | 2.80 ns (TAP 2) | ss_cold, fast, TAP 1, 2 and 14 at four corners, taps | met |
-| taps_lp | <= 40 ns | 9.27 ns (TAP 15) | ss_hot, low power, every tap at tt and ss_hot, taps | met |
-| node_step_error | +-3 % | -2.28 to +0.51 % | T0 at ss_hot, T15 at tt; T0, T3, ..., T15, taps | met |
+| taps_typical | <= 4 ns | 2.51 ns (TAP 14; 2.25 ns at TAP 0) | tt, fast, every tap, taps | met |
+| taps_corners | <= 4 ns | 3.14 ns (TAP 2; 2.92 ns at TAP 0) | ss_hot, fast, every tap, taps | met |
+| taps_slowest | <= 4 ns | 2.74 ns (TAP 14) | fs_hot_hi, fast, TAP 1, 2 and 14 at four corners, taps | met |
+| taps_lp | <= 40 ns | 9.15 ns (TAP 15) | ss_hot, low power, every tap at tt and ss_hot, taps | met |
+| node_step_error | +-3 % | -1.49 to +1.92 % | T0 and T15 at ss_hot; T0, T3, ..., T15, taps | met |
 | model_offset_pair | <= 1.0 mV | 0.454 mV | fs_hot_hi, model | met |
 | core_delay_fast (signoff/core.toml) | <= 4 ns | 2.95 ns | ss_hot, core alone, core_step | met |
 
@@ -131,14 +131,14 @@ The hysteresis rows (signoff/droop.toml, TAP 15), in CI at tt and at each row's 
 
 | row | limit | figure | where, bench | status |
 |---|---|---|---|---|
-| hyst_width_error | +-1 mV | +0.124 to +0.499 mV | ss_cold, low power, HYST 1; hyst_width | met |
-| hyst_trip_shift | +-0.5 mV | -0.005 to 0 mV | ss_cold, fast; hyst_width | met |
-| hyst_droop_fast | <= 4 ns | 2.49 ns | ss_hot, HYST 3; hyst_delay | met |
-| hyst_droop_lp | <= 40 ns | 9.52 ns | fs_hot_hi, HYST 3; hyst_delay | met |
-| hyst_release_fast | <= 4 ns | 3.29 ns | ss_hot, HYST 1; hyst_delay | met |
-| hyst_release_lp | <= 40 ns | 9.51 ns | ss_hot, HYST 1; hyst_delay | met |
-| hyst_release_fast_all | <= 4 ns | 3.47 ns (HYST 3; 3.31 ns at HYST 2; 4.68 ns on 1f1e001) | ss_hot; hyst_delay | met |
-| node_step_error_release | +-3 % | -0.53 to +0.55 % | T17 (HYST 2) at ss_hot and tt; hyst_delay | met |
+| hyst_width_error | +-1 mV | +0.085 to +0.472 mV | ss_cold, low power, HYST 1; hyst_width | met |
+| hyst_trip_shift | +-0.5 mV | -0.009 to -0.001 mV | ss_cold, fast; hyst_width | met |
+| hyst_droop_fast | <= 4 ns | 2.39 ns | ss_hot, HYST 3; hyst_delay | met |
+| hyst_droop_lp | <= 40 ns | 9.44 ns | fs_hot_hi, HYST 3; hyst_delay | met |
+| hyst_release_fast | <= 4 ns | 3.15 ns | ss_hot, HYST 1; hyst_delay | met |
+| hyst_release_lp | <= 40 ns | 9.36 ns | ss_hot, HYST 1; hyst_delay | met |
+| hyst_release_fast_all | <= 4 ns | 3.25 ns (HYST 3; 3.19 ns at HYST 2; 4.68 ns on 1f1e001) | ss_hot; hyst_delay | met |
+| node_step_error_release | +-3 % | +1.06 to +1.70 % | T17 (HYST 2) at tt and ss_hot; hyst_delay | met |
 | hyst_release_edges | exactly 1 | 1 in every run | tt, ss_hot, HYST 1 to 3, both modes; hyst_delay | met |
 | chatter_extra_edges | 0 | 0 | tt, ss_hot, HYST 1, fast, 60 mV/us, 2 mV rms; chatter | met |
 | chatter_extra_edges_slow | 0 | 2 at tt, 0 at ss_hot | HYST 1, fast, 20 mV/us, 3 mV rms; chatter | listed miss |
@@ -150,68 +150,74 @@ ad92d20, before the compensated nodes) are in docs/crossings.md:
 
 | row | limit | figure | where, bench | status |
 |---|---|---|---|---|
-| b_delay_fast | <= 4 ns | 3.27 ns | ss_hot, b_delay | met |
-| b_delay_lp | <= 40 ns | 9.53 ns | fs_hot_hi, b_delay | met |
+| b_delay_fast | <= 4 ns | 3.17 ns | ss_hot, b_delay | met |
+| b_delay_lp | <= 40 ns | 9.45 ns | fs_hot_hi, b_delay | met |
 | b_offset | +-24 mV | -8.88 to +8.52 mV (mean and 3 sigma, 50 samples) | tt 1.08 V, fast, b_offset | met |
 | b_function | >= 32 | 32 in both modes | tt, ss_cold, b_function | met |
-| b_hyst_release_fast | <= 4 ns | 3.38 ns | ss_hot, HYST 1, b_hyst_delay | met |
+| b_hyst_release_fast | <= 4 ns | 3.25 ns | ss_hot, HYST 1, b_hyst_delay | met |
 | b_hyst_release_edges | exactly 1 | 1 in every run | tt, HYST 1 to 3, both modes, b_hyst_delay | met |
-| crosstalk_trip_shift | +-1 mV | -0.1425 mV (-0.094 at tt) | ss_cold, fast, crosstalk | met |
+| crosstalk_trip_shift | +-1 mV | -0.1435 mV (-0.0955 at tt) | ss_cold, fast, crosstalk | met |
 | crosstalk_flag2_crossings | 0 | 0 | tt, ss_cold, both modes, crosstalk | met |
 | power_fast_two | <= 1600 uW | 1043 uW | tt, both channels on, power_two | met |
 | power_lp_two | <= 200 uW | 159 uW | tt, power_two | met |
 | en2_off_current | <= 2 uA | 1.49 uA | ff_hot_lo, both modes, en2_current | met |
 | en2_off_flag2 | <= 10 % | < 0.01 % | ff_hot_lo, en2 | met |
-| en2_settle_fast | <= 4 ns | 2.62 ns | ss_hot, droop 1 us after EN2 rises, en2 | met |
+| en2_settle_fast | <= 4 ns | 2.53 ns | ss_hot, droop 1 us after EN2 rises, en2 | met |
 | b_noibias | >= 90 % | 100 % | tt, ff_hot_lo, both modes, en2 | met |
 | vref_filter_noise | 0.9 to 1.35 | 0.969 to 1.25 | every corner, vref_noise (schematic) | met |
 
 Every tap per corner is in docs/crossings.md (Every trip code, `make taps`) and the datasheet.
-Before and after the compensated nodes and the speed-up plate (CI runs of 1f1e001 and d51ab71):
-TAP 15 at ss_hot 3.38 and 3.17 ns, the slowest tap at ss_hot 5.43 ns (TAP 7) and 3.24 ns (TAP 2);
-offset -10.5 to +12.0 and -9.95 to +9.99 mV (the sample draws follow the netlist's device order,
-which changed with the decode); noise 1.97 and 1.43 mV at ss_hot (a stretch row; the noise bench now has 1 TOhm shunts for its
-operating point at ss_cold); headroom 47.5 mV at ss_cold and 42.3 mV at ss_hot both times (the
-pair is unchanged); string current 14.8 uA both times (the string's resistors are unchanged);
-power 524 and 82.6 uW both times (the plates draw no VDDA current).
+Before and after the compensated nodes and the speed-up plate (CI runs of 1f1e001 and d51ab71),
+and with the speed-up plate at 10 x 10 um (this run): TAP 15 at ss_hot 3.38, 3.17 and 3.07 ns;
+the slowest tap at ss_hot 5.43 ns (TAP 7), 3.24 and 3.14 ns (TAP 2); offset -10.5 to +12.0, -9.95
+to +9.99 and -9.95 to +9.99 mV (the sample draws follow the netlist's device order, which changed
+with the decode); noise 1.97, 1.43 and 1.29 mV at ss_hot (a stretch row; the noise bench has 1 TOhm
+shunts for its operating point at ss_cold since fc492f4); headroom 47.5 mV at ss_cold and 42.3 mV at
+ss_hot each time (the pair is unchanged); string current 14.8 uA each time (the string's resistors
+are unchanged); power 524 and 82.6 uW each time (the plates draw no VDDA current).
 
-CI (`.ci/run`, `time`) on that clean clone with an empty HOME took 2358 s (39 minutes) of wall
-time on 8 cores and 13,645 s of CPU (user time; 126 s system), over the 30 minutes and the 12,000 s
+CI (`.ci/run`, `time`) on that clean clone with an empty HOME took 2623 s (44 minutes) of wall
+time on 8 cores and 14,419 s of CPU (user time; 148 s system), over the 30 minutes and the 12,000 s
 it aims at (listed in signoff/pending as ci:wall_time and ci:cpu_time). By configuration:
-signoff/core.toml under a minute; signoff/droop.toml's spec check 1520 s with all eight cores busy
-to its end, its faults check 757 s (signoff runs each fault's rows on two cores, and the offset
+signoff/core.toml under a minute; signoff/droop.toml's spec check 1575 s with all eight cores busy
+to its end, its faults check 945 s (signoff runs each fault's rows on two cores, and the offset
 fault's 100 runs set the length); the build, tests and layout measurement the rest. The CI run of
-1f1e001 took 3044 s and 17,546 s: the decode without SELB outputs (995 transistors in the macro
-against 1,299) shortened every detector run by a fifth to two fifths, while the taps rows over
-every code in both modes raised the taps bench from 31 runs to 76. The benches' lengths in the spec check (seconds: each run's
-time from start to end, eight at once, summed over the bench's runs; 11,717 s in all):
+d51ab71 took 2358 s and 13,645 s. Since then the largest time steps of step.inc (delay, b_delay,
+taps, hyst_delay, b_hyst_delay), resolve, modes, modes_speed and en2 were raised where the figures
+stay within 1.4 ps (fast) and 10 ps (low power) (docs/failures.md): in this run those benches took
+4,805 s against 5,654 s. The benches whose decks and simulated cells did not change ran about a
+fifth longer than in the run of d51ab71 (offset 912 against 733 s, stability 781 against 638 s,
+function 931 against 788 s, crosstalk 1,117 against 916 s), so the machine ran slower this time,
+and the total rose. The CI run of 1f1e001 took 3044 s and 17,546 s. The benches' lengths in the
+spec check (seconds: each run's time from start to end, eight at once, summed over the bench's
+runs; 12,145 s in all):
 
 | bench | runs in CI | data rows per run (transient steps; sweep points of .dc, .ac and .noise; summed over a run's analyses) | run time summed (s) |
 |---|---|---|---|
-| b_delay | 4 | 654 to 1,861 | 104 |
-| b_function | 4 | 3,427 to 4,871 | 508 |
-| b_hyst_delay | 7 | 895 to 2,107 | 224 |
-| b_offset | 50 | 94 | 401 |
-| balance | 12 | 501 | 14 |
-| chatter | 6 | 3,945 to 16,007 | 776 |
-| crosstalk | 4 | 8,882 to 9,306 | 916 |
-| delay | 12 | 620 to 1,837 | 289 |
-| en2 | 5 | 5,875 to 6,452 | 587 |
-| en2_current | 12 | 1,005 to 1,423 | 286 |
-| function | 7 | 3,045 to 4,590 | 788 |
+| b_delay | 4 | 349 to 674 | 82 |
+| b_function | 4 | 3,427 to 4,877 | 622 |
+| b_hyst_delay | 7 | 591 to 925 | 196 |
+| b_offset | 50 | 94 | 473 |
+| balance | 12 | 501 | 17 |
+| chatter | 6 | 3,951 to 16,048 | 921 |
+| crosstalk | 4 | 8,887 to 9,283 | 1,117 |
+| delay | 12 | 315 to 650 | 246 |
+| en2 | 5 | 2,571 to 2,786 | 441 |
+| en2_current | 12 | 1,006 to 1,422 | 381 |
+| function | 7 | 3,032 to 4,594 | 931 |
 | headroom | 4 | 6 | 2 |
-| hyst_delay | 13 | 846 to 2,066 | 400 |
-| hyst_width | 12 | 2,448 to 2,524 | 633 |
-| modes | 12 | 3,503 to 4,844 | 1,141 |
-| modes_speed | 12 | 2,558 to 2,643 | 619 |
-| noise | 6 | 1,585 | 267 |
-| offset | 100 | 94 | 733 |
-| power | 2 | 462 to 2,058 | 40 |
-| power_two | 2 | 475 to 2,073 | 45 |
-| resolve | 50 | 627 to 638 | 712 |
-| stability | 12 | 37,807 to 40,807 | 638 |
-| string | 6 | 1,015 | 14 |
-| taps | 76 | 620 to 1,830 | 1,578 |
+| hyst_delay | 13 | 541 to 882 | 339 |
+| hyst_width | 12 | 2,449 to 2,523 | 733 |
+| modes | 12 | 1,925 to 2,663 | 1,044 |
+| modes_speed | 12 | 1,995 to 2,077 | 632 |
+| noise | 6 | 1,585 | 327 |
+| offset | 100 | 94 | 912 |
+| power | 2 | 461 to 2,057 | 47 |
+| power_two | 2 | 474 to 2,073 | 56 |
+| resolve | 50 | 320 to 330 | 669 |
+| stability | 12 | 37,807 to 40,807 | 781 |
+| string | 6 | 1,015 | 18 |
+| taps | 76 | 315 to 641 | 1,156 |
 | vref_noise | 6 | 163 | 1 |
 | model, logic, flow | 6, 1, 1 | (commands: block runs and the transistor delay at each corner; Icarus; ORFS) | not in the sum |
 
@@ -230,8 +236,10 @@ headroom at least 31.1 mV, function 32 of 32 everywhere, string current at most 
 channel B's off current at most 1.49 uA; balance_offset misses at sf 1.32 V 105 C, fast
 (-0.61 mV, listed in signoff/pending). `make hysteresis` (cells of c0a7f6a) and `make mismatch`
 (cells of 94de6e8: 3.86 ns mean and 3 sigma over 20 samples at ss_hot) have not been run on the
-two-channel cells; the chatter sweep of `make hysteresis` was run at tt and ss_hot only (cells of
-80dce3b and a257b05, docs/crossings.md).
+two-channel cells; the chatter sweep of `make hysteresis` was run at tt and ss_hot (cells of
+80dce3b and a257b05) and at all six corners on the cells of edf8772, whose decision kick held all
+72 cases and was then reverted (docs/crossings.md, docs/failures.md). These records predate the
+10 x 10 um speed-up plate, which this run shows 0.1 ns faster at ss_hot.
 
 ## Pins
 

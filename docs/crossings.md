@@ -420,6 +420,13 @@ later: T0, T3 and T6 step 4.57, 4.07 and 3.29 % short (design review, finding 25
 delays are at most 2.80 ns. Between the nodes VTAP's step is later still at 1 ns (down to
 -13 % at ss_cold), which the taps' delays above include.
 
+With the speed-up plate at 10 x 10 um (about 150 fF instead of 123 fF; taps bench, fast mode, T0,
+T3, ..., T15): at ss_cold T0, T3 and T6 read -3.29, -2.54 and -1.57 % (cells of 2e829e7); T9, T12
+and T15 there -0.51, +0.60 and +1.68 %, and at the other five corners every node -1.53 to +1.89 %
+(cells of edf8772, the same string, mux and plate, whose core kick acted only after FLAG moved).
+T0 at ss_cold stays outside +-3 % (finding 25); at 10.4 x 10.4 um it read -2.74 % but T15 +2.64 %
+at ss_hot and T17 +2.70 % on the release at HYST 2.
+
 ## Second rail
 
 `make second-rail` was run again on the cells and benches of commit 837a618 (the compensated

@@ -112,9 +112,9 @@ c0a7f6a, over the six corners of signoff/droop.toml in both modes, TAP 15, on th
 (the last row over every TAP); CI judges each row at tt and at its worst corner, and its run of
 94de6e8 gave the same widths and delays within 0.07 ns (docs/crossings.md, Hysteresis). The table
 is of the cells of c0a7f6a, before the compensated nodes: `make hysteresis` has not been run
-again. On the cells of d51ab71 the CI run gives at tt and those corners a width error of +0.124 to +0.499 mV
-(ss_cold, low power, HYST 1), a trip shift of -0.005 to 0 mV, droop delays of 2.49 and 9.52 ns,
-releases of 3.29 and 9.51 ns at HYST 1 and 3.31 and 3.47 ns at HYST 2 and 3 (ss_hot), one crossing after every release, and no chatter at HYST 1 in the former case.
+again. On the cells of 2e829e7 the CI run gives at tt and those corners a width error of +0.085 to +0.472 mV
+(ss_cold, low power, HYST 1), a trip shift of -0.009 to -0.001 mV, droop delays of 2.39 and 9.44 ns,
+releases of 3.15 and 9.36 ns at HYST 1 and 3.19 and 3.25 ns at HYST 2 and 3 (ss_hot), one crossing after every release, and no chatter at HYST 1 in the former case.
 
 | figure | min | max | unit | row |
 |---|---|---|---|---|
@@ -129,7 +129,7 @@ releases of 3.29 and 9.51 ns at HYST 1 and 3.31 and 3.47 ns at HYST 2 and 3 (ss_
 | FLAG's crossings after the release step, HYST 1 to 3 | 1 | 1 | | hyst_release_edges (exactly 1) |
 | Extra FLAG edges, noisy 60 mV/us ramp, HYST 1, fast | 0 | 0 | | chatter_extra_edges (0) |
 | Extra FLAG edges, the same ramp at HYST 0, fast | 0 | 2 | | chatter_edges_hyst0 (printed) |
-| Extra FLAG edges, 20 mV/us ramp, 3 mV rms, HYST 1, fast (tt, ss_hot; CI run of d51ab71) | 0 | 2 | | chatter_extra_edges_slow (0; a listed miss at tt) |
+| Extra FLAG edges, 20 mV/us ramp, 3 mV rms, HYST 1, fast (tt, ss_hot; CI run of 2e829e7) | 0 | 2 | | chatter_extra_edges_slow (0; a listed miss at tt) |
 | Extra FLAG edges, seeds 7, 11, 13, 20 and 60 mV/us, 2 and 3 mV rms, HYST 1, fast (tt, ss_hot) | 0 | 4 | | make hysteresis only; misses at ss_hot |
 | Width less 20 mV * HYST at every TAP, HYST 1 to 3 (tt both modes; ss_cold, ss_hot fast) | 0.002 | 0.452 | mV | make hysteresis only |
 
@@ -147,12 +147,14 @@ rms, 1 ns steps) comes from one of three seeds. On the cells of 80dce3b (signoff
 ss_hot, fast, docs/crossings.md) HYST 1 gives 0 extra edges in all 12 cases at tt but 2, 2 and 4 in
 3 of the 12 at ss_hot, where the hand-over turns a marginal decision back (design review, finding
 21), and on the cells of a257b05 (compensated nodes, speed-up plate) in 4 of the 12 at
-ss_hot. In the CI run of d51ab71 the 60 mV/us case reads 0 at tt and ss_hot and the 20 mV/us,
+ss_hot. In the CI runs of d51ab71 and 2e829e7 the 60 mV/us case reads 0 at tt and ss_hot and the 20 mV/us,
 3 mV rms case 0 at ss_hot and 2 at tt: a listed miss (chatter_extra_edges_slow). Each edge of FLAG hands VTAP from one tap to
 another while the preamplifier is at its decision point; a dummy switch beside each of the mux's
 NMOS switches takes back most of the switch's channel charge, so on the slow ramps of the width runs
-the hand-over does not kick FLAG back at either edge, at any tap; on the noisy chatter ramps at
-ss_hot it still can.
+the hand-over does not kick FLAG back at either edge, at any tap; on the noisy chatter ramps it
+still can. A decision kick in the core, a current into stage 1's output for a few ns after each
+FLAG edge, held all 72 noise cases at the six corners (cells of edf8772) but drew current at DC
+near FLAG's midpoint, where the DC benches place the trip, and was reverted (docs/failures.md).
 
 The width is measured from slow ramps because a DC sweep would follow whichever branch it
 converged to. Its small positive error is the two edges' lag behind the 5 mV/us ramp, which grows
@@ -188,9 +190,9 @@ Delay at 50 mV overdrive, slower edge, against TAP (make taps, every tap, corner
 The rows taps_typical (every tap at tt), taps_corners (every tap at ss_hot), taps_slowest (TAP 1,
 2 and 14 at the other corners) and taps_lp (every tap in low power at tt and ss_hot) bind at 4 and
 40 ns. Each compensated node's VTAP, selected, steps within +-3 % of its settled value 1 ns after
-the rail step (node_step_error: -2.28 to +0.51 % at tt and ss_hot; at ss_cold T0, T3 and T6 step 4.57, 4.07
-and 3.29 % short, an open finding), and T17's on the release step at HYST 2
-(node_step_error_release: -0.53 to +0.55 %).
+the rail step (node_step_error: -1.49 to +1.92 % at tt and ss_hot, CI run of 2e829e7; at ss_cold T0
+steps 3.29 % short, an open finding, -4.57 % with the former 123 fF speed-up plate), and T17's on
+the release step at HYST 2 (node_step_error_release: +1.06 to +1.70 %).
 
 The rail pin carries the plates: VSENSE (and VSENSE2) sees 11.7 pF of anchor plates to the nodes
 and the 0.12 pF speed-up plate, and the string's 100 kOhm. Behind a source of 10 Ohm (the benches'
@@ -256,7 +258,7 @@ TAP 15, under a tenth of the detector's noise figure.
 
 ## Electrical characteristics
 
-Every figure below is from one sign-off run, `.ci/run` on a clean clone of commit d51ab71, over
+Every figure below is from one sign-off run, `.ci/run` on a clean clone of commit 2e829e7, over
 the six corners of signoff/droop.toml (tt 1.2 V 25 C; ss_cold 1.08 V -40 C; ss_hot 1.08 V 105 C;
 ff_cold 1.32 V -40 C; ff_hot_lo ff 1.08 V 105 C; fs_hot_hi fs 1.32 V 105 C) and the points each
 row names. The table was typed by docs/tables.py from that run's spec/values.csv and the model
@@ -272,13 +274,13 @@ with the devices of the macro (-9.72 to +10.4 mV on the one-channel cells of 94d
 
 | figure | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|
-| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.06 | 2.51 | 3.17 | ns | extracted core |
-| Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 7.05 | 8.07 | 9.52 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast) | 2.03 | 2.47 | 3.07 | ns | extracted core |
+| Low-power delay at 50 mV overdrive, slower edge (delay_lp) | 6.99 | 8.00 | 9.44 | ns | extracted core |
 | Offset with the string, mean and 3 sigma of 50 samples, tt 1.08 V (offset) | -9.95 | -9.95 to 9.99 | 9.99 | mV | extracted core |
 | Samples resolving 40 mV steps within 10 ns, ss -40 C 1.08 V (48 of 50) (resolve) | 1 | - | 1 |  | extracted core |
 | Fast-mode supply power, worse flag state (power_fast) | 524 | 524 | 524 | uW | extracted core |
 | Low-power supply power, worse flag state (power_lp) | 82.6 | 82.6 | 82.6 | uW | extracted core |
-| Model against transistors, fast-mode delay at 50 mV (model_delay) | 0.431 | 0.431 | 9.19 | % | model against extracted core |
+| Model against transistors, fast-mode delay at 50 mV (model_delay) | 1.04 | 2.12 | 6.39 | % | model against extracted core |
 | Current from the sensed rail at its highest level (string_current) | 11.9 | 13.2 | 14.8 | uA | extracted core |
 | Saturation margin of the pair and tail, ss -40 C 1.08 V (headroom) | 47.5 | - | 166 | mV | schematic |
 | Right flag decisions at 16 taps, both modes, tt (of 32) (function_typical) | 32 | 32 | 32 |  | extracted core |
@@ -288,60 +290,60 @@ with the devices of the macro (-9.72 to +10.4 mV on the one-channel cells of 94d
 | Routing and antenna violations of the logic (flow_violations) | 0 | 0 | 0 |  | routed logic |
 | Worst slack of the logic, slow corner, 5% derate (flow_slack_slow) | 0.324 | 0.324 | 0.324 | ns | routed logic |
 | Worst slack of the logic, fast corner, 5% derate (flow_slack_fast) | 0.136 | 0.136 | 0.136 | ns | routed logic |
-| Fast-mode input noise, 1 kHz to 1 GHz, from .noise (noise) | 0.663 | 0.927 | 1.43 | mV | extracted core |
-| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.06 | 2.51 | 3.17 | ns | extracted core |
+| Fast-mode input noise, 1 kHz to 1 GHz, from .noise (noise) | 0.649 | 0.884 | 1.29 | mV | extracted core |
+| Fast-mode delay at 50 mV overdrive, slower edge (delay_fast_stretch) | 2.03 | 2.47 | 3.07 | ns | extracted core |
 | FLAG's crossings beyond one rise and one fall, 60 mV/us ramp with 2 mV rms seeded rail noise, HYST 1 (chatter_extra_edges) | 0 | 0 | 0 |  | extracted core |
 | FLAG's crossings beyond one rise and one fall, 20 mV/us ramp with 3 mV rms seeded rail noise, HYST 1 (chatter_extra_edges_slow) | 0 | 2 | 2 |  | extracted core |
 | The chatter run at HYST 0: FLAG's crossings beyond one rise and one fall (chatter_edges_hyst0) | 2 | 4 | 4 |  | extracted core |
-| Hysteresis width less 20*HYST mV at the rail, HYST 1 to 3, slow ramps down and up (hyst_width_error) | 0.124 | 0.124 to 0.416 | 0.499 | mV | extracted core |
-| Droop-edge trip at HYST 3 less the one at HYST 0, same ramp (hyst_trip_shift) | -0.00500 | 0 | 0 | mV | extracted core |
-| Fast-mode droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_fast) | 2.07 | 2.07 | 2.49 | ns | extracted core |
-| Low-power droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_lp) | 7.91 | 7.91 | 9.52 | ns | extracted core |
-| Fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (hyst_release_fast) | 2.62 | 2.62 | 3.29 | ns | extracted core |
-| Low-power release delay, as hyst_release_fast, HYST 1 (hyst_release_lp) | 8.29 | 8.29 | 9.51 | ns | extracted core |
-| Fast-mode release delay, as hyst_release_fast, HYST 2 and 3 (hyst_release_fast_all) | 2.63 | 2.63 to 2.80 | 3.47 | ns | extracted core |
-| VTAP 1 ns after the release step on node T17 (HYST 2), against the node's settled level (node_step_error_release) | -0.530 | 0.545 | 0.545 | % | extracted core |
+| Hysteresis width less 20*HYST mV at the rail, HYST 1 to 3, slow ramps down and up (hyst_width_error) | 0.0850 | 0.0850 to 0.392 | 0.472 | mV | extracted core |
+| Droop-edge trip at HYST 3 less the one at HYST 0, same ramp (hyst_trip_shift) | -0.00900 | -0.00200 to -0.00100 | -0.00100 | mV | extracted core |
+| Fast-mode droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_fast) | 2.02 | 2.02 | 2.39 | ns | extracted core |
+| Low-power droop-edge delay at 50 mV overdrive, HYST 3 (hyst_droop_lp) | 7.84 | 7.84 | 9.44 | ns | extracted core |
+| Fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (hyst_release_fast) | 2.55 | 2.55 | 3.15 | ns | extracted core |
+| Low-power release delay, as hyst_release_fast, HYST 1 (hyst_release_lp) | 8.20 | 8.20 | 9.36 | ns | extracted core |
+| Fast-mode release delay, as hyst_release_fast, HYST 2 and 3 (hyst_release_fast_all) | 2.58 | 2.58 to 2.67 | 3.25 | ns | extracted core |
+| VTAP 1 ns after the release step on node T17 (HYST 2), against the node's settled level (node_step_error_release) | 1.06 | 1.06 | 1.70 | % | extracted core |
 | FLAG's crossings of vdd/2 from the release step on: exactly one (hyst_release_edges) | 1 | 1 | 1 |  | extracted core |
-| Channel B's trip while channel A's rail steps +-150 mV about its trip at 20 MHz, less the one with A still, at the rail (crosstalk_trip_shift) | -0.142 | -0.0965 to -0.0940 | -0.0940 | mV | extracted core |
+| Channel B's trip while channel A's rail steps +-150 mV about its trip at 20 MHz, less the one with A still, at the rail (crosstalk_trip_shift) | -0.143 | -0.0990 to -0.0955 | -0.0955 | mV | extracted core |
 | FLAG2's crossings of vdd/2 with VSENSE2 held 5 mV above its trip while FLAG toggles at 20 MHz (crosstalk_flag2_crossings) | 0 | 0 | 0 |  | extracted core |
-| Channel B's fast-mode delay at 50 mV overdrive, TAP2 15, slower edge, channel A on and idle (b_delay_fast) | 2.57 | 2.57 | 3.27 | ns | extracted core |
-| Channel B's low-power delay at 50 mV overdrive, TAP2 15, slower edge, channel A on and idle (b_delay_lp) | 8.12 | 8.12 | 9.53 | ns | extracted core |
+| Channel B's fast-mode delay at 50 mV overdrive, TAP2 15, slower edge, channel A on and idle (b_delay_fast) | 2.53 | 2.53 | 3.17 | ns | extracted core |
+| Channel B's low-power delay at 50 mV overdrive, TAP2 15, slower edge, channel A on and idle (b_delay_lp) | 8.05 | 8.05 | 9.45 | ns | extracted core |
 | Channel B's offset with its string, mean and 3 sigma of 50 samples, tt 1.08 V (b_offset) | -8.88 | -8.88 to 8.52 | 8.52 | mV | extracted core |
 | Channel B's right flag decisions at 16 TAP2 codes, 10 mV either side of each trip point (b_function) | 32 | 32 | 32 |  | extracted core |
-| Channel B's fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (b_hyst_release_fast) | 2.68 | 2.68 | 3.38 | ns | extracted core |
+| Channel B's fast-mode release delay, 100 mV below the trip to 50 mV above the release threshold, HYST 1 (b_hyst_release_fast) | 2.61 | 2.61 | 3.25 | ns | extracted core |
 | FLAG2's crossings of vdd/2 from the release step on: exactly one (b_hyst_release_edges) | 1 | 1 | 1 |  | extracted core |
 | Fast-mode supply power with both channels on, worse flag state (power_fast_two) | 1040 | 1040 | 1040 | uW | extracted core |
 | Low-power supply power with both channels on, worse flag state (power_lp_two) | 159 | 159 | 159 | uW | extracted core |
 | Integrated .noise at a channel's VREF plate over sqrt(kT/C), 1 Hz to 100 GHz (vref_filter_noise) | 0.969 | 1.10 | 1.25 |  | schematic |
-| Channel B's share of VDDA current with EN2 at 0 (its decode cells left out) (en2_off_current) | 0.00215 | 0.0143 | 1.49 | uA | extracted core |
+| Channel B's share of VDDA current with EN2 at 0 (its decode cells left out) (en2_off_current) | 0.00217 | 0.0143 | 1.49 | uA | extracted core |
 | FLAG2 with EN2 at 0, VSENSE2 at 0 V, with and without IBIAS, greatest level, share of VDDA (en2_off_flag2) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
-| Channel B's fast-mode delay at 50 mV for a droop 1 us after EN2 rises (en2_settle_fast) | 2.15 | 2.15 | 2.62 | ns | extracted core |
+| Channel B's fast-mode delay at 50 mV for a droop 1 us after EN2 rises (en2_settle_fast) | 2.11 | 2.11 | 2.53 | ns | extracted core |
 | FLAG2 with EN2 at 1 and IBIAS absent, from 1 us after VDDA, least level, share of VDDA (b_noibias) | 100 | 100 | 100 | % | extracted core |
 | FLAG without IBIAS after power-up, least level, share of VDDA (modes_noibias) | 100 | 100 | 100 | % | extracted core |
 | FLAG 2 us after IBIAS starts, rail 50 mV above the trip, share of VDDA (modes_startup_flag0) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
 | FLAG 2 us after IBIAS starts, rail 50 mV below the trip, share of VDDA (modes_startup_flag1) | 100 | 100 | 100 | % | extracted core |
 | FLAG with VSENSE at 0 V, share of VDDA (modes_vsense_zero) | 100 | 100 | 100 | % | extracted core |
 | FLAG with VSENSE at vsense_max, share of VDDA (modes_vsense_max) | < 0.01 | < 0.01 | < 0.01 | % | extracted core |
-| Fast-mode delay, droop from vsense_max to 50 mV below the trip (modes_droop_fast) | 1.85 | 2.12 | 2.55 | ns | extracted core |
-| Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 7.07 | 8.01 | 9.70 | ns | extracted core |
+| Fast-mode delay, droop from vsense_max to 50 mV below the trip (modes_droop_fast) | 1.81 | 2.05 | 2.41 | ns | extracted core |
+| Low-power delay, droop from vsense_max to 50 mV below the trip (modes_droop_lp) | 7.00 | 7.90 | 9.57 | ns | extracted core |
 | FLAG crossings of vdd/2 while SPEED changes both ways, rail 50 mV either side of the trip (modes_speed_crossings) | 0 | 0 | 0 |  | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.82 | 2.12 to 2.94 | 3.86 | ns | extracted core |
-| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.59 | 4.04 to 5.75 | 7.05 | ns | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to fast, slower edge (modes_settle_fast) | 1.79 | 2.08 to 2.89 | 3.76 | ns | extracted core |
+| Delay at 50 mV overdrive, the stated settling time after SPEED changes to low power, slower edge (modes_settle_lp) | 3.56 | 3.99 to 5.69 | 6.96 | ns | extracted core |
 | Rail points of the clamp loop under 45 degrees of phase margin at a 0 dB crossing, or under 10 dB of gain margin where the phase reaches -180 degrees (of its bound at 10 GHz where it does not) (stability_short) | 0 | 0 | 0 |  | schematic |
 | Clamp loop gain margin, -\|T\| where the phase reaches -180 degrees (its bound at 10 GHz where it does not), worst rail point (stability_gm) | 15.4 | 16.1 to 20.2 | 22.2 | dB | schematic |
 | FLAG crossings of vdd/2 on 20 mV idle-side rail steps at the worst rail point (stability_flag_crossings) | 0 | 0 | 0 |  | schematic |
 | Saturation margin of the pair and tail, ss 105 C 1.08 V, at the trip point and 100 mV either side (headroom_hot) | 42.3 | - | 133 | mV | schematic |
 | Input-referred trip of bias, preamp and buffer, no mismatch (stage-2 ratio and buffer threshold) (balance_offset) | -0.461 | -0.228 to 0.190 | 0.421 | mV | schematic |
-| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.28 | 2.28 to 2.58 | 2.58 | ns | extracted core |
-| Fast-mode delay at 50 mV overdrive at every tap at the slow corner, slower edge (taps_corners) | 2.97 | - | 3.24 | ns | extracted core |
-| Fast-mode delay at 50 mV overdrive at the three slowest taps of ss_hot, slower edge (taps_slowest) | 2.09 | - | 2.80 | ns | extracted core |
-| Low-power delay at 50 mV overdrive at every tap, slower edge (taps_lp) | 7.40 | 7.40 to 8.07 | 9.27 | ns | extracted core |
-| VTAP 1 ns after the rail step, each compensated trip node selected (T0, T3, ..., T15) (node_step_error) | -2.28 | 0.0321 to 0.511 | 0.511 | % | extracted core |
+| Fast-mode delay at 50 mV overdrive at every tap, slower edge (taps_typical) | 2.25 | 2.25 to 2.51 | 2.51 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at every tap at the slow corner, slower edge (taps_corners) | 2.92 | - | 3.14 | ns | extracted core |
+| Fast-mode delay at 50 mV overdrive at the three slowest taps of ss_hot, slower edge (taps_slowest) | 2.05 | - | 2.74 | ns | extracted core |
+| Low-power delay at 50 mV overdrive at every tap, slower edge (taps_lp) | 7.36 | 7.36 to 8.00 | 9.15 | ns | extracted core |
+| VTAP 1 ns after the rail step, each compensated trip node selected (T0, T3, ..., T15) (node_step_error) | -1.49 | 0.246 to 0.888 | 1.92 | % | extracted core |
 | Model's input sigma of the pair (offset budget's pair share) (model_offset_pair) | 0.452 | 0.453 | 0.454 | mV | model |
-| Model delay, fast, TAP 15, 50 mV | 2.11 | 2.50 | 3.10 | ns | model |
-| Transistor delay that the model bench runs, same point | 2.06 | 2.51 | 3.17 | ns | extracted core |
+| Model delay, fast, TAP 15, 50 mV | 2.06 | 2.42 | 2.94 | ns | model |
+| Transistor delay that the model bench runs, same point | 2.03 | 2.47 | 3.07 | ns | extracted core |
 | Model offset, mean and 3 sigma, fast, TAP 15 | 9.96 | 10.4 | 11.7 | mV | model |
-| Model input noise, fast, 1 kHz to 1 GHz, from .noise | 0.618 | 0.887 | 1.81 | mV | model |
+| Model input noise, fast, 1 kHz to 1 GHz, from .noise | 0.617 | 0.886 | 1.81 | mV | model |
 
 ## Curves
 
@@ -469,7 +471,9 @@ both 1.08 V, fast mode (headroom bench, rows headroom and headroom_hot).
   gives two extra FLAG edges at tt (row chatter_extra_edges_slow, a listed miss; 0 at ss_hot), and
   the windowed sweep over three seeds, two ramps and two noise levels gives extra edges in 4 of
   12 cases at ss_hot (cells of a257b05, docs/crossings.md). The rail's noise reverses the preamplifier's input within
-  the loop's delay (FLAG, decode, mux, VTAP: about 2 ns) before the tap shift holds the decision.
+  the loop's delay (FLAG to the new tap's select: 0.7 to 1.3 ns at ss_hot; then the mux, VTAP and
+  the preamplifier) before the tap shift holds the decision. Four attempts are recorded in
+  docs/failures.md; the last, a kick in the core that held every case, drew current at DC.
 - FLAG2 reads 1 while channel B's mirror starts after EN2 rises, for up to 45 ns in fast mode and
   329 ns in low power (en2 bench); a clock generator that must not see it can ignore FLAG2 for
   1 us after setting EN2, the settling time its delay rows are stated at.

@@ -563,6 +563,10 @@ Each failure met while designing, with its cause and its fix. Figures name the r
 - Also seen: the delays carry the solver's step. A 0.1 ns largest step reads TAP 14's low-power
   delay at ss_hot 51 ps longer than 0.5 ns (9.270 against 9.219 ns) and TAP 0's fast delay 3.5
   ps longer (2.969 against 2.965 ns); VTAP's step error at TAP 0 moves 0.03 % between steps.
+- Result: in the CI run of 2e829e7 those benches took 4,805 s against 5,654 s in the run of
+  d51ab71, but the whole run took 14,419 s of CPU against 13,645 s: the benches whose decks and
+  simulated cells had not changed ran about a fifth longer (stability 781 against 638 s, offset
+  912 against 733 s), so the machine was slower that time. ci:cpu_time stays on signoff/pending.
 
 ## A chatter run that stopped and read as met
 - Seen: in the sweep of the decision kick's cells (edf8772) at ff_hot_lo, seed 11, 60 mV/us,
