@@ -410,8 +410,11 @@ extracted core, recorded in docs/crossings.md with the commit of their cells.
        tt and their worst corner; the macro has about 1,300 transistors, 856 of them the
        decode's kit cells. ``ci:wall_time`` and ``ci:cpu_time`` stand in signoff/pending.
        Since then the decode gives no SELB (the mux's PMOS halves on SN): 995 transistors, the
-       decode's kit cells 552, and a run of delay or function at tt about a quarter shorter; CI
-       not yet run on it.
+       decode's kit cells 552, and a run of delay or function at tt about a quarter shorter:
+       2358 s and 13,645 s of CPU (CI run of d51ab71, with every tap's rows). With larger
+       largest steps in the delay, resolve, modes, modes_speed and en2 benches (their runs 4,805
+       s against 5,654 s): 2623 s and 14,419 s (CI run of 2e829e7), on a machine that ran the
+       unchanged benches about a fifth slower than before (stability 781 against 638 s).
    * - R23
      - Crosstalk through a shared VREF. One decision kicks 22 to 27 fC into VREF; on one shared
        40 pF node that moves the other channel's trip by 1.0 to 1.2 mV at its rail, against a
