@@ -77,7 +77,7 @@ The trip point is set by TAP and is static in use:
 | 3 | 0.86 | 7 | 0.94 | 11 | 1.02 | 15 | 1.10 |
 
 - Fast mode (SPEED = 1) meets 4 ns at 50 mV of overdrive at every TAP and corner (at most
-  3.24 ns, make taps) and draws about 0.5 mW; low-power mode
+  3.14 ns, every tap at ss_hot in the CI run of 2e829e7) and draws about 0.5 mW; low-power mode
   (SPEED = 0) meets 40 ns (at most 9.52 ns) and draws under 100 uW. With channel B on, the macro draws about 1.0 mW
   and 160 uW at tt (power_two bench).
 - SPEED may change while the macro runs. Each mode's delay limit holds for a 50 mV droop that
@@ -179,13 +179,14 @@ Delay at 50 mV overdrive, slower edge, against TAP (make taps, every tap, corner
 
 | corner, mode | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | slowest |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, fast | 2.28 | 2.54 | 2.55 | 2.33 | 2.54 | 2.54 | 2.39 | 2.56 | 2.56 | 2.43 | 2.56 | 2.57 | 2.48 | 2.57 | 2.58 | 2.51 | 2.58 (TAP 14) |
-| ss_hot, fast | 2.97 | 3.24 | 3.24 | 3.02 | 3.23 | 3.23 | 3.06 | 3.24 | 3.23 | 3.10 | 3.23 | 3.23 | 3.14 | 3.23 | 3.24 | 3.17 | 3.24 (TAP 2) |
-| tt, low power | 7.40 | 7.63 | 7.65 | 7.51 | 7.68 | 7.69 | 7.61 | 7.75 | 7.77 | 7.71 | 7.81 | 7.84 | 7.90 | 7.96 | 8.02 | 8.07 | 8.07 (TAP 15) |
-| ss_hot, low power | 8.51 | 8.75 | 8.78 | 8.66 | 8.83 | 8.86 | 8.79 | 8.93 | 8.97 | 8.92 | 9.03 | 9.06 | 9.09 | 9.16 | 9.22 | 9.27 | 9.27 (TAP 15) |
+| tt, fast | 2.25 | 2.48 | 2.49 | 2.31 | 2.48 | 2.48 | 2.36 | 2.49 | 2.49 | 2.40 | 2.49 | 2.50 | 2.44 | 2.51 | 2.51 | 2.47 | 2.51 (TAP 14) |
+| ss_hot, fast | 2.92 | 3.14 | 3.14 | 2.96 | 3.13 | 3.12 | 2.99 | 3.12 | 3.11 | 3.02 | 3.11 | 3.11 | 3.05 | 3.10 | 3.11 | 3.07 | 3.14 (TAP 2) |
+| tt, low power | 7.36 | 7.56 | 7.57 | 7.47 | 7.60 | 7.62 | 7.56 | 7.66 | 7.68 | 7.65 | 7.72 | 7.76 | 7.83 | 7.88 | 7.94 | 8.00 | 8.00 (TAP 15) |
+| ss_hot, low power | 8.44 | 8.63 | 8.66 | 8.58 | 8.70 | 8.72 | 8.70 | 8.79 | 8.82 | 8.82 | 8.88 | 8.91 | 8.98 | 9.02 | 9.08 | 9.15 | 9.15 (TAP 15) |
 
-(ns; make taps on the cells of fc492f4; the other four corners are in docs/crossings.md, at most
-2.80 ns in fast mode and 9.52 ns in low power.)
+(ns; the CI run of 2e829e7, with the 10 x 10 um speed-up plate; make taps on the cells of fc492f4,
+with 9 x 9 um, gave the other four corners in docs/crossings.md, at most 2.80 ns in fast mode and
+9.52 ns in low power.)
 
 The rows taps_typical (every tap at tt), taps_corners (every tap at ss_hot), taps_slowest (TAP 1,
 2 and 14 at the other corners) and taps_lp (every tap in low power at tt and ss_hot) bind at 4 and
@@ -478,5 +479,5 @@ both 1.08 V, fast mode (headroom bench, rows headroom and headroom_hot).
   329 ns in low power (en2 bench); a clock generator that must not see it can ignore FLAG2 for
   1 us after setting EN2, the settling time its delay rows are stated at.
 - Each rail pin carries 11.8 pF of cmim plates into its string (Every trip code).
-- The fast-mode noise and the 2 ns delay are stretch rows and are missed (1.43 mV and 3.17 ns at
+- The fast-mode noise and the 2 ns delay are stretch rows and are missed (1.29 mV and 3.07 ns at
   ss_hot).
