@@ -25,7 +25,7 @@ XCORE VDDA VSS VTAP VREFA VBP VBP2 FLAG core
 * needs). TAP 15 at ss_hot: 3.46 ns without it, 3.38 with 41 fF, 3.28 with 79
 * fF, 3.16 ns with 123 fF; modes_settle_fast 4.17, 4.07, 3.96 and 3.82 ns;
 * VTAP 1 ns after the release step on T17 -3.10 % with 79 fF, -0.31 % with 123
-* fF (taps, modes_speed and hyst_delay benches). 10 x 10 um, about 150 fF: TAP
+* fF (taps, modes_speed and hyst_delay benches); with 10 x 10 um, as below: TAP
 * 15's slower edge at ss_hot 3.07 ns and modes_settle_fast 3.76 ns (delay and
 * modes_speed benches); VTAP's step error 1 ns after the rail step at T0 at
 * ss_cold -3.29 % (-4.57 % with 123 fF) and at T15 at ss_hot +1.89 %; at 10.4 x
